@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Residue estimate of the Ricora channel, and its margin inside the reset bound."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_values(path):
+    """Lines of 'name value', as {name: float}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasurementError(f"{path.name}:{number}: expected 'name value', found {line!r}")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path.name}:{number}: {words[1]!r} is not a number") from None
+    if not values:
+        raise MeasurementError(f"{path.name} is empty")
+    return values
+
+
+def read_frames(path):
+    """Lines of 'frame name value name value ...', as a list of dicts."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    frames = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] != "frame" or len(words) % 2 == 0:
+            raise MeasurementError(f"{path.name}:{number}: expected 'frame name value ...', found {line!r}")
+        try:
+            frames.append({name: float(value) for name, value in zip(words[1::2], words[2::2])})
+        except ValueError:
+            raise MeasurementError(f"{path.name}:{number}: a value is not a number in {line!r}") from None
+    if not frames:
+        raise MeasurementError(f"{path.name} holds no frame")
+    return frames
+
+
+def read_trace(path):
+    """Two columns written by ngspice's wrdata: time and voltage."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    times, volts = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasurementError(f"{path.name}:{number}: expected time and voltage, found {line!r}")
+        try:
+            time, volt = float(words[0]), float(words[1])
+        except ValueError:
+            raise MeasurementError(f"{path.name}:{number}: not a number in {line!r}") from None
+        if times and time < times[-1]:
+            raise MeasurementError(f"{path.name}:{number}: time runs backwards")
+        times.append(time)
+        volts.append(volt)
+    if len(times) < 2:
+        raise MeasurementError(f"{path.name} holds fewer than two points")
+    return times, volts
+
+
+def falling_crossing(times, volts, level, start, stop):
+    """First time in [start, stop] at which the trace falls through level, interpolated."""
+    for index in range(1, len(times)):
+        if times[index] < start or times[index - 1] > stop:
+            continue
+        before, after = volts[index - 1], volts[index]
+        if before >= level > after:
+            return times[index - 1] + (before - level) / (before - after) * (times[index] - times[index - 1])
+    raise MeasurementError(f"the trace never falls through {level:.4f} V between {start:.3e} and {stop:.3e} s")
+
+
+def readout_table(first, second, levels):
+    """Charge taken from the node, and the column's lag, at each column level.
+
+    Each run is a dict with times, volts, current (total discharge current), release and decision.
+    The same charge at two currents gives t = q/I + lag in both, which fixes q and lag.
+    """
+    if first["current"] <= 0 or second["current"] <= 0 or first["current"] == second["current"]:
+        raise MeasurementError("the two calibration currents must be positive and unequal")
+    table = []
+    for level in levels:
+        elapsed = []
+        for run in (first, second):
+            time = falling_crossing(run["times"], run["volts"], level, run["settled"], run["decision"])
+            elapsed.append(time - run["release"])
+        charge = (elapsed[0] - elapsed[1]) / (1 / first["current"] - 1 / second["current"])
+        lag = elapsed[0] - charge / first["current"]
+        table.append((level, charge, lag))
+    return table
+
+
+def lookup(table, level):
+    """Charge and lag at a column level, interpolated in a table that falls in level."""
+    levels = [row[0] for row in table]
+    if not min(levels) <= level <= max(levels):
+        raise MeasurementError(f"column level {level:.4f} V lies outside the calibration, {min(levels):.4f} to {max(levels):.4f} V")
+    for upper, lower in zip(table, table[1:]):
+        if upper[0] >= level >= lower[0]:
+            share = 0 if upper[0] == lower[0] else (upper[0] - level) / (upper[0] - lower[0])
+            return tuple(upper[column] + share * (lower[column] - upper[column]) for column in (1, 2))
+    raise MeasurementError(f"column level {level:.4f} V not found in the calibration")
+
+
+def estimate(charge, lag, tint, t_last, delay, sample_lead, tclk):
+    """Photocurrent from the residue: charge over (tint - t_last - d') clocks."""
+    dead = delay + (lag + sample_lead) / tclk
+    clocks = tint - t_last - dead
+    if clocks <= 0:
+        raise MeasurementError(f"the residue spans {clocks:.3f} clocks, not a positive time")
+    return charge / (clocks * tclk)
+
+
+def bound(qthr, n, t_last, tint, tclk):
+    """Photocurrent bound from the counts: Qthr/(k Tclk) to Qthr/((k-1) Tclk) with k = t_last/n."""
+    if qthr <= 0:
+        raise MeasurementError("the threshold charge must be positive")
+    if n == 0:
+        return 0.0, qthr / ((tint - 1) * tclk)
+    k = t_last / n
+    if k <= 1:
+        raise MeasurementError(f"k = {k:.3f} clocks a reset leaves no bound")
+    return qthr / (k * tclk), qthr / ((k - 1) * tclk)
+
+
+def margin_pct(value, low, high):
+    """Distance of value from the nearer end of [low, high], in percent of its width; negative outside."""
+    if not high > low:
+        raise MeasurementError("the bound is empty")
+    return 100 * min(value - low, high - value) / (high - low)
+
+
+def evaluate(folder):
+    """Figures of one run, as (name, value) pairs, the least margin last."""
+    folder = Path(folder)
+    calibration = read_values(folder / "calibration.txt")
+    needed = ["qthr", "delay", "tclk", "current_a", "release_a", "settled_a", "decision_a",
+              "current_b", "release_b", "settled_b", "decision_b", "levels", "top", "bottom"]
+    if missing := [name for name in needed if name not in calibration]:
+        raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
+    runs = []
+    for tag in ("a", "b"):
+        times, volts = read_trace(folder / f"readout_{tag}.txt")
+        runs.append({"times": times, "volts": volts, "current": calibration[f"current_{tag}"],
+                     "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
+                     "decision": calibration[f"decision_{tag}"]})
+    count = int(calibration["levels"])
+    top, bottom = calibration["top"], calibration["bottom"]
+    levels = [top - (top - bottom) * index / (count - 1) for index in range(count)]
+    table = readout_table(runs[0], runs[1], levels)
+    figures, margins = [], []
+    for frame in read_frames(folder / "frames.txt"):
+        for name in ("k", "tint", "n", "tlast", "residue", "lead", "current"):
+            if name not in frame:
+                raise MeasurementError(f"a frame lacks {name}")
+        n, t_last = round(frame["n"]), round(frame["tlast"])
+        charge, lag = lookup(table, frame["residue"])
+        value = estimate(charge, lag, frame["tint"], t_last, calibration["delay"], frame["lead"], calibration["tclk"])
+        low, high = bound(calibration["qthr"], n, t_last, frame["tint"], calibration["tclk"])
+        margin = margin_pct(value, low, high)
+        margins.append(margin)
+        tag = f"k{frame['k']:g}_t{frame['tint']:g}"
+        figures += [(f"n_{tag}", n), (f"t_last_{tag}", t_last),
+                    (f"estimate_error_pct_{tag}", 100 * (value / frame["current"] - 1)), (f"margin_pct_{tag}", margin)]
+    figures.append(("bound_margin_pct", min(margins)))
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = evaluate(folder)
+    except MeasurementError as error:
+        print(f"Error: residue estimate: {error}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* Threshold bench
+
+.include lib/testbed.spice
+.include lib/stimulus.spice
+.include lib/photodiode.spice
+.include ../circuits/pixel_core.spice
+.include ../circuits/ricora_channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* 4 nA brings the node near the threshold in 3 us, then 80 pA walks it down about 2 mV a clock
+.param tclk=1u e0=6 tint=200 readfirst=0 ia=4n ib=80p tswitch=9.1u
+
+.control
+set num_threads=1
+save v(vdrive) v(node) v(clk) v(xdut.xcore.rstb)
+tran 1n 130u 0 5n
+let half = v(vdrive)[length(v(vdrive))-1]/2
+meas tran tfirst when v(xdut.xcore.rstb)=$&half fall=1 from=9.6u
+let edge = floor(tfirst*1e6 + 0.5)*1e-6
+let before = edge - 5e-9
+let after = edge - 1e-6 - 5e-9
+meas tran vdecided find v(node) at=$&before
+meas tran vprevious find v(node) at=$&after
+meas tran tedge when v(clk)=$&half rise=1 from=$&before
+let vthr_mv = vdecided*1000
+let step_mv = (vprevious - vdecided)*1000
+let decision_ns = (tfirst - tedge)*1e9
+echo "vthr_mv = $&vthr_mv"
+echo "ramp_step_mv = $&step_mv"
+echo "decision_ns = $&decision_ns"
+if step_mv > 3
+  echo "Error: the node fell $&step_mv mV in the deciding clock, too coarse for the threshold"
+end
+rusage time
+.endc
+.end

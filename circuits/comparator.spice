@@ -1,0 +1,108 @@
+* Ricora comparator
+.subckt comparator INP INN CMP CMPB VCAS FIRE DEC VDD VSS
+
+* Input pair
+XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 2 um2 for offset; weak inversion at 1 uA keeps gate charge small
+XM_INPUT_N drain_n INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ matched to M_INPUT_P
+
+* Cascodes on VCAS
+XM_CASCODE_P out_p VCAS drain_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low threshold keeps the pair saturated under a 1.45 V gate
+XM_CASCODE_N out_n VCAS drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matched to M_CASCODE_P
+
+* Timing replica: a third input device on INN that discharges the small timer node,
+* which falls about twice as fast as the outputs and stops the integration.
+XM_REPLICA drain_r INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ same as the pair so its current tracks one side
+XM_CASCODE_R timer VCAS drain_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ same as the pair cascodes
+XM_PRECHARGE_R timer CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ same as the output precharge
+XC_TIMER timer VSS sky130_fd_pr__cap_mim_m3_1 w=0.7 l=0.7 $ about half the output capacitance
+
+* Tail resistor and switch
+XM_TAIL tail integrate source VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch above the resistor, so the pair stops at once when it opens
+XR_TAIL tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ sets about 2 uA so the pair stays in weak inversion
+
+* Preamplifier precharge
+XM_PRECHARGE_P out_p CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ restores the output within 1 ns; L 0.25 for leakage
+XM_PRECHARGE_N out_n CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_PRECHARGE_P
+
+* Integration capacitors
+XC_OUT_P out_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ slows the outputs to about 70 mV/ns so the stop lands near 0.5 V
+XC_OUT_N out_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ matched to XC_OUT_P
+
+* Integration end detector
+XM_DETECT_ENABLE detect_supply CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ blocks the leakage of the short detectors while idle
+XM_DETECT_P detect out_p detect_supply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.15 for its low threshold: trips at about 0.5 V below VDD
+XM_DETECT_N detect out_n detect_supply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_DETECT_P
+XM_DETECT_R detect timer detect_supply VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ main stop: trips at about 0.6 V below VDD on the timer
+XM_DETECT_RESET detect CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ clears the detector while idle
+
+* Latch clock: CMP high and stop detected, one gate after the integration stops
+XM_CLOCK_NAND_P1 latch_clock_b CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_CLOCK_NAND_P2 latch_clock_b detect VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_CLOCK_NAND_N1 latch_clock_b detect clock_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_CLOCK_NAND_N2 clock_stack CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_CLOCK_INV_P latch_clock latch_clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ drives the latch tail and four precharge gates
+XM_CLOCK_INV_N latch_clock latch_clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+
+* Integrate enable: CMP high and no stop detected
+XM_ENABLE_NOR_P1 enable_stack CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_ENABLE_NOR_P2 integrate detect enable_stack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_ENABLE_NOR_N1 integrate CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_ENABLE_NOR_N2 integrate detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+
+* StrongARM latch
+XM_LATCH_TAIL latch_tail latch_clock VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ fast resolution
+XM_LATCH_INPUT_P stack_p out_p latch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low threshold: resolves with its gates near 0.8 V at the slow corner
+XM_LATCH_INPUT_N stack_n out_n latch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matched to M_LATCH_INPUT_P
+XM_LATCH_NMOS_P latch_p latch_n stack_p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cross-coupled
+XM_LATCH_NMOS_N latch_n latch_p stack_n VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ matched to M_LATCH_NMOS_P
+XM_LATCH_PMOS_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ cross-coupled; L 0.25 for leakage
+XM_LATCH_PMOS_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_LATCH_PMOS_P
+XM_LATCH_RESET_P latch_p latch_clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ precharge
+XM_LATCH_RESET_N latch_n latch_clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ precharge
+XM_LATCH_RESET_SP stack_p latch_clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ clears the stack node so no decision carries over
+XM_LATCH_RESET_SN stack_n latch_clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ clears the stack node so no decision carries over
+
+* Low-threshold inverters on the latch outputs
+* A latch output counts as low only below about 0.6 V, and the other as high only above about 0.9 V,
+* so a common-mode dip of both outputs cannot set or reset the decision.
+XM_LOW_P_P low_p latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ weak pull-up lowers the threshold
+XM_LOW_P_N low_p latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ strong pull-down lowers the threshold
+XM_LOW_N_P low_n latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_LOW_P_P
+XM_LOW_N_N low_n latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_LOW_P_N
+
+* Set and reset requests (active low)
+XM_SET_P1 set_b low_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_SET_P2 set_b latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_SET_N1 set_b low_p set_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_SET_N2 set_stack latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_RESET_P1 reset_b low_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_SET_P1
+XM_RESET_P2 reset_b latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_SET_P2
+XM_RESET_N1 reset_b low_n reset_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_SET_N1
+XM_RESET_N2 reset_stack latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_SET_N2
+
+* FIRE driver
+XM_FIRE_P FIRE set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ drives about 3 fF within 1 ns
+XM_FIRE_N FIRE set_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+
+* SR latch of NAND gates
+XM_SR_Q_P1 hold set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_SR_Q_P2 hold hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_SR_Q_N1 hold set_b hold_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_SR_Q_N2 hold_stack hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_SR_QB_P1 hold_b reset_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_SR_QB_P2 hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_SR_QB_N1 hold_b reset_b hold_b_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_SR_QB_N2 hold_b_stack hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+
+* DEC driver
+XM_DEC_P DEC hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ drives about 5 fF
+XM_DEC_N DEC hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+
+* Wire loads
+C_WIRE_OUT_P out_p VSS 1f $ estimated wire load
+C_WIRE_OUT_N out_n VSS 1f $ estimated wire load
+C_WIRE_SOURCE source VSS 1f $ estimated wire load
+C_WIRE_CLOCK latch_clock VSS 2f $ estimated wire load
+C_WIRE_ENABLE integrate VSS 1f $ estimated wire load
+C_WIRE_DETECT detect VSS 1f $ estimated wire load
+.ends comparator

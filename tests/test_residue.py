@@ -1,0 +1,141 @@
+"""Tests of the residue estimate and its bound."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("residue", Path(__file__).parents[1] / "benches/post/residue.py")
+residue = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(residue)
+
+TCLK = 1e-6
+CAPACITANCE = 40e-15
+LAG = 60e-9
+TOP = 0.85
+
+
+def column(current, release, times):
+    """A column that falls linearly with charge, LAG behind the node."""
+    return [TOP - max(0.0, current * (time - release - LAG)) / CAPACITANCE for time in times]
+
+
+def run(current, release):
+    times = [release + index * 5e-9 for index in range(20000)]
+    volts = column(current, release, times)
+    return {"times": times, "volts": volts, "current": current, "release": release,
+            "settled": release + 0.2e-6, "decision": times[-1]}
+
+
+def test_readout_table_recovers_charge_and_lag():
+    first, second = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6)
+    for level, charge, lag in residue.readout_table(first, second, [0.84, 0.8, 0.7, 0.6]):
+        assert charge == pytest.approx((TOP - level) * CAPACITANCE, rel=1e-3)
+        assert lag == pytest.approx(LAG, abs=1e-9)
+
+
+def test_readout_table_needs_unequal_currents():
+    with pytest.raises(residue.MeasurementError):
+        residue.readout_table(run(1e-9, 6e-6), run(1e-9, 6e-6), [0.8])
+
+
+def test_estimate_returns_the_current():
+    current = 0.5e-9
+    charge = current * (20 - 0.03) * TCLK - current * (LAG + 20e-9)
+    value = residue.estimate(charge, LAG, tint=120, t_last=100, delay=0.03, sample_lead=20e-9, tclk=TCLK)
+    assert value == pytest.approx(current, rel=1e-9)
+
+
+def test_estimate_catches_a_swapped_lag_sign():
+    current = 0.5e-9
+    charge = current * (1 - 0.03) * TCLK - current * (LAG + 20e-9)
+    right = residue.estimate(charge, LAG, tint=101, t_last=100, delay=0.03, sample_lead=20e-9, tclk=TCLK)
+    wrong = residue.estimate(charge, -LAG, tint=101, t_last=100, delay=0.03, sample_lead=20e-9, tclk=TCLK)
+    assert right == pytest.approx(current, rel=1e-9)
+    assert abs(wrong / current - 1) > 0.1
+
+
+def test_estimate_refuses_a_negative_time():
+    with pytest.raises(residue.MeasurementError):
+        residue.estimate(1e-15, 0.0, tint=100, t_last=100, delay=0.03, sample_lead=0.0, tclk=TCLK)
+
+
+def test_bound_known_values():
+    low, high = residue.bound(16e-15, n=5, t_last=200, tint=201, tclk=TCLK)
+    assert low == pytest.approx(16e-15 / 40e-6)
+    assert high == pytest.approx(16e-15 / 39e-6)
+    low, high = residue.bound(16e-15, n=0, t_last=0, tint=201, tclk=TCLK)
+    assert (low, high) == (0.0, pytest.approx(16e-15 / 200e-6))
+
+
+def test_margin_in_both_orders():
+    assert residue.margin_pct(0.25, 0.0, 1.0) == pytest.approx(25)
+    assert residue.margin_pct(0.75, 0.0, 1.0) == pytest.approx(25)
+    assert residue.margin_pct(0.5, 0.0, 1.0) == pytest.approx(50)
+    assert residue.margin_pct(1.2, 0.0, 1.0) == pytest.approx(-20)
+    assert residue.margin_pct(-0.1, 0.0, 1.0) == pytest.approx(-10)
+
+
+def test_lookup_interpolates_and_refuses_outside():
+    table = [(0.8, 1.0, 10.0), (0.6, 3.0, 30.0)]
+    assert residue.lookup(table, 0.7) == pytest.approx((2.0, 20.0))
+    with pytest.raises(residue.MeasurementError):
+        residue.lookup(table, 0.9)
+
+
+def write_run(folder, frames_text):
+    first, second = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6)
+    for tag, data in (("a", first), ("b", second)):
+        (folder / f"readout_{tag}.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(data["times"], data["volts"])))
+    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "top": 0.84, "bottom": 0.46}
+    for tag, data in (("a", first), ("b", second)):
+        lines |= {f"{name}_{tag}": data[name] for name in ("current", "release", "settled", "decision")}
+    (folder / "calibration.txt").write_text("".join(f"{name} {value}\n" for name, value in lines.items()))
+    (folder / "frames.txt").write_text(frames_text)
+
+
+def frame_line(current, k, n, tint):
+    t_last = n * k
+    clocks = tint - t_last - 0.03 - (LAG + 20e-9) / TCLK
+    level = TOP - current * clocks * TCLK / CAPACITANCE
+    return f"frame k {k} tint {tint} n {n} tlast {t_last} residue {level:.9f} lead 20e-9 current {current}\n"
+
+
+def test_evaluate_whole_run(tmp_path):
+    qthr = 0.4 * CAPACITANCE
+    current = qthr / (9.5 * TCLK)
+    write_run(tmp_path, frame_line(current, 10, 3, 35))
+    figures = dict(residue.evaluate(tmp_path))
+    expected = 100 * (1 / 9.5 - 1 / 10) / (1 / 9 - 1 / 10)
+    assert figures["bound_margin_pct"] == pytest.approx(expected, abs=0.05)
+    assert figures["estimate_error_pct_k10_t35"] == pytest.approx(0, abs=0.05)
+
+
+def test_evaluate_catches_a_doubled_current(tmp_path):
+    qthr = 0.4 * CAPACITANCE
+    current = qthr / (39.5 * TCLK)
+    line = frame_line(current, 40, 1, 60).replace(f"current {current}", f"current {2 * current}")
+    write_run(tmp_path, line)
+    figures = dict(residue.evaluate(tmp_path))
+    assert figures["estimate_error_pct_k40_t60"] == pytest.approx(-50, abs=0.5)
+
+
+def test_evaluate_fails_on_a_missing_file(tmp_path):
+    write_run(tmp_path, frame_line(1e-9, 10, 3, 35))
+    (tmp_path / "readout_b.txt").unlink()
+    with pytest.raises(residue.MeasurementError, match="missing"):
+        residue.evaluate(tmp_path)
+
+
+def test_evaluate_fails_on_a_garbled_line(tmp_path):
+    write_run(tmp_path, "frame k 10 tint 35 n three\n")
+    with pytest.raises(residue.MeasurementError):
+        residue.evaluate(tmp_path)
+
+
+def test_main_prints_an_error_and_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main() == 1
+    output = capsys.readouterr().out
+    assert output.startswith("Error:")
+    assert "bound_margin_pct" not in output
