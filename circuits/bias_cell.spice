@@ -43,6 +43,7 @@ Xidle_pull_lower idle stack idle_link VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=6
 Xidle_sense idle VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ mirrors about 40 nA from VBN, far above the pull-up
 Xidle_reset idle PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, clears idle in power-down
 Xkick mirror idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ about 1 uA kick; longer starts too slowly at ss
+Xidle_couple VDD idle sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts idle on a fast supply ramp, where the stack is left floating near 0.5 V at ss
 
 * wire loads
 Cvbn VBN VSS 5f $ estimated wire load

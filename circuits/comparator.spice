@@ -1,38 +1,42 @@
 * Ricora comparator
-.subckt comparator INP INN CMP CMPB VCAS FIRE DEC VDD VSS
+.subckt comparator INP INN CMP CMPB VCAS FIRE DEC READY VDD VSS
 
 * Input pair
-XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 2 um2 for offset; weak inversion at 1 uA keeps gate charge small
-XM_INPUT_N drain_n INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ matched to M_INPUT_P
+XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 1 um2: input capacitance and kickback cap the area; pair offset about 4.8 mV sigma
+XM_INPUT_N drain_n INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ matched to M_INPUT_P
 
 * Cascodes on VCAS
 XM_CASCODE_P out_p VCAS drain_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low threshold keeps the pair saturated under a 1.45 V gate
 XM_CASCODE_N out_n VCAS drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matched to M_CASCODE_P
 
 * Timing replica: a third input device on INN that discharges the small timer node,
-* which falls about twice as fast as the outputs and stops the integration.
-XM_REPLICA drain_r INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ same as the pair so its current tracks one side
+* which falls faster than the outputs and stops the integration near 0.4 V of output fall.
+XM_REPLICA drain_r INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ same as the pair so its current tracks one side
 XM_CASCODE_R timer VCAS drain_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ same as the pair cascodes
-XM_PRECHARGE_R timer CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ same as the output precharge
-XC_TIMER timer VSS sky130_fd_pr__cap_mim_m3_1 w=0.7 l=0.7 $ about half the output capacitance
+XM_PRECHARGE_R timer restore_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ same as the output precharge
+XC_TIMER timer VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM; the timer falls faster than the outputs
 
 * Tail resistor and switch
 XM_TAIL tail integrate source VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch above the resistor, so the pair stops at once when it opens
-XR_TAIL tail VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ sets about 2 uA so the pair stays in weak inversion
+XR_TAIL_UPPER tail tap VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ with the lower part sets about 1 uA, keeping the pair in weak inversion
+XR_TAIL_LOWER tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=260 $ tap at 0.65 of the tail swing sizes the compensation charge
+XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM; the tap rises while the source falls, cancelling the input device charge
 
 * Preamplifier precharge
-XM_PRECHARGE_P out_p CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ restores the output within 1 ns; L 0.25 for leakage
-XM_PRECHARGE_N out_n CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_PRECHARGE_P
+* The outputs are restored only after FIRE has fallen, so the reset switch is open
+* before the pair drains move and kick INP.
+XM_PRECHARGE_P out_p restore_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ restores the output within 1 ns; L 0.25 for leakage
+XM_PRECHARGE_N out_n restore_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_PRECHARGE_P
 
 * Integration capacitors
-XC_OUT_P out_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ slows the outputs to about 70 mV/ns so the stop lands near 0.5 V
-XC_OUT_N out_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ matched to XC_OUT_P
+XC_OUT_P out_p VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ with the timer capacitor sets the stop at about 0.4 V of output fall
+XC_OUT_N out_n VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ matched to XC_OUT_P
 
 * Integration end detector
 XM_DETECT_ENABLE detect_supply CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ blocks the leakage of the short detectors while idle
-XM_DETECT_P detect out_p detect_supply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.15 for its low threshold: trips at about 0.5 V below VDD
-XM_DETECT_N detect out_n detect_supply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_DETECT_P
-XM_DETECT_R detect timer detect_supply VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ main stop: trips at about 0.6 V below VDD on the timer
+XM_DETECT_P detect out_p detect_supply VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ backup stop when INP is far above INN; L 0.15 trips about 0.6 V below VDD
+XM_DETECT_N detect out_n detect_supply VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matched to M_DETECT_P
+XM_DETECT_R detect timer detect_supply VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ main stop on the timer; same size as the backups
 XM_DETECT_RESET detect CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ clears the detector while idle
 
 * Latch clock: CMP high and stop detected, one gate after the integration stops
@@ -84,6 +88,14 @@ XM_RESET_N2 reset_stack latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as
 XM_FIRE_P FIRE set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ drives about 3 fF within 1 ns
 XM_FIRE_N FIRE set_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
 
+* Restore enable: CMP low and FIRE low
+XM_FIRE_SENSE_P fire_b FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_FIRE_SENSE_N fire_b FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_RESTORE_P1 restore_b CMPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_RESTORE_P2 restore_b fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_RESTORE_N1 restore_b CMPB restore_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_RESTORE_N2 restore_stack fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+
 * SR latch of NAND gates
 XM_SR_Q_P1 hold set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
 XM_SR_Q_P2 hold hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
@@ -105,4 +117,10 @@ C_WIRE_SOURCE source VSS 1f $ estimated wire load
 C_WIRE_CLOCK latch_clock VSS 2f $ estimated wire load
 C_WIRE_ENABLE integrate VSS 1f $ estimated wire load
 C_WIRE_DETECT detect VSS 1f $ estimated wire load
+C_WIRE_RESTORE restore_b VSS 2f $ estimated wire load
+* READY once either side resolves
+XM_READY_P1 READY set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_READY_P2 READY reset_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
+XM_READY_N1 READY set_b ready_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
+XM_READY_N2 ready_stack reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
 .ends comparator

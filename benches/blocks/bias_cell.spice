@@ -1,6 +1,7 @@
 * Ricora bias cell block test
-* Corner: change the include below to slow.spice or fast.spice (sed 's/tt.spice/slow.spice/').
-* Run: ngspice -b benches/blocks/bias_cell.spice (from any folder; includes are relative to this file)
+* Run from a run folder (ngspice leaves bsim4v5.out in the working folder):
+*   tt:    ngspice -b /work/main/benches/blocks/bias_cell.spice   (circuit include is relative to this file)
+*   other: sed -e 's|corners/tt|corners/slow|' -e 's|\.\./\.\./circuits|/work/main/circuits|' /work/main/benches/blocks/bias_cell.spice > bias_slow.spice; ngspice -b bias_slow.spice
 .include /work/corners/tt.spice
 .include ../../circuits/bias_cell.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -45,14 +46,14 @@ set num_threads=1
 option method=gear
 echo "bias_cell: operating point from zero"
 op
-let iref_op_zero = @m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id]
-print iref_op_zero
+let iref_op_zero_na = 1e9*@m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id]
+print iref_op_zero_na
 echo "bias_cell: operating point from the powered-down state"
 alterparam zero_high=1
 reset
 op
-let iref_op_powerdown = @m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id]
-print iref_op_powerdown
+let iref_op_powerdown_na = 1e9*@m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id]
+print iref_op_powerdown_na
 echo "bias_cell: noise, 10 Hz to 1 MHz"
 noise v(vbn) vsupply dec 10 10 1meg 1
 * all ten resistor segments
@@ -110,18 +111,23 @@ let iref_supply_pct = 100*(iref_high - iref_low)/iref_low
 let vbn_supply_mv = (vbn_high - vbn_low)*1e3
 let powerdown_current_na = powerdown_current*1e9
 let powerdown_vbn_mv = powerdown_vbn*1e3
-print iref_na
-print supply_current_na
-print startup_branch_na
-print vbn_mv
-print ramp_settle_us
-print release_settle_us
-print vbn_recovery_us
-print vbn_dip_mv
-print iref_supply_pct
-print vbn_supply_mv
-print powerdown_current_na
-print powerdown_vbn_mv
+* figures only from a reference that started
+if iref > 50e-9 & iref_release > 50e-9
+  print iref_na
+  print supply_current_na
+  print startup_branch_na
+  print vbn_mv
+  print ramp_settle_us
+  print release_settle_us
+  print vbn_recovery_us
+  print vbn_dip_mv
+  print iref_supply_pct
+  print vbn_supply_mv
+  print powerdown_current_na
+  print powerdown_vbn_mv
+else
+  echo "error: the reference did not start; no figures"
+end
 rusage time
 .endc
 .end

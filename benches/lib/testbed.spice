@@ -3,6 +3,9 @@
 * The deck defines the sources VSUPPLY, CLK_N, EN_N, PD_N, READ_N, SAMPLE_N, RESET_N and IPH.
 * Logic sources are the complement of the pin, because a kit inverter drives each pin.
 
+* The comparator decides on millivolts: trapezoidal integration and the default reltol give false decisions.
+.option method=gear reltol=1e-4
+
 * channel supply, measured at its own pin
 VMEASURE VSUPPLY VDD 0
 VDRIVE VDRIVE 0 {vdd}

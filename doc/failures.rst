@@ -1,0 +1,26 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the channel, with its cause and the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - phase_gen
+     - The power-down current of the phase generator alone was 130 nA at the fast corner (ff, 1.98 V,
+       85 C). A pfet_01v8 of 0.15 um length leaks about 57 nA per um of width there, against 5 pA at
+       0.25 um.
+     - Every PMOS in the logic of the channel is 0.25 um long or more. The phase generator then
+       leaks 0.2 nA.
+   * - phase_gen
+     - A compare window timed by a current-starved timer spread from 8 ns (fast) to 87 ns (slow).
+       Charge sharing with the switch node and the clock's coupling moved the timer by 0.2 to 0.3 V
+       against a trip of only 0.35 V below VDD. A version with the mirror below the switch pulled the
+       shared VBN line each cycle through the mirror's gate.
+     - The window is self-timed instead: the comparator reports READY when either side has
+       resolved, the reset is held for a time set by a starved stage (about 10 ns at every corner),
+       and then the window ends. A late decision still resets the node in its own cycle.
