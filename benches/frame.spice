@@ -16,16 +16,16 @@ set num_threads=1
 save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col)
 
 * threshold charge at this corner
-let edge0 = 6
-let iguess = 0.4e-9
+set edge0 = 6
+set iguess = 0.7e-9
 .include lib/threshold_charge.control
 
 * column level against charge and lag
 .include lib/readout_calibration.control
 
 * frames at mid-bin currents, k = 0 for a frame with no reset
-compose kset values 4 6 10 20 40 100 0
-compose tintset values 200 200 200 200 200 200 200
+set kset = ( 4 6 10 20 40 0 )
+set tintset = ( 80 80 80 80 80 80 )
 .include lib/frames.control
 rusage time
 .endc

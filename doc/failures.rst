@@ -24,3 +24,14 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - The window is self-timed instead: the comparator reports READY when either side has
        resolved, the reset is held for a time set by a starved stage (about 10 ns at every corner),
        and then the window ends. A late decision still resets the node in its own cycle.
+   * - follower
+     - The readout noise at the node was 122 e- at the typical corner, twice its share of the read
+       noise. The bias cell's thermal noise on VBN reached COL one to one through the column sink,
+       whose gate followed VBN over a bandwidth of about 1.4 MHz.
+     - The sink gate is fed through a 20 um long switch into a 1.8 pF MIM, a pole near 0.4 MHz. The
+       readout term fell to 51 e- at the typical corner.
+   * - noise bench
+     - With the node held by a DC-only path, the photodiode junction's shot noise integrated on the
+       floating node and swamped the readout terms.
+     - The readout terms hold the node with a source. The dark-current shot noise is a term of the
+       model, as the review of the plan asks.

@@ -179,7 +179,9 @@ def evaluate(folder):
         margin = margin_pct(value, low, high)
         margins.append(margin)
         tag = f"k{frame['k']:g}_t{frame['tint']:g}"
-        figures += [(f"n_{tag}", n), (f"t_last_{tag}", t_last),
+        figures += [(f"n_{tag}", n), (f"t_last_{tag}", t_last), (f"residue_v_{tag}", frame["residue"]),
+                    (f"estimate_pa_{tag}", value * 1e12), (f"bound_low_pa_{tag}", low * 1e12),
+                    (f"bound_high_pa_{tag}", high * 1e12),
                     (f"estimate_error_pct_{tag}", 100 * (value / frame["current"] - 1)), (f"margin_pct_{tag}", margin)]
     figures.append(("bound_margin_pct", min(margins)))
     return figures

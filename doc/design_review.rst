@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design by readers who had no part in it. Each finding
+below was worked as a concrete failing case, and the plan carries its fix. The last column names the
+bench, test or run of this project that covers the case, or says plainly that it comes with a later
+part. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The photodiode junction leaks about 3 pA at 85 C and gmin adds about 1 pA, so the range with
+       dark shot noise in its floor fell to 131.6 dB.
+     - serious
+     - The range is taken down to the read-noise floor. Dark current and its shot noise are separate
+       terms of the model, and the estimate subtracts the measured dark current.
+     - The count, estimate and frame benches measure the junction's leakage between two releases and
+       subtract it. The model and its range test come with the model, which is not built yet.
+   * - R2
+     - The node integrates from the release, not from the deciding edge, so C dV/((tint - t_last) Tclk)
+       left the bound at small residues (k = 10, one clock after the reset, slow corner: -9.5%).
+     - serious
+     - The estimate uses (tint - t_last - d') Tclk, with d' the release delay plus the lag of COL,
+       measured at each corner.
+     - estimate bench at every corner, k = 10 and 40, frames ending 1, k/2 and k-1 clocks after the
+       last reset; tests/test_residue.py for the estimate and its bound.
+   * - R3
+     - Turning the column sink on takes about 0.4 fC from the node when the last reset came before
+       READ, which moves a k = 40 frame out of its bound.
+     - serious
+     - The step is measured at each corner and kept under 1 mV.
+     - estimate bench, with frames whose last reset falls before and after READ rises. The step itself
+       is not yet printed as a figure; see the pending list.
+   * - R4
+     - Cap-high MIM and the preamplifier input in its on state put the node at 45 to 52 fF at the slow
+       corner, so the read noise reached 122 to 135 e-.
+     - serious
+     - The node is 42 fF or less at the slow corner, with about 20 fF of MIM.
+     - noise bench prints the node capacitance with the comparator idle at every corner. The
+       compare-phase figure of 6.0 to 7.2 fF for the comparator input comes from its block bench.
+   * - R5
+     - Above 4 clocks a reset a 30 ms frame overflows a 13-bit counter, with no flag.
+     - serious
+     - n saturates at 8191, t_last stops with it, and an over-range flag is raised.
+     - tests/logic: DEC every 1, 2, 3 and 4 clocks over 30,000 clocks.
+   * - R6
+     - A whole 30 ms frame on transistors takes at least 50 minutes for each photocurrent.
+     - serious
+     - The frame bench uses frames of at most 400 clocks; the model carries whole frames.
+     - frame bench (frames of 80 clocks); each deck prints its analysis time.
+   * - R7
+     - With the switch open, the node's DC level is set by leakage and gmin, so the follower is off in
+       a noise run.
+     - moderate
+     - kTC with the switch closed; readout terms with the node held at 0.95, 1.25 and 1.45 V.
+     - noise bench, which prints the node level and the follower current and fails outside 0.5 to 2 uA.
+   * - R8
+     - At Qthr/(2.95 Tclk) the node reaches 0.91 V, below the planned 0.95 V floor.
+     - moderate
+     - Node range 0.90 to 1.45 V, with linear readout at the slow corner.
+     - noise bench holds the node at 0.95 V and checks the follower's gain. A readout sweep down to
+       0.90 V at the slow corner is not run yet.
+   * - R9
+     - Kit inverters on VDD leak 3 to 7 nA and the clock driver draws about 10 nA, which broke the
+       power-down budget.
+     - moderate
+     - Bench drivers have their own source; only the channel's VDD pin is measured.
+     - powerdown bench at the fast corner.
+   * - R10
+     - DEC can change about 1 ns after CLK rises, where the counter would sample it.
+     - moderate
+     - The counter registers DEC at the falling edge of CLK.
+     - tests/logic, with DEC changing 1 ns after the rising edge. Hold slack comes with the flow,
+       which is not built yet.
+   * - R11
+     - Gating CLK with PD directly makes a runt phase when PD falls while CLK is high.
+     - moderate
+     - PD gates CLK through a latch that is transparent only while CLK is low.
+     - startup and wakeup benches release PD with CLK high and with CLK low.
+   * - R12
+     - A decision that resolves after a fixed reset window is counted but does not reset the node.
+     - moderate
+     - The reset is started by the decision, and the window ends a fixed hold time after the
+       comparator reports that it has resolved.
+     - threshold bench prints the decision time; the comparator's block bench gives 26.5 ns at 1 mV at
+       the slow corner.
+
+Cases of a second review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A decision on the closing edge tint would be counted although the residue was sampled before it,
+       so tint - t_last would be -d' and the estimate negative.
+     - serious
+     - The frame closes with EN taken low at tint, so the decision at tint is a forced reset that the
+       counter ignores, and tint - t_last stays k.
+     - tests/logic (a decision at tint is not counted); estimate bench, a k = 10 frame that ends on a
+       decision, at every corner.
+   * - S2
+     - The ripple row could pass on the schematic while the extracted core misses it.
+     - serious
+     - A configuration of kind analog for the drawn pixel core carries the ripple row on the extracted
+       netlist.
+     - Not built yet: the drawn core and its configuration stand in the pending list.
+   * - S3
+     - The READ step can push a node just above VTHR below it, which causes a false reset that no
+       correction of the residue can undo.
+     - serious
+     - The step must stay under 1 mV at every corner, with no correction.
+     - Still open: the step is not yet measured as a figure, and a frame with the node just above VTHR
+       at READ is not yet in the estimate bench. Listed in the pending list.
