@@ -33,7 +33,10 @@ XM8 CLKG CLKGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218
 * The pull-down is a copy of the bias reference, so the hold time tracks VBN and not the gate drive.
 XM9 HOLD READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ fast release of the hold node
 XM10 HOLD READY STARVE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch of the starved pull-down
-XM11 STARVE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ twice the w=1 l=4 reference, sets about 10 ns
+XM11 STARVE HOLDBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ twice the w=1 l=4 reference, sets about 10 ns
+* local copy of VBN, so the hold stage's switching does not kick the shared bias line
+XM30 VBN VDD HOLDBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ about 300 kOhm, with the MIM a 60 ns filter
+XC1 HOLDBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the starve bias against the hold stage's kick
 XM12 HELD HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long channel limits crowbar on the slow input
 XM13 HELD HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ long channel limits crowbar on the slow input
 * end the window, set by HELD and cleared while the clock is low

@@ -28,8 +28,12 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - The readout noise at the node was 122 e- at the typical corner, twice its share of the read
        noise. The bias cell's thermal noise on VBN reached COL one to one through the column sink,
        whose gate followed VBN over a bandwidth of about 1.4 MHz.
-     - The sink gate is fed through a 20 um long switch into a 1.8 pF MIM, a pole near 0.4 MHz. The
-       readout term fell to 51 e- at the typical corner.
+     - The sink gate is fed through two 10 um long switches into a 1.8 pF MIM, a pole near 0.3 MHz.
+       The readout term fell to about 50 e- at the typical corner.
+   * - follower
+     - A single 20 um long switch had no valid model at the slow corner (BSIM4 Pclm negative), so the
+       noise bench failed there.
+     - Two 10 um switches in series, which the kit models at every corner.
    * - noise bench
      - With the node held by a DC-only path, the photodiode junction's shot noise integrated on the
        floating node and swamped the readout terms.

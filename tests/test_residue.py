@@ -27,16 +27,22 @@ def run(current, release):
             "settled": release + 0.2e-6, "decision": times[-1]}
 
 
-def test_readout_table_recovers_charge_and_lag():
+def test_column_lag_and_table_recover_charge():
     first, second = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6)
-    for level, charge, lag in residue.readout_table(first, second, [0.84, 0.8, 0.7, 0.6]):
+    lag = residue.column_lag(first, second, [0.84, 0.8, 0.7, 0.6])
+    assert lag == pytest.approx(LAG, abs=1e-9)
+    for level, charge, _ in residue.readout_table(first, lag, [0.84, 0.8, 0.7, 0.6]):
         assert charge == pytest.approx((TOP - level) * CAPACITANCE, rel=1e-3)
-        assert lag == pytest.approx(LAG, abs=1e-9)
 
 
-def test_readout_table_needs_unequal_currents():
+def test_column_lag_in_both_orders():
+    first, second = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6)
+    assert residue.column_lag(second, first, [0.8, 0.7]) == pytest.approx(LAG, abs=1e-9)
+
+
+def test_column_lag_needs_unequal_currents():
     with pytest.raises(residue.MeasurementError):
-        residue.readout_table(run(1e-9, 6e-6), run(1e-9, 6e-6), [0.8])
+        residue.column_lag(run(1e-9, 6e-6), run(1e-9, 6e-6), [0.8])
 
 
 def test_estimate_returns_the_current():
@@ -87,9 +93,10 @@ def write_run(folder, frames_text):
     first, second = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6)
     for tag, data in (("a", first), ("b", second)):
         (folder / f"readout_{tag}.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(data["times"], data["volts"])))
-    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "top": 0.84, "bottom": 0.46}
+    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30}
     for tag, data in (("a", first), ("b", second)):
         lines |= {f"{name}_{tag}": data[name] for name in ("current", "release", "settled", "decision")}
+        lines |= {f"top_{tag}": 0.845, f"bottom_{tag}": 0.45}
     (folder / "calibration.txt").write_text("".join(f"{name} {value}\n" for name, value in lines.items()))
     (folder / "frames.txt").write_text(frames_text)
 

@@ -89,23 +89,36 @@ def falling_crossing(times, volts, level, start, stop):
     raise MeasurementError(f"the trace never falls through {level:.4f} V between {start:.3e} and {stop:.3e} s")
 
 
-def readout_table(first, second, levels):
-    """Charge taken from the node, and the column's lag, at each column level.
+def column_lag(first, second, levels):
+    """The column's lag behind the node, from two currents over the levels that both runs reach.
 
-    Each run is a dict with times, volts, current (total discharge current), release and decision.
-    The same charge at two currents gives t = q/I + lag in both, which fixes q and lag.
+    Each run is a dict with times, volts, current (total discharge current), release, settled and decision.
+    The same charge at two currents gives t = q/I + lag in both, which fixes the lag; the median over the
+    levels is kept, since the lag hardly moves with the level and single crossings carry clock kicks.
     """
     if first["current"] <= 0 or second["current"] <= 0 or first["current"] == second["current"]:
         raise MeasurementError("the two calibration currents must be positive and unequal")
-    table = []
+    lags = []
     for level in levels:
         elapsed = []
         for run in (first, second):
             time = falling_crossing(run["times"], run["volts"], level, run["settled"], run["decision"])
             elapsed.append(time - run["release"])
         charge = (elapsed[0] - elapsed[1]) / (1 / first["current"] - 1 / second["current"])
-        lag = elapsed[0] - charge / first["current"]
-        table.append((level, charge, lag))
+        lags.append(elapsed[0] - charge / first["current"])
+    if not lags:
+        raise MeasurementError("no column level is common to both calibration runs")
+    lags.sort()
+    middle = len(lags) // 2
+    return lags[middle] if len(lags) % 2 else (lags[middle - 1] + lags[middle]) / 2
+
+
+def readout_table(run, lag, levels):
+    """Charge taken from the node at each column level, from one run at a known current and lag."""
+    table = []
+    for level in levels:
+        time = falling_crossing(run["times"], run["volts"], level, run["settled"], run["decision"])
+        table.append((level, run["current"] * (time - run["release"] - lag), lag))
     return table
 
 
@@ -153,8 +166,8 @@ def evaluate(folder):
     """Figures of one run, as (name, value) pairs, the least margin last."""
     folder = Path(folder)
     calibration = read_values(folder / "calibration.txt")
-    needed = ["qthr", "delay", "tclk", "current_a", "release_a", "settled_a", "decision_a",
-              "current_b", "release_b", "settled_b", "decision_b", "levels", "top", "bottom"]
+    needed = ["qthr", "delay", "tclk", "levels"] + [f"{name}_{tag}" for tag in "ab"
+                                                 for name in ("current", "release", "settled", "decision", "top", "bottom")]
     if missing := [name for name in needed if name not in calibration]:
         raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
     runs = []
@@ -164,9 +177,18 @@ def evaluate(folder):
                      "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
                      "decision": calibration[f"decision_{tag}"]})
     count = int(calibration["levels"])
-    top, bottom = calibration["top"], calibration["bottom"]
-    levels = [top - (top - bottom) * index / (count - 1) for index in range(count)]
-    table = readout_table(runs[0], runs[1], levels)
+    if count < 2:
+        raise MeasurementError("the calibration needs at least two levels")
+
+    def span(top, bottom):
+        top, bottom = top - 1e-3, bottom + 1e-3
+        if not top > bottom:
+            raise MeasurementError("the calibration runs share no column range")
+        return [top - (top - bottom) * index / (count - 1) for index in range(count)]
+
+    bottom = max(calibration["bottom_a"], calibration["bottom_b"])
+    lag = column_lag(runs[0], runs[1], span(min(calibration["top_a"], calibration["top_b"]), bottom))
+    table = readout_table(runs[0], lag, span(calibration["top_a"], bottom))
     figures, margins = [], []
     for frame in read_frames(folder / "frames.txt"):
         for name in ("k", "tint", "n", "tlast", "residue", "lead", "current"):
