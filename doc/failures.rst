@@ -28,14 +28,23 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - The readout noise at the node was 122 e- at the typical corner, twice its share of the read
        noise. The bias cell's thermal noise on VBN reached COL one to one through the column sink,
        whose gate followed VBN over a bandwidth of about 1.4 MHz.
-     - The sink gate is fed through two 10 um long switches into a 1.8 pF MIM, a pole near 0.3 MHz.
-       The readout term fell to about 50 e- at the typical corner.
+     - VBN reaches the sink gate through a filter with a 1.8 pF MIM and a pole near 0.3 MHz. The
+       readout term fell to about 50 e- at the typical corner.
    * - follower
-     - A single 20 um long switch had no valid model at the slow corner (BSIM4 Pclm negative), so the
-       noise bench failed there.
-     - Two 10 um switches in series, which the kit models at every corner.
+     - A 20 um long switch, the filter's first resistor, had no valid model at the slow corner (BSIM4
+       Pclm negative), so the noise bench failed there.
+     - The filter's resistor is a kit poly resistor.
    * - noise bench
      - With the node held by a DC-only path, the photodiode junction's shot noise integrated on the
        floating node and swamped the readout terms.
      - The readout terms hold the node with a source. The dark-current shot noise is a term of the
        model, as the review of the plan asks.
+   * - follower
+     - A column read one clock after a release read 24 mV above the calibration. Charging the 1.8 pF
+       filter from VBN at each READ sagged the shared bias for several microseconds, longer than the
+       3.5 clocks of READ.
+     - The filter hangs on VBN through a 300 kOhm poly resistor and stays charged; READ only switches
+       the sink gate onto it.
+   * - estimate
+     - A bright frame's residue lies below the threshold, where the readout calibration ended.
+     - A third calibration run at 3.2 clocks a reset carries the table on below the threshold.

@@ -90,13 +90,13 @@ def test_lookup_interpolates_and_refuses_outside():
 
 
 def write_run(folder, frames_text):
-    first, second = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6)
-    for tag, data in (("a", first), ("b", second)):
+    first, second, third = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6), run(5e-9, 8.01e-6)
+    for tag, data in (("a", first), ("b", second), ("c", third)):
         (folder / f"readout_{tag}.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(data["times"], data["volts"])))
     lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30}
-    for tag, data in (("a", first), ("b", second)):
+    for tag, data, bottom in (("a", first, 0.6), ("b", second, 0.6), ("c", third, 0.4)):
         lines |= {f"{name}_{tag}": data[name] for name in ("current", "release", "settled", "decision")}
-        lines |= {f"top_{tag}": 0.845, f"bottom_{tag}": 0.45}
+        lines |= {f"top_{tag}": 0.845, f"bottom_{tag}": bottom}
     (folder / "calibration.txt").write_text("".join(f"{name} {value}\n" for name, value in lines.items()))
     (folder / "frames.txt").write_text(frames_text)
 
@@ -146,3 +146,12 @@ def test_main_prints_an_error_and_no_figure(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert output.startswith("Error:")
     assert "bound_margin_pct" not in output
+
+
+def test_evaluate_reads_a_residue_below_the_threshold(tmp_path):
+    qthr = 0.4 * CAPACITANCE
+    current = qthr / (3.5 * TCLK)
+    write_run(tmp_path, frame_line(current, 4, 2, 11))
+    figures = dict(residue.evaluate(tmp_path))
+    assert figures["residue_v_k4_t11"] < 0.6
+    assert figures["estimate_error_pct_k4_t11"] == pytest.approx(0, abs=0.05)

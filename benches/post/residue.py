@@ -166,12 +166,12 @@ def evaluate(folder):
     """Figures of one run, as (name, value) pairs, the least margin last."""
     folder = Path(folder)
     calibration = read_values(folder / "calibration.txt")
-    needed = ["qthr", "delay", "tclk", "levels"] + [f"{name}_{tag}" for tag in "ab"
+    needed = ["qthr", "delay", "tclk", "levels"] + [f"{name}_{tag}" for tag in "abc"
                                                  for name in ("current", "release", "settled", "decision", "top", "bottom")]
     if missing := [name for name in needed if name not in calibration]:
         raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
     runs = []
-    for tag in ("a", "b"):
+    for tag in ("a", "b", "c"):
         times, volts = read_trace(folder / f"readout_{tag}.txt")
         runs.append({"times": times, "volts": volts, "current": calibration[f"current_{tag}"],
                      "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
@@ -188,7 +188,11 @@ def evaluate(folder):
 
     bottom = max(calibration["bottom_a"], calibration["bottom_b"])
     lag = column_lag(runs[0], runs[1], span(min(calibration["top_a"], calibration["top_b"]), bottom))
-    table = readout_table(runs[0], lag, span(calibration["top_a"], bottom))
+
+    # The slow run covers the levels above the threshold; the bright run continues below it.
+    table = readout_table(runs[0], lag, span(calibration["top_a"], calibration["bottom_a"]))
+    below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
+    table += readout_table(runs[2], lag, below)
     figures, margins = [], []
     for frame in read_frames(folder / "frames.txt"):
         for name in ("k", "tint", "n", "tlast", "residue", "lead", "current"):
