@@ -1,8 +1,8 @@
 * Residue source follower
 
 .subckt follower NODE COL READ VBN VDD VSS
-* follower, long channel against drain coupling
-XM1 VDD NODE COL VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ lvt for headroom down to 0.90 V; narrow so the drain overlap couples little VDD into NODE
+* follower, small against the READ step
+XM1 VDD NODE COL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ lvt for headroom down to 0.90 V; the least gate area, since its channel charge steps NODE when READ turns the sink on
 * column sink, mirror of VBN
 XM2 COL SINKGATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1 $ ten times the w=1 l=4 reference for 1 uA
 * bias noise filter, always charged

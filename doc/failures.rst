@@ -48,3 +48,9 @@ Each entry is a failure met while designing the channel, with its cause and the 
    * - estimate
      - A bright frame's residue lies below the threshold, where the readout calibration ended.
      - A third calibration run at 3.2 clocks a reset carries the table on below the threshold.
+   * - follower
+     - Turning the column sink on stepped NODE down by 22 mV at the typical corner, because the
+       follower's channel forms from the node's charge. Frames closing near a decision then reset one
+       or two clocks early, inside the READ window.
+     - The follower is the least lvt device (0.42 by 0.5 um), eight times less gate area. The step fell
+       to about 4 mV, still above the 1 mV that the plan allows; it stays in the pending list.

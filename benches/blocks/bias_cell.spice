@@ -1,8 +1,9 @@
 * Ricora bias cell block test
-* Run from a run folder (ngspice leaves bsim4v5.out in the working folder):
-*   tt:    ngspice -b /work/main/benches/blocks/bias_cell.spice   (circuit include is relative to this file)
-*   other: sed -e 's|corners/tt|corners/slow|' -e 's|\.\./\.\./circuits|/work/main/circuits|' /work/main/benches/blocks/bias_cell.spice > bias_slow.spice; ngspice -b bias_slow.spice
-.include /work/corners/tt.spice
+* Run it from a run folder, because ngspice leaves bsim4v5.out in the working folder.
+* The kit's typical corner at 27 C and 1.8 V; change the section, .temp and vdd for another corner.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8 vrst=1.45 vthr=1.05
 .include ../../circuits/bias_cell.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,6 +1,9 @@
 * Comparator block bench
-* Swap the corner on the next line (tt, slow, fast, or *_mm with .option seed=N).
-.include /work/corners/tt.spice
+* The kit's typical corner at 27 C and 1.8 V; change the section, .temp and vdd for another corner
+* (ss, 1.62 V, -20 C; ff, 1.98 V, 85 C), or use tt_mm with .option seed=N for mismatch.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8 vrst=1.45 vthr=1.05
 .include ../../circuits/comparator.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -9,8 +9,7 @@ Ricora counter co-simulation bench
 * is not counted either: the frame ends with n = 12 and t_last = 38.
 * Frame 2: EN taken high again at edge 50; its first falling edge clears the
 * counts, and edge 51 (index 2) counts one.
-* The models and corner come from the signoff header; for a run by hand,
-* include one of /work/corners/*.spice and replace $ROOT.
+* The models and corner come from the caller (tests/test_counter_cosim.py), which also fills in $ROOT.
 
 .param vdd=1.8
 
