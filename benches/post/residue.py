@@ -11,70 +11,55 @@ class MeasurementError(Exception):
     pass
 
 
-def read_values(path):
-    """Lines of 'name value', as {name: float}."""
+def read_rows(path, check, shape):
+    """The non-blank lines of a file as (line number, words); check(words) tells whether a line has the shape."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path.name} is missing")
-    values = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasurementError(f"{path.name}:{number}: expected 'name value', found {line!r}")
-        try:
-            values[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path.name}:{number}: {words[1]!r} is not a number") from None
+        if words and not check(words):
+            raise MeasurementError(f"{path.name}:{number}: expected {shape}, found {line!r}")
+        if words:
+            yield number, words
+
+
+def to_number(path, number, word):
+    try:
+        return float(word)
+    except ValueError:
+        raise MeasurementError(f"{Path(path).name}:{number}: {word!r} is not a number") from None
+
+
+def read_values(path):
+    """Lines of 'name value', as {name: float}."""
+    rows = read_rows(path, lambda words: len(words) == 2, "'name value'")
+    values = {words[0]: to_number(path, number, words[1]) for number, words in rows}
     if not values:
-        raise MeasurementError(f"{path.name} is empty")
+        raise MeasurementError(f"{Path(path).name} is empty")
     return values
 
 
 def read_frames(path):
     """Lines of 'frame name value name value ...', as a list of dicts."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing")
-    frames = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] != "frame" or len(words) % 2 == 0:
-            raise MeasurementError(f"{path.name}:{number}: expected 'frame name value ...', found {line!r}")
-        try:
-            frames.append({name: float(value) for name, value in zip(words[1::2], words[2::2])})
-        except ValueError:
-            raise MeasurementError(f"{path.name}:{number}: a value is not a number in {line!r}") from None
+    rows = read_rows(path, lambda words: words[0] == "frame" and len(words) % 2 == 1, "'frame name value ...'")
+    frames = [{name: to_number(path, number, value) for name, value in zip(words[1::2], words[2::2])} for number, words in rows]
     if not frames:
-        raise MeasurementError(f"{path.name} holds no frame")
+        raise MeasurementError(f"{Path(path).name} holds no frame")
     return frames
 
 
 def read_trace(path):
     """Two columns written by ngspice's wrdata: time and voltage."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing")
     times, volts = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasurementError(f"{path.name}:{number}: expected time and voltage, found {line!r}")
-        try:
-            time, volt = float(words[0]), float(words[1])
-        except ValueError:
-            raise MeasurementError(f"{path.name}:{number}: not a number in {line!r}") from None
+    for number, words in read_rows(path, lambda words: len(words) == 2, "time and voltage"):
+        time, volt = (to_number(path, number, word) for word in words)
         if times and time < times[-1]:
-            raise MeasurementError(f"{path.name}:{number}: time runs backwards")
+            raise MeasurementError(f"{Path(path).name}:{number}: time runs backwards")
         times.append(time)
         volts.append(volt)
     if len(times) < 2:
-        raise MeasurementError(f"{path.name} holds fewer than two points")
+        raise MeasurementError(f"{Path(path).name} holds fewer than two points")
     return times, volts
 
 
