@@ -7,12 +7,25 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 4.6 nA resets the typical 16 fC node every 4 clocks; the deck checks the spacing
-.param tclk=1u e0=6 tint=200 readfirst=0 ia=4.6n ib=4.6n tswitch=1
+* the current is set from the threshold charge for 3.5 clocks a reset; the deck checks the spacing
+.param tclk=1u e0=6 tint=200 readfirst=0 ia=4n ib=4n tswitch=1
 
 .control
 set num_threads=1
-save v(vdrive) v(xdut.xcore.rstb) i(vmeasure)
+save v(vdrive) v(xdut.xcore.rstb) i(vmeasure) i(v.xphoto.vdark)
+
+* threshold charge at this corner
+set edge0 = 6
+set iguess = 0.7e-9
+.include lib/threshold_charge.control
+
+* 4 clocks a reset
+let iphoto = $qthr/3.5e-6 - $idark
+alterparam ia = $&iphoto
+alterparam ib = $&iphoto
+alterparam tswitch = 1
+alterparam tint = 200
+reset
 tran 1n 51u 0 5n
 let half = v(vdrive)[length(v(vdrive))-1]/2
 meas tran tfirst when v(xdut.xcore.rstb)=$&half fall=1 from=10.6u

@@ -7,15 +7,15 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 4 nA brings the node to about 1.09 V in 3.3 us, then 105 pA walks it down about 3 mV a clock
-.param tclk=1u e0=4 tint=200 readfirst=0 ia=4n ib=105p tswitch=7.3u
+* 4 nA brings the node to about 1.10 V in 2.9 us, then 95 pA walks it down about 3 mV a clock
+.param tclk=1u e0=4 tint=200 readfirst=0 ia=4n ib=95p tswitch=6.9u
 
 .control
 set num_threads=1
 save v(vdrive) v(node) v(clk) v(xdut.xcore.rstb)
-tran 1n 40u 0 5n
+tran 1n 48u 0 5n
 let half = v(vdrive)[length(v(vdrive))-1]/2
-meas tran tfirst when v(xdut.xcore.rstb)=$&half fall=1 from=7.6u
+meas tran tfirst when v(xdut.xcore.rstb)=$&half fall=1 from=7.2u
 let edge = floor(tfirst*1e6 + 0.5)*1e-6
 let before = edge - 5e-9
 let after = edge - 1e-6 - 5e-9

@@ -7,8 +7,8 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 45 nA takes the released node below the threshold within half a clock
-.param tclk=1u e0=2 tint=200 readfirst=0 ia=45n ib=45n tswitch=1 tpd=0.2u tpdoff=20.2u
+* 25 nA takes the released node below the threshold within about half a clock
+.param tclk=1u e0=2 tint=200 readfirst=0 ia=25n ib=25n tswitch=1 tpd=0.2u tpdoff=20.2u
 
 .control
 set num_threads=1

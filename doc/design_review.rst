@@ -36,8 +36,9 @@ part. No limit of the specification was eased.
        READ, which moves a k = 40 frame out of its bound.
      - serious
      - The step is measured at each corner and kept under 1 mV.
-     - estimate bench, with frames whose last reset falls before and after READ rises. The step itself
-       is not yet printed as a figure; see the pending list.
+     - estimate and frame benches, with frames whose last reset falls before and after READ rises; both
+       print the step as read_step_mv. It is about 4 mV at the typical corner, above the 1 mV of the
+       fix, and stands in the pending list.
    * - R4
      - Cap-high MIM and the preamplifier input in its on state put the node at 45 to 52 fF at the slow
        corner, so the read noise reached 122 to 135 e-.
@@ -123,5 +124,6 @@ Cases of a second review
        correction of the residue can undo.
      - serious
      - The step must stay under 1 mV at every corner, with no correction.
-     - Still open: the step is not yet measured as a figure, and a frame with the node just above VTHR
-       at READ is not yet in the estimate bench. Listed in the pending list.
+     - Still open: the step is measured (read_step_mv, about 4 mV at the typical corner after the
+       follower was shrunk from 22 mV), but it is above 1 mV, and a frame with the node just above
+       VTHR at READ is not yet in the estimate bench. Both stand in the pending list.

@@ -54,3 +54,14 @@ Each entry is a failure met while designing the channel, with its cause and the 
        or two clocks early, inside the READ window.
      - The follower is the least lvt device (0.42 by 0.5 um), eight times less gate area. The step fell
        to about 4 mV, still above the 1 mV that the plan allows; it stays in the pending list.
+   * - threshold bench
+     - Six of 40 mismatch seeds tripped above 1.057 V, during the bench's fast approach, once the node
+       had shrunk to about 31 fF, so they gave no threshold.
+     - The fast approach stops at about 1.10 V and the slow ramp runs longer.
+   * - power bench
+     - A fixed 4.6 nA gave 3 clocks a reset after the node shrank, not the 4 of the row.
+     - The bench measures the threshold charge first and sets the current for 3.5 clocks a reset.
+   * - bias_cell with the follower's filter
+     - The bias settled in 6.25 us at the slow corner, over the 5 us of its row, once the column sink's
+       1.8 pF noise filter hung on VBN. It settled in 2.25 us before.
+     - Not mended yet; it stands in the pending list.
