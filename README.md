@@ -1,7 +1,7 @@
 # Ricora
 
 Ricora is one pixel channel of a wide-dynamic-range machine-vision sensor, built as a hard SKY130 macro.
-It integrates photocurrent on a node of about 34 fF, and a clocked comparator resets the node whenever it
+It integrates photocurrent on a node of about 31 fF, and a clocked comparator resets the node whenever it
 falls below the threshold at a rising edge of the 1 MHz clock. A counter records how many resets a frame
 took (n) and the clock of the last one (t_last). At the end of the frame the residue on the node is read
 through a source follower. The photocurrent lies between Qthr/(k Tclk) and Qthr/((k-1) Tclk) with
@@ -28,24 +28,29 @@ column sink's gate is referred to ground by the bias cell.
 
 ## Results
 
-Figures from transistor-level schematics (no layout yet) in ngspice 45 with the kit's models, each from
-`signoff sim signoff/ricora.toml BENCH --corner CORNER` on this commit. The whole sign-off table is in
-the output of `signoff run signoff/ricora.toml`; what is not met stands in signoff/pending.
+Every figure below comes from the transistor-level schematics (no layout yet) in ngspice 45 with the
+kit's models, from the whole sign-off run `signoff run signoff/ricora.toml` on this design, except the
+power and threshold rows, which come from `signoff sim signoff/ricora.toml BENCH --corner tt` after
+their benches were mended. Rows that are not met stand in signoff/pending with their figures.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| count_k4 | at most 1 count | 0 | tt | schematic, count bench |
-| count_k40 | at most 1 count | 0 | tt | schematic, count bench |
-| read_noise | at most 120 e- | 94.4 / 102.3 / 86.1 | tt / slow / fast, all at 85 C | schematic, noise bench (.noise estimate) |
-| ripple | at most 2 mV | 1.13 | tt | schematic, ripple bench |
-| power | at most 1.8 uW | 0.86 | tt | schematic, power bench |
-| powerdown | at most 50 nA | 10.6 | fast | schematic, powerdown bench |
-| startup | at most 5 us | 0.95 / 2.25 / 1.95 | tt / slow / fast | schematic, startup bench |
-| wakeup (stretch) | at most 5 clocks | 1 | tt | schematic, wakeup bench |
-| threshold (nominal) | sigma at most 8 mV | 1050.1 mV, no mismatch | tt | schematic, threshold bench |
+| Row | Limit | Figure (tt / slow / fast) | Status |
+|---|---|---|---|
+| count_k4 | at most 1 count | 0 / 0 / 0 | met |
+| count_k40 | at most 1 count | 0 / 0 / 0 | met |
+| estimate | at least 0 % of bound | -161 / -5534 / -1567 % | not met: READ step |
+| frame | at least 0 % of bound, tt | -103 % | not met: READ step |
+| threshold_sigma | at most 8 mV, 40 seeds at tt | 10.8 mV | not met |
+| read_noise | at most 120 e- at 85 C | 86.8 / 97.6 / 77.7 e- (.noise estimate) | met |
+| ripple | at most 2 mV | 1.28 / 2.15 / 0.40 mV | not met at slow |
+| power | at most 1.8 uW, tt | 0.86 uW | met |
+| powerdown | at most 50 nA, fast | 10.7 nA | met |
+| startup | at most 5 us | 5.25 / 6.25 / 4.25 us | not met |
+| logic_bench, logic_reset | 0 | 0, 0 | met |
+| model rows, flow rows | | not built yet | pending |
 
 The noise of a clocked circuit can't be simulated in ngspice's transient, so the read noise is an
-estimate from .noise at two static states.
+estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
+13.5 fC at tt, 16.0 fC at slow and 11.4 fC at fast.
 
 ## Commands
 
