@@ -1,7 +1,8 @@
 * Ricora bias cell
 * Vgs-over-R reference: Xsense sets the resistor voltage, Xdrive follows it onto the
 * resistor, and Xfollower with Xdiode copies the two-Vgs stack onto VBN (translinear).
-.subckt bias_cell PD VBN VDD VSS
+* VBR is a second diode output for the column sink, whose noise filter would load VBN at start-up.
+.subckt bias_cell PD VBN VBR VDD VSS
 
 * enable inverter
 Xenable_n enable PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ logic only, long for low leakage
@@ -30,10 +31,15 @@ Xresistor10 tap9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=625 $ segment 10 of 
 Xfollower VDD stack VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ sources IREF; its current rises exponentially when a load pulls VBN down
 Xdiode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ the interface diode, fixed by the consumers
 
+* column sink reference
+Xmirror_read VBR mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ copy of Xmirror_diode, the resistor current of about 100 nA
+Xdiode_read VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ same as Xdiode, so the sink's w=10 l=4 carries ten times the reference
+
 * power down
 Xoff_mirror mirror enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, minimum width for leakage
 Xoff_stack stack PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, minimum width for leakage
 Xoff_vbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, holds VBN at VSS
+Xoff_vbr VBR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, holds VBR at VSS
 
 * start-up
 * The idle node is high while the stack is low and VBN has no current; it then pulls the mirror down.
@@ -47,6 +53,7 @@ Xidle_couple VDD idle sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts idle on a
 
 * wire loads
 Cvbn VBN VSS 5f $ estimated wire load
+Cvbr VBR VSS 3f $ estimated wire load
 Cstack stack VSS 2f $ estimated wire load
 Ctop top VSS 3f $ estimated wire load
 Cmirror mirror VSS 2f $ estimated wire load

@@ -1,5 +1,5 @@
 * Ricora comparator
-.subckt comparator INP INN CMP CMPB VCAS FIRE DEC READY VDD VSS
+.subckt comparator INP INN CMP CMPB VCAS FIRE DEC READY RSTB PD VDD VSS
 
 * Input pair
 XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 1 um2: input capacitance and kickback cap the area; pair offset about 4.8 mV sigma
@@ -21,6 +21,17 @@ XM_TAIL tail integrate source VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218
 XR_TAIL_UPPER tail tap VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ with the lower part sets about 1 uA, keeping the pair in weak inversion
 XR_TAIL_LOWER tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=260 $ tap at 0.65 of the tail swing sizes the compensation charge
 XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM; the tap rises while the source falls, cancelling the input device charge
+
+* Pair clamps
+* After a compare, the pair's common source and drains recover for microseconds through the pair
+* alone, and their coupling into NODE through the input device made the node's first clock after a
+* reset differ from the rest (5.5 mV), and a forced reset start NODE 12 mV above a self-reset. The
+* source is held at INN whenever the tail is off, and the drains as well while the node is in reset.
+XM_CLAMP_SOURCE source integrate clamp_idle INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ settles the source in about 1 ns; n-well on INN for drive at the slow corner
+XM_CLAMP_DRAIN_P drain_p RSTB clamp_reset INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ as M_CLAMP_SOURCE
+XM_CLAMP_DRAIN_N drain_n RSTB clamp_reset INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matches M_CLAMP_DRAIN_P, so the drains stay balanced
+XM_CLAMP_RESET clamp_reset integrate clamp_idle INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ open while the tail integrates; clamping the tail in a forced reset let the pair take no current and never decide
+XM_CLAMP_PD clamp_idle PD INN INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ open in power-down, so the pair draws no current into INN
 
 * Preamplifier precharge
 * The outputs are restored only after FIRE has fallen, so the reset switch is open
@@ -57,8 +68,10 @@ XM_ENABLE_NOR_N2 integrate detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 XM_LATCH_TAIL latch_tail latch_clock VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ fast resolution
 XM_LATCH_INPUT_P stack_p out_p latch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low threshold: resolves with its gates near 0.8 V at the slow corner
 XM_LATCH_INPUT_N stack_n out_n latch_tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matched to M_LATCH_INPUT_P
-XM_LATCH_NMOS_P latch_p latch_n stack_p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ cross-coupled
-XM_LATCH_NMOS_N latch_n latch_p stack_n VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1 $ matched to M_LATCH_NMOS_P
+* The cross-coupled NMOS pair set most of the threshold spread at 0.5 x 0.15 (about 10 mV sigma at NODE);
+* at 1.5 x 0.2 its threshold mismatch is a quarter of that.
+XM_LATCH_NMOS_P latch_p latch_n stack_p VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1 $ cross-coupled; 0.3 um2 for matching, short for speed at the slow corner
+XM_LATCH_NMOS_N latch_n latch_p stack_n VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1 $ matched to M_LATCH_NMOS_P
 XM_LATCH_PMOS_P latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ cross-coupled; L 0.25 for leakage
 XM_LATCH_PMOS_N latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ matched to M_LATCH_PMOS_P
 XM_LATCH_RESET_P latch_p latch_clock VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ precharge

@@ -3,10 +3,11 @@
 .subckt ricora_channel CLK EN PD READ NODE COL DEC VRST VTHR VDD VSS
 * phases and bias
 XPHASE CLK EN PD VBN READY CMP CMPB ENL VDD VSS phase_gen
-XBIAS PD VBN VDD VSS bias_cell
+XBIAS PD VBN VBR VDD VSS bias_cell
 * pixel core
-XCORE NODE VRST VTHR CMP CMPB ENL PD READ VBN COL DEC READY VDD VSS pixel_core
-C1 VBN VSS 5f $ estimated wire load, bias line across the channel
+XCORE NODE VRST VTHR CMP CMPB ENL PD READ VBR COL DEC READY VDD VSS pixel_core
+C1 VBN VSS 5f $ estimated wire load, bias line to the phase generator
+C5 VBR VSS 5f $ estimated wire load, bias line to the column sink
 C2 CMP VSS 5f $ estimated wire load, phase line to the core
 C3 CMPB VSS 5f $ estimated wire load, phase line to the core
 C4 ENL VSS 2f $ estimated wire load

@@ -64,4 +64,41 @@ Each entry is a failure met while designing the channel, with its cause and the 
    * - bias_cell with the follower's filter
      - The bias settled in 6.25 us at the slow corner, over the 5 us of its row, once the column sink's
        1.8 pF noise filter hung on VBN. It settled in 2.25 us before.
-     - Not mended yet; it stands in the pending list.
+     - The bias cell has a second diode output, VBR, fed by its own copy of the reference current, and
+       the filter hangs on VBR. VBN settles in 2.25 us at the slow corner again.
+   * - follower on VBR
+     - With the filter on VBR, a plain diode, the sink gate's share of the filter charge at READ took
+       microseconds to return, well past the sample.
+     - The sink gate stays on the filter and READ switches the sink's drain instead. The gate's
+       channel charge then lifted the filter by 8 mV at READ; a device of a third of the sink's gate
+       area, driven by READB, cancels it to under 0.2 mV.
+   * - comparator and reset driver
+     - In a frame at 19.5 clocks a reset, every interval after the first ran 19 clocks, not 20. A
+       forced reset left NODE 12 mV higher than a self-reset: the preamplifier's common source
+       recovers for microseconds after a compare, through the input pair alone, and its state at the
+       release coupled into NODE through the input device. The first interval therefore carried more
+       charge than the rest, and the threshold charge, taken after a forced reset, put mid-bin
+       currents on a bin edge.
+     - Once the integration has stopped, the comparator clamps the pair's common source and both
+       drains to INN until the reset switch opens, and the reset driver releases the switch on a
+       slower edge, about 5 ns after the preamplifier has restored. Forced and self-resets now start
+       NODE within about 1 mV of each other at the three corners. The threshold charge and the
+       readout calibration are taken over an interval that starts at a self-reset, as all of a
+       frame's intervals but the first do.
+   * - comparator
+     - A first clamp of the common source alone, a PMOS pair with its n-well on VDD, was too weak at
+       the slow corner (source 0.4 V below INN). Made stronger, it took the tail current from INN
+       during a forced reset's compare, so the pair carried none and the window ran to the half
+       clock.
+     - The clamp's n-well is on INN, and a series device keeps it open while the tail integrates.
+   * - estimate
+     - The READ step of 5 to 10 mV sat in every residue whose last reset came before READ, against a
+       half-bin of about 3 mV at k = 40 and 20 clocks of residue.
+     - A fourth calibration run, at the first run's current with READ rising 20.5 clocks into its
+       interval, gives the step as charge through the same table; the estimate subtracts it from the
+       residue of every frame whose last reset came before READ.
+   * - continuous integration
+     - The CI script accepted only a verdict line of exactly "SIGNOFF OPEN", but the line goes on with
+       the design's name and the checks, so an open sign-off failed CI.
+     - The script accepts a verdict line that starts with "SIGNOFF PASS" or "SIGNOFF OPEN", and fails
+       on the command's exit status as well.

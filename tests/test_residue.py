@@ -20,11 +20,17 @@ def column(current, release, times):
     return [TOP - max(0.0, current * (time - release - LAG)) / CAPACITANCE for time in times]
 
 
-def run(current, release):
+def run(current, release, step=0.0, read_time=None):
+    """A calibration run; with a step, the column falls by step/CAPACITANCE more from read_time on."""
     times = [release + index * 5e-9 for index in range(20000)]
     volts = column(current, release, times)
+    if read_time is not None:
+        volts = [volt - (step / CAPACITANCE if time > read_time + LAG else 0.0) for time, volt in zip(times, volts)]
     return {"times": times, "volts": volts, "current": current, "release": release,
-            "settled": release + 0.2e-6, "decision": times[-1]}
+            "settled": release + 0.2e-6, "decision": times[-1], "read_time": read_time}
+
+
+STEP = 0.2e-15
 
 
 def test_column_lag_and_table_recover_charge():
@@ -89,23 +95,66 @@ def test_lookup_interpolates_and_refuses_outside():
         residue.lookup(table, 0.9)
 
 
-def write_run(folder, frames_text):
+def write_run(folder, frames_text, step=STEP):
     first, second, third = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6), run(5e-9, 8.01e-6)
-    for tag, data in (("a", first), ("b", second), ("c", third)):
+    fourth = run(0.4e-9, 6.02e-6, step, 26.52e-6)
+    fourth["decision"] = 46.02e-6
+    for tag, data in (("a", first), ("b", second), ("c", third), ("d", fourth)):
         (folder / f"readout_{tag}.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(data["times"], data["volts"])))
-    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30}
-    for tag, data, bottom in (("a", first, 0.6), ("b", second, 0.6), ("c", third, 0.4)):
+    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "read_d": 26.52e-6}
+    for tag, data, bottom in (("a", first, 0.6), ("b", second, 0.6), ("c", third, 0.4), ("d", fourth, 0.6)):
         lines |= {f"{name}_{tag}": data[name] for name in ("current", "release", "settled", "decision")}
         lines |= {f"top_{tag}": 0.845, f"bottom_{tag}": bottom}
     (folder / "calibration.txt").write_text("".join(f"{name} {value}\n" for name, value in lines.items()))
     (folder / "frames.txt").write_text(frames_text)
 
 
-def frame_line(current, k, n, tint):
+def frame_line(current, k, n, tint, step=STEP):
+    """A frame whose READ rises 3.5 clocks before tint; the step lowers the residue when READ follows the last reset."""
     t_last = n * k
+    read = tint - 3.5
     clocks = tint - t_last - 0.03 - (LAG + 20e-9) / TCLK
-    level = TOP - current * clocks * TCLK / CAPACITANCE
-    return f"frame k {k} tint {tint} n {n} tlast {t_last} residue {level:.9f} lead 20e-9 current {current}\n"
+    level = TOP - (current * clocks * TCLK + (step if read > t_last else 0.0)) / CAPACITANCE
+    return f"frame k {k} tint {tint} n {n} tlast {t_last} read {read} residue {level:.9f} lead 20e-9 current {current}\n"
+
+
+def test_read_step_known_value_and_sign():
+    steady = run(0.4e-9, 6.02e-6)
+    table = residue.readout_table(steady, LAG, [0.845 - 0.004 * index for index in range(110)])
+    for step in (STEP, -STEP, 2 * STEP):
+        stepped = run(0.4e-9, 6.02e-6, step, 26.52e-6)
+        stepped["decision"] = 46.02e-6
+        assert residue.read_step(table, steady, stepped, TCLK, 20e-9) == pytest.approx(step, rel=1e-3)
+
+
+def test_read_step_needs_two_edges_after_read():
+    steady = run(0.4e-9, 6.02e-6)
+    table = residue.readout_table(steady, LAG, [0.845 - 0.004 * index for index in range(110)])
+    stepped = run(0.4e-9, 6.02e-6, STEP, 26.52e-6)
+    stepped["decision"] = 28.8e-6
+    with pytest.raises(residue.MeasurementError, match="fewer than two"):
+        residue.read_step(table, steady, stepped, TCLK, 20e-9)
+
+
+def test_evaluate_corrects_the_step_only_after_the_last_reset(tmp_path):
+    qthr = 0.4 * CAPACITANCE
+    current = qthr / (9.5 * TCLK)
+    # READ after the last reset (30 < 31.5), then READ before it (38.5 < 40)
+    write_run(tmp_path, frame_line(current, 10, 3, 35) + frame_line(current, 10, 4, 42))
+    figures = dict(residue.evaluate(tmp_path))
+    assert figures["read_step_fc"] == pytest.approx(STEP * 1e15, rel=1e-3)
+    assert figures["estimate_error_pct_k10_t35"] == pytest.approx(0, abs=0.05)
+    assert figures["estimate_error_pct_k10_t42"] == pytest.approx(0, abs=0.05)
+
+
+def test_evaluate_catches_an_uncorrected_step(tmp_path):
+    qthr = 0.4 * CAPACITANCE
+    current = qthr / (9.5 * TCLK)
+    # the frames carry a step that the calibration run does not show
+    write_run(tmp_path, frame_line(current, 10, 3, 35, step=4 * STEP), step=0.0)
+    figures = dict(residue.evaluate(tmp_path))
+    assert figures["read_step_fc"] == pytest.approx(0, abs=1e-6)
+    assert figures["estimate_error_pct_k10_t35"] > 2
 
 
 def test_evaluate_whole_run(tmp_path):

@@ -7,7 +7,7 @@
 .include ../../circuits/bias_cell.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* timeline (us): 0-1 supply ramp; 10 sink gate onto VBN; 20 sink gate to VSS;
+* timeline (us): 0-1 supply ramp; 10 sink gate onto VBR; 20 sink gate to VSS;
 * 25 supply +50 mV; 35 back; 40 power-down; 60 measure power-down; 61 release; 75 end
 .param step=0.05
 .param zero_high=0
@@ -26,11 +26,11 @@ Xread_driver read_in VSS VSS logic logic read sky130_fd_sc_hd__inv_1
 Xread_inverter read VSS VSS logic logic read_bar sky130_fd_sc_hd__inv_1
 
 * device under test
-Xbias power_down vbn cell_supply VSS bias_cell
+Xbias power_down vbn vbr cell_supply VSS bias_cell
 
-* column sink: gate switched between VBN and VSS
-Xpass_n vbn read sink_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-Xpass_p vbn read_bar sink_gate supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+* column sink: gate switched between VBR and VSS; VBN should not see it
+Xpass_n vbr read sink_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+Xpass_p vbr read_bar sink_gate supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 Xsink_off sink_gate read_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 Xsink sink_drain sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 Xsink_load supply sink_drain VSS sky130_fd_pr__res_high_po w=0.35 l=3
@@ -72,7 +72,7 @@ end
 alterparam zero_high=0
 reset
 echo "bias_cell: transient, 75 us"
-save v(vbn) v(power_down) i(vprobe) @m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id] @m.xbias.xidle_pull_lower.msky130_fd_pr__pfet_01v8_hvt[id]
+save v(vbn) v(vbr) v(power_down) i(vprobe) @m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id] @m.xbias.xidle_pull_lower.msky130_fd_pr__pfet_01v8_hvt[id]
 tran 2n 75u 0 5n
 let iref_t = @m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id]
 let start_t = @m.xbias.xidle_pull_lower.msky130_fd_pr__pfet_01v8_hvt[id]
@@ -82,10 +82,11 @@ meas tran startup_branch avg start_t from=9u to=9.9u
 meas tran vbn_before avg v(vbn) from=9u to=9.9u
 let ramp_error = abs(iref_t - iref) - 0.05*iref
 meas tran ramp_settle when ramp_error=0 fall=last from=0 to=9.9u
-echo "bias_cell: sink gate switched onto VBN"
-meas tran vbn_final avg v(vbn) from=19u to=19.9u
-let vbn_error = abs(v(vbn) - vbn_final) - 0.01*vbn_final
-meas tran vbn_settle when vbn_error=0 fall=last from=10u to=19.9u
+echo "bias_cell: sink gate switched onto VBR"
+meas tran vbr_final avg v(vbr) from=19u to=19.9u
+let vbr_error = abs(v(vbr) - vbr_final) - 0.01*vbr_final
+meas tran vbr_settle when vbr_error=0 fall=last from=10u to=19.9u
+meas tran vbr_dip min v(vbr) from=10u to=11u
 meas tran vbn_dip min v(vbn) from=10u to=11u
 echo "bias_cell: supply step"
 meas tran iref_low avg iref_t from=24u to=24.9u
@@ -106,8 +107,9 @@ let startup_branch_na = startup_branch*1e9
 let ramp_settle_us = ramp_settle*1e6
 let release_settle_us = (release_settle - 61.001e-6)*1e6
 let vbn_mv = vbn_before*1e3
-let vbn_recovery_us = (vbn_settle - 10.001e-6)*1e6
-let vbn_dip_mv = (vbn_final - vbn_dip)*1e3
+let vbr_recovery_us = (vbr_settle - 10.001e-6)*1e6
+let vbr_dip_mv = (vbr_final - vbr_dip)*1e3
+let vbn_dip_mv = (vbn_before - vbn_dip)*1e3
 let iref_supply_pct = 100*(iref_high - iref_low)/iref_low
 let vbn_supply_mv = (vbn_high - vbn_low)*1e3
 let powerdown_current_na = powerdown_current*1e9
@@ -120,7 +122,8 @@ if iref > 50e-9 & iref_release > 50e-9
   print vbn_mv
   print ramp_settle_us
   print release_settle_us
-  print vbn_recovery_us
+  print vbr_recovery_us
+  print vbr_dip_mv
   print vbn_dip_mv
   print iref_supply_pct
   print vbn_supply_mv

@@ -20,7 +20,8 @@ RCAS RESET vcas 1k
 CCAS vcas 0 1p
 XDRIVE_CMP CLOCK_N 0 0 DRIVE DRIVE cmp sky130_fd_sc_hd__inv_1
 XDRIVE_CMPB CLOCK_P 0 0 DRIVE DRIVE cmpb sky130_fd_sc_hd__inv_1
-XDUT INP inn cmp cmpb vcas FIRE DEC ready SUPPLY 0 comparator
+* source clamp held open: no reset switch in this bench
+XDUT INP inn cmp cmpb vcas FIRE DEC ready SUPPLY 0 SUPPLY 0 comparator
 XLOAD_READY ready 0 0 LOAD LOAD ready_load sky130_fd_sc_hd__inv_1
 XLOAD_FIRE FIRE 0 0 LOAD LOAD fire_load sky130_fd_sc_hd__inv_1
 XLOAD_DEC DEC 0 0 LOAD LOAD dec_load sky130_fd_sc_hd__buf_1

@@ -2,8 +2,10 @@
 
 * Clock edges rise at whole microseconds. EN is taken high first at edge e0+1, which is frame index 1,
 * and taken low again at edge e0+tint, which closes the frame. READ and the sample switch close
-* 3.5 clocks before the closing edge (at 0.3 us with readfirst=1), and the switch opens 20 ns before it.
-.param tread={(1-readfirst)*(e0+tint-3.5)*tclk + readfirst*0.3u}
+* 3.5 clocks before the closing edge (readshift clocks earlier still, or at 0.3 us with readfirst=1),
+* and the switch opens 20 ns before it.
+.param readshift=0
+.param tread={(1-readfirst)*(e0+tint-3.5-readshift)*tclk + readfirst*0.3u}
 .param topen={(e0+tint)*tclk-20n}
 .param ripple=0 ripplephase=0 tpd=1 tpdoff=2
 * supply ramp, with a square ripple whose rising edge comes at ripplephase after each clock edge

@@ -119,6 +119,40 @@ def lookup(table, level):
     raise MeasurementError(f"column level {level:.4f} V not found in the calibration")
 
 
+def read_step(table, steady, stepped, tclk, lead):
+    """Charge that turning the column sink on takes from the node, from two runs at one current.
+
+    steady has READ high from the start; stepped has READ rising at read_time, well inside its interval.
+    Both are read at the frames' sample phase, lead before each clock edge from 1.5 clocks after READ to
+    the clock before the decision, and the charge the table gives the stepped run, less that of the
+    steady run at the same time after its release, is the step. The median over those edges is kept.
+    """
+    differences = []
+    first = math.ceil((stepped["read_time"] - stepped["release"]) / tclk + 1.5)
+    last = math.floor((stepped["decision"] - stepped["release"]) / tclk) - 1
+    for edge in range(first, last + 1):
+        offset = edge * tclk - lead
+        levels = [volt_at(run["times"], run["volts"], run["release"] + offset) for run in (stepped, steady)]
+        differences.append(lookup(table, levels[0])[0] - lookup(table, levels[1])[0])
+    if len(differences) < 2:
+        raise MeasurementError(f"the READ step run holds {len(differences)} clock edges after READ settles, fewer than two")
+    differences.sort()
+    middle = len(differences) // 2
+    return differences[middle] if len(differences) % 2 else (differences[middle - 1] + differences[middle]) / 2
+
+
+def volt_at(times, volts, time):
+    """The trace at a time, interpolated; a time outside the trace is an error."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasurementError(f"time {time:.4e} s lies outside the trace, {times[0]:.4e} to {times[-1]:.4e} s")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            share = 0 if span == 0 else (time - times[index - 1]) / span
+            return volts[index - 1] + share * (volts[index] - volts[index - 1])
+    return volts[-1]
+
+
 def estimate(charge, lag, tint, t_last, delay, sample_lead, tclk):
     """Photocurrent from the residue: charge over (tint - t_last - d') clocks."""
     dead = delay + (lag + sample_lead) / tclk
@@ -151,12 +185,12 @@ def evaluate(folder):
     """Figures of one run, as (name, value) pairs, the least margin last."""
     folder = Path(folder)
     calibration = read_values(folder / "calibration.txt")
-    needed = ["qthr", "delay", "tclk", "levels"] + [f"{name}_{tag}" for tag in "abc"
-                                                 for name in ("current", "release", "settled", "decision", "top", "bottom")]
+    needed = ["qthr", "delay", "tclk", "levels", "read_d"] + [f"{name}_{tag}" for tag in "abcd"
+                                                           for name in ("current", "release", "settled", "decision", "top", "bottom")]
     if missing := [name for name in needed if name not in calibration]:
         raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
     runs = []
-    for tag in ("a", "b", "c"):
+    for tag in ("a", "b", "c", "d"):
         times, volts = read_trace(folder / f"readout_{tag}.txt")
         runs.append({"times": times, "volts": volts, "current": calibration[f"current_{tag}"],
                      "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
@@ -178,13 +212,21 @@ def evaluate(folder):
     table = readout_table(runs[0], lag, span(calibration["top_a"], calibration["bottom_a"]))
     below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
     table += readout_table(runs[2], lag, below)
-    figures, margins = [], []
-    for frame in read_frames(folder / "frames.txt"):
-        for name in ("k", "tint", "n", "tlast", "residue", "lead", "current"):
+
+    # READ step, taken from the residue of frames whose last reset came before READ
+    frames = read_frames(folder / "frames.txt")
+    for frame in frames:
+        for name in ("k", "tint", "n", "tlast", "read", "residue", "lead", "current"):
             if name not in frame:
                 raise MeasurementError(f"a frame lacks {name}")
+    runs[3]["read_time"] = calibration["read_d"]
+    step = read_step(table, runs[0], runs[3], calibration["tclk"], frames[0]["lead"])
+    figures, margins = [("read_step_fc", step * 1e15)], []
+    for frame in frames:
         n, t_last = round(frame["n"]), round(frame["tlast"])
         charge, lag = lookup(table, frame["residue"])
+        if frame["read"] > t_last:
+            charge -= step
         value = estimate(charge, lag, frame["tint"], t_last, calibration["delay"], frame["lead"], calibration["tclk"])
         low, high = bound(calibration["qthr"], n, t_last, frame["tint"], calibration["tclk"])
         margin = margin_pct(value, low, high)
