@@ -28,6 +28,9 @@ set iguess = 0.7e-9
 set kset = ( 10 10 10 10 40 40 40 )
 set tintset = ( 31 35 39 30 41 60 79 )
 .include lib/frames.control
+
+* READ step left after compensation
+.include lib/read_step.control
 rusage time
 .endc
 .end

@@ -36,9 +36,12 @@ part. No limit of the specification was eased.
        READ, which moves a k = 40 frame out of its bound.
      - serious
      - The step is measured at each corner and kept under 1 mV.
-     - estimate and frame benches, with frames whose last reset falls before and after READ rises; both
-       print the step as read_step_mv. It is about 4 mV at the typical corner, above the 1 mV of the
-       fix, and stands in the pending list.
+     - estimate and frame benches, with frames whose last reset falls before and after READ rises. A
+       PMOS overlap on NODE that READ swings to VRST gives back the charge of the follower's channel;
+       design runs at three node levels put the remaining step between -1.1 and +1.3 mV over the
+       corners. The benches measure what remains as charge (read_step_fc, from a calibration run
+       with READ rising inside an interval), and the estimate subtracts it from every residue whose
+       last reset came before READ. The step above 1 mV at two corners stands in the pending list.
    * - R4
      - Cap-high MIM and the preamplifier input in its on state put the node at 45 to 52 fF at the slow
        corner, so the read noise reached 122 to 135 e-.
@@ -90,8 +93,10 @@ part. No limit of the specification was eased.
      - moderate
      - The reset is started by the decision, and the window ends a fixed hold time after the
        comparator reports that it has resolved.
-     - threshold bench prints the decision time; the comparator's block bench gives 26.5 ns at 1 mV at
-       the slow corner.
+     - threshold bench prints the decision time, 18.6 to 23.6 ns over 40 seeds at the typical corner.
+       At the slow corner, with the node walking 0.9 mV a clock, a design run of the threshold bench
+       gives 31.5 ns since the pair's source is clamped between compares, over the plan's 30 ns; it
+       stands in the pending list.
 
 Cases of a second review
 ------------------------
@@ -124,6 +129,8 @@ Cases of a second review
        correction of the residue can undo.
      - serious
      - The step must stay under 1 mV at every corner, with no correction.
-     - Still open: the step is measured (read_step_mv, about 4 mV at the typical corner after the
-       follower was shrunk from 22 mV), but it is above 1 mV, and a frame with the node just above
-       VTHR at READ is not yet in the estimate bench. Both stand in the pending list.
+     - Still open: the step is compensated, from 6 to 9 mV down to between -1.1 and +1.3 mV over
+       the corners in design runs, which is still above 1 mV at the slow and fast corners, and a frame
+       with the node just above VTHR at READ is not yet in the estimate bench. Both stand in the
+       pending list. The frame bench's k = 40 frame, whose node lies about 5 mV above VTHR at the
+       clock after READ, no longer resets early.

@@ -102,3 +102,21 @@ Each entry is a failure met while designing the channel, with its cause and the 
        the design's name and the checks, so an open sign-off failed CI.
      - The script accepts a verdict line that starts with "SIGNOFF PASS" or "SIGNOFF OPEN", and fails
        on the command's exit status as well.
+   * - follower
+     - In the frame at k = 40, the node sat about 5 mV above VTHR at the clock after READ, and the READ
+       step of 6 to 9 mV reset it one clock before the closing edge. The residue correction can't undo
+       that reset: n rose by one and the estimate left its bound by 158 % of its width.
+     - A PMOS overlap on NODE, whose source and drain READ swings from VSS to VRST, gives back the
+       charge that the follower's channel takes. Design runs at three node levels (not a bench) put
+       the remaining step between -1.1 and +1.3 mV over the three corners.
+   * - comparator
+     - The first clock after a reset read 5.5 mV above the line of the later clocks: the pair's common
+       source, left low by the compare, recovered through the pair during the whole next clock and
+       lifted NODE through the input device. One-clock residues then read 14 % low.
+     - The common source is clamped to INN whenever the tail is off. The first clock now lies within
+       about 1 mV of the line at the typical corner; the pair carries a few nA from VDD into INN.
+   * - counter co-simulation
+     - A bench run from a copy of the project without build/cosim read n = 0 in every frame: d_cosim
+       reports the missing library and goes on with its outputs at zero.
+     - The count, estimate and frame benches check, after the threshold charge, that the counter
+       counted its two decisions, and print an error otherwise.

@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # run the frame bench at the typical corner
-echo "demo: six frames of 80 clocks at the typical corner, transistors and the counter in d_cosim (about 15 minutes)"
+echo "demo: six frames of 80 clocks at the typical corner, transistors and the counter in d_cosim (about 30 minutes)"
 signoff sim signoff/ricora.toml frame --corner tt | tee build/demo.log
 
 # tabulate each frame

@@ -11,6 +11,12 @@ The node sees the shared supply only through cascodes and long channels: the res
 on the reset reference, the preamplifier's input pair is cascoded from the reset reference, and the
 column sink's gate is referred to ground by the bias cell.
 
+Every reset leaves the node at the same level: the comparator clamps its pair's common source to VTHR
+whenever it is idle, and the drains as well while the node is held, so a forced reset (EN low) and a
+self-reset release the node within about 2 mV of each other. Turning the column sink on at READ would
+take 6 to 9 mV from the node through the follower's channel; a PMOS overlap that READ swings to VRST
+gives that charge back, and the estimate subtracts what remains, measured at each corner.
+
 ```
                  VRST          VTHR
                   |              |
@@ -22,35 +28,40 @@ column sink's gate is referred to ground by the bias cell.
               |                  +-----------+            |
               +-- follower --> COL (column line)          v
                      ^                       CLK, EN, PD -> phase_gen --> CMP, CMPB, ENL
-                     | VBN                                     ^
-                 bias_cell <-- PD                              | VBN
+                     | VBR                                     ^
+                 bias_cell <-- PD  ----------------------------+ VBN
 ```
 
 ## Results
 
 Every figure below comes from the transistor-level schematics (no layout yet) in ngspice 45 with the
-kit's models, from the whole sign-off run `signoff run signoff/ricora.toml` on this design, except the
-power and threshold rows, which come from `signoff sim signoff/ricora.toml BENCH --corner tt` after
-their benches were mended. Rows that are not met stand in signoff/pending with their figures.
+kit's models, from the whole sign-off run `signoff run signoff/ricora.toml` on the circuits of this
+commit. Rows that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Figure (tt / slow / fast) | Status |
 |---|---|---|---|
 | count_k4 | at most 1 count | 0 / 0 / 0 | met |
 | count_k40 | at most 1 count | 0 / 0 / 0 | met |
-| estimate | at least 0 % of bound | -161 / -5534 / -1567 % | not met: READ step |
-| frame | at least 0 % of bound, tt | -103 % | not met: READ step |
-| threshold_sigma | at most 8 mV, 40 seeds at tt | 10.8 mV | not met |
-| read_noise | at most 120 e- at 85 C | 86.8 / 97.6 / 77.7 e- (.noise estimate) | met |
-| ripple | at most 2 mV | 1.28 / 2.15 / 0.40 mV | not met at slow |
-| power | at most 1.8 uW, tt | 0.86 uW | met |
-| powerdown | at most 50 nA, fast | 10.7 nA | met |
-| startup | at most 5 us | 5.25 / 6.25 / 4.25 us | not met |
+| estimate | at least 0 % of bound | -96 / -132 / -100 % | not met: the one-clock residue at k = 40 |
+| frame | at least 0 % of bound, tt | 31 % | met |
+| threshold_sigma | at most 8 mV, 40 seeds at tt | 6.0 mV | met |
+| read_noise | at most 120 e- at 85 C | 84.3 / 93.0 / 76.6 e- (.noise estimate) | met |
+| ripple | at most 2 mV | 0.26 / 0.34 / 0.07 mV | met (schematic; the extracted row comes with the drawn core) |
+| power | at most 1.8 uW, tt | 1.07 uW | met |
+| powerdown | at most 50 nA, fast | 11.8 nA | met |
+| startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
+| wakeup (stretch) | at most 5 clocks | 2 / 2 / 2 | met |
 | model rows, flow rows | | not built yet | pending |
 
 The noise of a clocked circuit can't be simulated in ngspice's transient, so the read noise is an
 estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
-13.5 fC at tt, 16.0 fC at slow and 11.4 fC at fast.
+12.9 fC at tt, 14.9 fC at slow and 11.1 fC at fast; the node is 31.9, 37.0 and 27.3 fF with the
+comparator idle (noise bench).
+
+In the estimate bench every frame at k = 10 and every k = 40 frame with a residue of 20 clocks or more
+lies 11 to 48 % inside its bound; only the frame that ends one clock after its last reset at k = 40
+misses, reading 3.7 to 4.6 % low against half a bin of 1.3 % (0.13 mV of a 10 mV residue).
 
 ## Commands
 
@@ -59,11 +70,11 @@ Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs six frames of 80 clocks at the typical corner and prints n, t_last, the sampled residue, the estimate and its bound for each (about 15 minutes) |
+| `make demo` | runs six frames of 80 clocks at the typical corner and prints n, t_last, the sampled residue, the estimate and its bound for each (about 30 minutes) |
 | `make test` | builds the counter's co-simulation library and runs the measurement and logic tests |
 
-`make signoff` runs `signoff run signoff/ricora.toml`, every bench at every corner, which takes about
-40 minutes on 8 cores.
+`make signoff` runs `signoff run signoff/ricora.toml`, every bench at every corner and the planted
+faults, which takes about 70 minutes on 8 cores.
 
 ## Layout of the project
 
