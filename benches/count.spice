@@ -19,7 +19,6 @@ save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(over)
 set edge0 = 6
 set iguess = 0.7e-9
 .include lib/threshold_charge.control
-.include lib/counter_check.control
 
 * 200 clocks at 3.5 and 39.5 clocks a reset
 alterparam tint = 201

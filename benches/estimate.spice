@@ -19,7 +19,6 @@ save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col)
 set edge0 = 6
 set iguess = 0.7e-9
 .include lib/threshold_charge.control
-.include lib/counter_check.control
 
 * column level against charge and lag
 .include lib/readout_calibration.control

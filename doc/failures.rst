@@ -118,5 +118,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
    * - counter co-simulation
      - A bench run from a copy of the project without build/cosim read n = 0 in every frame: d_cosim
        reports the missing library and goes on with its outputs at zero.
-     - The count, estimate and frame benches check, after the threshold charge, that the counter
-       counted its two decisions, and print an error otherwise.
+     - Sign-off reports d_cosim's load failure as an ngspice error and gives the row no value, so the
+       frames are not judged. A check in the benches that the counter had counted two decisions was
+       tried and taken out again: it also voided the runs of the planted fault that keeps DEC from the
+       counter, which must fail the count row instead.
