@@ -74,6 +74,13 @@ def falling_crossing(times, volts, level, start, stop):
     raise MeasurementError(f"the trace never falls through {level:.4f} V between {start:.3e} and {stop:.3e} s")
 
 
+def median(values):
+    """The middle value, or the mean of the middle two."""
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
 def column_lag(first, second, levels):
     """The column's lag behind the node, from two currents over the levels that both runs reach.
 
@@ -93,9 +100,7 @@ def column_lag(first, second, levels):
         lags.append(elapsed[0] - charge / first["current"])
     if not lags:
         raise MeasurementError("no column level is common to both calibration runs")
-    lags.sort()
-    middle = len(lags) // 2
-    return lags[middle] if len(lags) % 2 else (lags[middle - 1] + lags[middle]) / 2
+    return median(lags)
 
 
 def readout_table(run, lag, levels):
@@ -136,9 +141,7 @@ def read_step(table, steady, stepped, tclk, lead):
         differences.append(lookup(table, levels[0])[0] - lookup(table, levels[1])[0])
     if len(differences) < 2:
         raise MeasurementError(f"the READ step run holds {len(differences)} clock edges after READ settles, fewer than two")
-    differences.sort()
-    middle = len(differences) // 2
-    return differences[middle] if len(differences) % 2 else (differences[middle - 1] + differences[middle]) / 2
+    return median(differences)
 
 
 def volt_at(times, volts, time):
