@@ -20,8 +20,8 @@ VRESET RESET_N 0 0
 IPH NODE 0 dc 0 ac 1
 
 * measurement only: the follower current, from a copy of the column sink at the same gate and drain voltages
-BSINKGATE SINKCOPYGATE 0 V = v(xdut.xcore.xread.filter)
-BCOLUMN COLUMNCOPY 0 V = v(xdut.xcore.xread.sinkdrain)
+BSINKGATE SINKCOPYGATE 0 V = v(xdut.xsink.filter)
+BCOLUMN COLUMNCOPY 0 V = v(xdut.xsink.sinkdrain)
 XSINKCOPY SINKCOPY SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 VSINKCOPY COLUMNCOPY SINKCOPY 0
 

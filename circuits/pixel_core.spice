@@ -1,6 +1,6 @@
 * Pixel core
 
-.subckt pixel_core NODE VRST VTHR CMP CMPB ENL PD READ VBR COL DEC READY VDD VSS
+.subckt pixel_core NODE VRST VTHR CMP CMPB ENL PD READ COL DEC READY VDD VSS
 * node and reset switch
 XNODE NODE RSTB VRST VSS pixel_node
 * comparator, cascodes on VRST
@@ -8,7 +8,7 @@ XCOMP NODE VTHR CMP CMPB VRST FIRE DEC READY RSTB PD VDD VSS comparator
 * reset switch driver
 XDRIVE FIRE CMP ENL PD RSTB VDD VSS reset_driver
 * residue readout
-XREAD NODE COL READ VBR VRST VDD VSS follower
+XREAD NODE COL READ VRST VDD VSS follower
 C1 FIRE VSS 1f $ estimated wire load
 C2 DEC VSS 2f $ estimated wire load
 .ends pixel_core
