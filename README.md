@@ -50,6 +50,7 @@ commit. Rows that are not met stand in signoff/pending with their figures.
 | power | at most 1.8 uW, tt | 1.07 uW | met |
 | powerdown | at most 50 nA, fast | 11.8 nA | met |
 | startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
+| bias_stability | at least 45 degrees | 59.9 / 60.3 / 70.0 degrees | met (from `signoff sim signoff/ricora.toml bias_loop --corner CORNER`) |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
 | wakeup (stretch) | at most 5 clocks | 2 / 2 / 2 | met |
 | model rows, flow rows | | not built yet | pending |
