@@ -122,3 +122,17 @@ Each entry is a failure met while designing the channel, with its cause and the 
        frames are not judged. A check in the benches that the counter had counted two decisions was
        tried and taken out again: it also voided the runs of the planted fault that keeps DEC from the
        counter, which must fail the count row instead.
+   * - bias_loop bench
+     - The first break read 49.5 degrees at the typical corner, where a double injection at the same gate
+       gives 59.9 and the supply step rings as for about 60. Its dummy load on stack had its drain and
+       source on copies of Xdrive's drain and source that followed them at AC, so the injected signal came
+       back into stack through the dummy's capacitances, a path around the break.
+     - The dummy's drain, source and bulk sit at DC copies that are grounded at AC. The break then reads
+       65.8 degrees and the double injection 59.9; the row takes the lesser of the two.
+   * - threshold bench at the crossings
+     - At the fast, hot crossing with high passives (node 43.4 fF) and at the typical, cold crossing with
+       1.98 V (node 38.7 fF) the bench gave no threshold: its slow walk, set for a node near 31 fF, moves
+       the node about 2.2 to 2.5 mV a clock and did not reach VTHR within the 48 us of the run.
+     - The crossings run a copy of the bench that walks to 80 us, otherwise the same deck (make crossings
+       builds it); the first decisions came at 71 and 50 us. The locked bench is unchanged, but on the
+       node of about 39 fF at the typical corner its walk may end before VTHR too.

@@ -73,6 +73,7 @@ Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
 |---|---|
 | `make demo` | runs six frames of 80 clocks at the typical corner and prints n, t_last, the sampled residue, the estimate and its bound for each (about 30 minutes) |
 | `make test` | builds the counter's co-simulation library and runs the measurement and logic tests |
+| `make crossings` | runs each block's shortest bench once at three crossings of the ranges, outside CI (about 20 CPU-minutes); doc/crossings.rst has the results |
 
 `make signoff` runs `signoff run signoff/ricora.toml`, every bench at every corner and the planted
 faults, which takes about 70 minutes on 8 cores.
