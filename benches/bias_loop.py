@@ -516,6 +516,9 @@ def main():
     progress(f"supply step of {STEP_VOLTS * 1e3:.0f} mV on the unbroken cell")
     run_ngspice(folder, "bias_loop_step", step_deck(header, netlist, "step_tran.txt", diode_model))
     rows = read_table(folder / "step_tran.txt", 2)
+    before = [row[1] for row in rows if STEP_TIME / 2 <= row[0] < STEP_TIME]
+    if not before or not CURRENT_LOW <= sum(before) / len(before) <= CURRENT_HIGH:
+        raise MeasurementError("the unbroken cell does not carry its reference current before the step")
     overshoot = overshoot_pct([row[0] for row in rows], [row[1] for row in rows], STEP_TIME + STEP_EDGE)
 
     # The row takes the lesser margin: the break's dummy load only approximates the gate in the cell.
