@@ -3,8 +3,9 @@
 
 The bias cell closes two loops of opposite sign, and both pass through the gate of Xdrive (net stack):
 a negative one through Xsense and a positive one through the supply mirror. This bench breaks that one
-gate in its own copy of $SIGNOFF_NETLIST, runs .op and .ac for the loop gain, and cross-checks the
-margin with a small supply step on the unbroken cell. Run by signoff once per corner.
+gate in its own copy of $SIGNOFF_NETLIST, runs .op and .ac for the loop gain through an inductor break
+and again by double injection at the same gate, and cross-checks the margin with a small supply step on
+the unbroken cell. The row takes the lesser of the two margins. Run by signoff once per corner.
 """
 
 import cmath

@@ -134,3 +134,33 @@ Cases of a second review
        with the node just above VTHR at READ is not yet in the estimate bench. Both stand in the
        pending list. The frame bench's k = 40 frame, whose node lies about 5 mV above VTHR at the
        clock after READ, no longer resets early.
+
+Cases of the review of the second phase
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - The bias cell is a Vgs-over-R reference whose sense, drive and mirror devices close a feedback loop,
+       and no row judged its stability.
+     - serious
+     - Locked row bias_stability, at least 45 degrees at every corner.
+     - bias_loop bench at every corner: 59.9, 60.3 and 70.0 degrees at tt, slow and fast on the
+       schematic; 58.5 to 64.2 degrees at the three crossings (doc/crossings.rst).
+   * - T10
+     - The loop's nodes are inside bias_cell, so a deck can't insert a break, and a break anywhere but
+       Xdrive's gate leaves the positive loop through the mirror closed.
+     - serious
+     - A command bench breaks Xdrive's gate in its own copy of the netlist and fails if the break did
+       not take; a supply step cross-checks.
+     - bias_loop bench: an inductor break with a dummy gate load and a double injection at the same gate,
+       the lesser margin judged; overshoot of the bias current after a 50 mV step (7 to 12 %);
+       tests/test_bias_loop.py for a missing cell or line, a loop still closed, positive feedback, no
+       crossing, and known two-pole margins.
