@@ -9,15 +9,15 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tclk=1u e0=6 tint=201 readfirst=0 ia=0.4n ib=0.4n tswitch=1
+.param tclk=1u e0=5 tint=201 readfirst=0 ia=0.4n ib=0.4n tswitch=1
 
 .control
 set num_threads=1
 save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(over)
 
 * threshold charge at this corner
-set edge0 = 6
-set iguess = 0.7e-9
+set edge0 = 5
+set qguess = 15.6e-15
 .include lib/threshold_charge.control
 
 * 200 clocks at 3.5 and 39.5 clocks a reset
@@ -29,9 +29,9 @@ foreach bin 3.5 39.5
   alterparam ia = $iphoto
   alterparam ib = $iphoto
   reset
-  tran 1n 208u 0 5n
-  meas tran nread find v(n_value) at=207.6u
-  meas tran overread find v(over) at=207.6u
+  tran 1n 207u 0 5n
+  meas tran nread find v(n_value) at=206.6u
+  meas tran overread find v(over) at=206.6u
   let counted = floor(nread + 0.5)
   let expected = floor(200/ceil($qthr/(($iphoto + $idark)*1e-6)))
   let error = abs(counted - expected)

@@ -9,27 +9,30 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tclk=1u e0=6 tint=200 readfirst=0 ia=0.4n ib=0.4n tswitch=1
+.param tclk=1u e0=5 tint=400 readfirst=0 ia=1n ib=1n tswitch=1
 
 .control
 set num_threads=1
 save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col) v(node)
 
-* threshold charge at this corner
-set edge0 = 6
-set iguess = 0.7e-9
+* threshold charge and readout calibration, one run
+set edge0 = 5
+set qguess = 15.6e-15
 .include lib/threshold_charge.control
-
-* column level against charge and lag
 .include lib/readout_calibration.control
+set simulated = "$calibrated"
 
-* frames at mid-bin currents, k = 0 for a frame with no reset
-set kset = ( 10 10 10 10 40 40 40 )
-set tintset = ( 31 35 39 30 41 60 79 )
+* frames at mid-bin currents ending 1, k/2 and k-1 clocks after the last reset, READ before and after
+* the last reset, and a k = 10 frame whose closing edge would decide. In the k = 40 frame closed at 41,
+* READ rises half a clock before the edge at which NODE lies about 5 mV above VTHR; a false reset
+* there would move t_last to 39 and the estimate out of its bound.
+set kset = ( 10 10 10 40 40 )
+set tintset = ( 31 39 30 41 79 )
+set readset = ( 0 31.5 0 38.5 56.5 )
+set alsoset = ( 0 35 0 0 60 )
 .include lib/frames.control
-
-* READ step left after compensation
-.include lib/read_step.control
+let simulated_us = $simulated*1e6 + 5*($edge0 + 0.6) + 31 + 39 + 30 + 41 + 79
+echo "simulated_us = $&simulated_us"
 rusage time
 .endc
 .end

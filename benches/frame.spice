@@ -9,24 +9,27 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param tclk=1u e0=6 tint=200 readfirst=0 ia=0.4n ib=0.4n tswitch=1
+.param tclk=1u e0=5 tint=400 readfirst=0 ia=1n ib=1n tswitch=1
 
 .control
 set num_threads=1
 save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col) v(node)
 
-* threshold charge at this corner
-set edge0 = 6
-set iguess = 0.7e-9
+* threshold charge and readout calibration, one run
+set edge0 = 5
+set qguess = 15.6e-15
 .include lib/threshold_charge.control
-
-* column level against charge and lag
 .include lib/readout_calibration.control
+set simulated = "$calibrated"
 
-* frames at mid-bin currents, k = 0 for a frame with no reset
+* frames of 50 clocks at mid-bin currents, k = 0 for a frame with no reset
 set kset = ( 4 6 10 20 40 0 )
-set tintset = ( 80 80 80 80 80 80 )
+set tintset = ( 50 50 50 50 50 50 )
+set readset = ( 0 0 0 0 0 0 )
+set alsoset = ( 0 0 0 0 0 0 )
 .include lib/frames.control
+let simulated_us = $simulated*1e6 + 6*($edge0 + 50.6)
+echo "simulated_us = $&simulated_us"
 rusage time
 .endc
 .end

@@ -7,8 +7,9 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 40 pA takes about 0.2 V from the node in 200 clocks, so no reset falls in the frame
-.param tclk=1u e0=6 tint=200 readfirst=0 ia=40p ib=40p tswitch=1
+* 270 pA takes about 0.2 V from the node in the 30 clocks of the frame, so no reset falls in it.
+* The shift does not grow with the frame, so 30 clocks show it.
+.param tclk=1u e0=5 tint=30 readfirst=0 ia=270p ib=270p tswitch=1
 
 .control
 set num_threads=1
@@ -18,13 +19,13 @@ save v(vdrive) v(col) v(xdut.xcore.rstb)
 alterparam ripple = 0
 alterparam ripplephase = 0
 reset
-tran 1n 206.2u 0 5n
+tran 1n 35.2u 0 5n
 let half = v(vdrive)[length(v(vdrive))-1]/2
-meas tran lowest min v(xdut.xcore.rstb) from=6.6u to=205.9u
+meas tran lowest min v(xdut.xcore.rstb) from=5.6u to=34.9u
 if lowest < half
   echo "Error: a reset fell inside the ripple frame"
 end
-meas tran residue find v(col) at=205.979u
+meas tran residue find v(col) at=34.979u
 set residue_quiet = "$&residue"
 echo "residue_quiet_v = $&residue"
 
@@ -32,13 +33,13 @@ echo "residue_quiet_v = $&residue"
 alterparam ripple = 0.05
 alterparam ripplephase = 0
 reset
-tran 1n 206.2u 0 5n
+tran 1n 35.2u 0 5n
 let half = v(vdrive)[length(v(vdrive))-1]/2
-meas tran lowest min v(xdut.xcore.rstb) from=6.6u to=205.9u
+meas tran lowest min v(xdut.xcore.rstb) from=5.6u to=34.9u
 if lowest < half
   echo "Error: a reset fell inside the ripple frame"
 end
-meas tran residue find v(col) at=205.979u
+meas tran residue find v(col) at=34.979u
 set residue_rising = "$&residue"
 echo "residue_rising_v = $&residue"
 
@@ -46,13 +47,13 @@ echo "residue_rising_v = $&residue"
 alterparam ripple = 0.05
 alterparam ripplephase = 500n
 reset
-tran 1n 206.2u 0 5n
+tran 1n 35.2u 0 5n
 let half = v(vdrive)[length(v(vdrive))-1]/2
-meas tran lowest min v(xdut.xcore.rstb) from=6.6u to=205.9u
+meas tran lowest min v(xdut.xcore.rstb) from=5.6u to=34.9u
 if lowest < half
   echo "Error: a reset fell inside the ripple frame"
 end
-meas tran residue find v(col) at=205.979u
+meas tran residue find v(col) at=34.979u
 set residue_falling = "$&residue"
 echo "residue_falling_v = $&residue"
 
@@ -66,6 +67,8 @@ end
 echo "shift_rising_mv = $&shift_rising"
 echo "shift_falling_mv = $&shift_falling"
 echo "residue_shift_mv = $&residue_shift_mv"
+let simulated_us = 3*35.2
+echo "simulated_us = $&simulated_us"
 rusage time
 .endc
 .end

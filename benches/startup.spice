@@ -19,8 +19,8 @@ set num_threads=1
 save i(vprobe) v(vdrive)
 set worst = 0
 
-* supply ramp with PD low, then PD release with CLK high and with CLK low
-foreach release 0 10.2 10.7
+* supply ramp with PD low, then PD release with CLK high and with CLK low, each followed for 9 us
+foreach release 0 4.2 4.7
   if $release = 0
     alterparam tpd = 1
     alterparam tpdoff = 2
@@ -29,22 +29,25 @@ foreach release 0 10.2 10.7
     let pdoff = $release*1e-6
     alterparam tpd = 0.2e-6
     alterparam tpdoff = $&pdoff
-    if $release < 10.5
+    if $release < 4.5
       set label = release_clock_high
     else
       set label = release_clock_low
     end
   end
+  let stop = ($release + 9)*1e-6
+  let last = stop - 0.05e-6
+  set stop = "$&stop"
   reset
-  tran 1n 25u 0 20n
-  meas tran final find i(vprobe) at=24.95u
+  tran 1n $stop 0 20n
+  meas tran final find i(vprobe) at=$&last
   let final_na = final*1e9
 
   * Sample just before each clock edge, away from the window's kick on VBN.
   * The current is settled by the sample after the last one outside 5%, so that sample bounds the time.
   let settle = 0
   let edge = 1
-  while edge < 25
+  while edge < $release + 9
     let sample = edge*1e-6 - 50e-9
     meas tran current find i(vprobe) at=$&sample
     if abs(current - final) gt 0.05*abs(final)
@@ -62,6 +65,8 @@ foreach release 0 10.2 10.7
   end
 end
 echo "settle_us = $worst"
+let simulated_us = 9 + 13.2 + 13.7
+echo "simulated_us = $&simulated_us"
 rusage time
 .endc
 .end

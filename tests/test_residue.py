@@ -96,15 +96,21 @@ def test_lookup_interpolates_and_refuses_outside():
 
 
 def write_run(folder, frames_text, step=STEP):
-    first, second, third = run(0.4e-9, 6.02e-6), run(1.6e-9, 7.03e-6), run(5e-9, 8.01e-6)
-    fourth = run(0.4e-9, 6.02e-6, step, 26.52e-6)
-    fourth["decision"] = 46.02e-6
-    for tag, data in (("a", first), ("b", second), ("c", third), ("d", fourth)):
-        (folder / f"readout_{tag}.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(data["times"], data["volts"])))
-    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "read_d": 26.52e-6}
-    for tag, data, bottom in (("a", first, 0.6), ("b", second, 0.6), ("c", third, 0.4), ("d", fourth, 0.6)):
-        lines |= {f"{name}_{tag}": data[name] for name in ("current", "release", "settled", "decision")}
-        lines |= {f"top_{tag}": 0.845, f"bottom_{tag}": bottom}
+    """The calibration as the deck writes it: four intervals one after another in one column trace."""
+    intervals = [(0.4e-9, 6.02e-6, 46.02e-6, 0.6), (1.6e-9, 46.06e-6, 56.06e-6, 0.6),
+                 (5e-9, 56.1e-6, 59.9e-6, 0.4), (0.4e-9, 59.94e-6, 82.44e-6, 0.6)]
+    read_time = 70.44e-6
+    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "read_d": read_time}
+    trace = []
+    for tag, (current, release, decision, bottom) in zip("abcd", intervals):
+        times = [release + index * 5e-9 for index in range(round((decision - release) / 5e-9) + 1)]
+        volts = column(current, release, times)
+        if tag == "d":
+            volts = [volt - (step / CAPACITANCE if time > read_time + LAG else 0.0) for time, volt in zip(times, volts)]
+        trace += zip(times, volts)
+        lines |= {f"current_{tag}": current, f"release_{tag}": release, f"settled_{tag}": release + 0.2e-6,
+                  f"decision_{tag}": decision, f"top_{tag}": 0.845, f"bottom_{tag}": bottom}
+    (folder / "readout.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in trace))
     (folder / "calibration.txt").write_text("".join(f"{name} {value}\n" for name, value in lines.items()))
     (folder / "frames.txt").write_text(frames_text)
 
@@ -178,7 +184,7 @@ def test_evaluate_catches_a_doubled_current(tmp_path):
 
 def test_evaluate_fails_on_a_missing_file(tmp_path):
     write_run(tmp_path, frame_line(1e-9, 10, 3, 35))
-    (tmp_path / "readout_b.txt").unlink()
+    (tmp_path / "readout.txt").unlink()
     with pytest.raises(residue.MeasurementError, match="missing"):
         residue.evaluate(tmp_path)
 

@@ -192,9 +192,10 @@ def evaluate(folder):
                                                            for name in ("current", "release", "settled", "decision", "top", "bottom")]
     if missing := [name for name in needed if name not in calibration]:
         raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
+    # one column trace holds the four calibration intervals, one after another
+    times, volts = read_trace(folder / "readout.txt")
     runs = []
     for tag in ("a", "b", "c", "d"):
-        times, volts = read_trace(folder / f"readout_{tag}.txt")
         runs.append({"times": times, "volts": volts, "current": calibration[f"current_{tag}"],
                      "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
                      "decision": calibration[f"decision_{tag}"]})
