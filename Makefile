@@ -8,6 +8,7 @@ SIGNOFF_CONFIG := signoff/ricora.toml
 all: cosim
 
 include mk/logic.mk
+include mk/layout.mk
 
 # short frame at the typical corner
 demo: cosim

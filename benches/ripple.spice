@@ -5,6 +5,10 @@
 .include lib/photodiode.spice
 .include ../circuits/pixel_core.spice
 .include ../circuits/ricora_channel.spice
+* blocks that stay schematic, for the drawn core's own configuration
+.include ../circuits/column_sink.spice
+.include ../circuits/phase_gen.spice
+.include ../circuits/bias_cell.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * 40 pA takes about 0.2 V from the node in 200 clocks, so no reset falls in the frame

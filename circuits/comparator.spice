@@ -123,14 +123,6 @@ XM_SR_QB_N2 hold_b_stack hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0
 XM_DEC_P DEC hold_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ drives about 5 fF
 XM_DEC_N DEC hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
 
-* Wire loads
-C_WIRE_OUT_P out_p VSS 1f $ estimated wire load
-C_WIRE_OUT_N out_n VSS 1f $ estimated wire load
-C_WIRE_SOURCE source VSS 1f $ estimated wire load
-C_WIRE_CLOCK latch_clock VSS 2f $ estimated wire load
-C_WIRE_ENABLE integrate VSS 1f $ estimated wire load
-C_WIRE_DETECT detect VSS 1f $ estimated wire load
-C_WIRE_RESTORE restore_b VSS 2f $ estimated wire load
 * READY once either side resolves
 XM_READY_P1 READY set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner
 XM_READY_P2 READY reset_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ L 0.25 for leakage at the fast corner

@@ -15,7 +15,4 @@ XM4 READB READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218
 * READ onto VRST
 XM5 READR READB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
 XM6 READR READB VRST VRST sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum; swings READR to VRST, so the compensation does not follow VDD
-C1 COL VSS 2f $ estimated wire load inside the core
-C2 READR VSS 1f $ estimated wire load
-C3 READB VSS 1f $ estimated wire load
 .ends follower

@@ -14,5 +14,4 @@ XM7 RSTB FIRE PULLA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 as=0.1218 ad=0.1218 p
 XM8 PULLA PD PULLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ stack member
 XM9 PULLB CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ parallel pair for CMP + ENLB
 XM10 PULLB ENLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1 $ parallel pair
-C1 RSTB VSS 1f $ estimated wire load
 .ends reset_driver

@@ -1,0 +1,570 @@
+# Pixel core layout
+#
+# Draws pixel_core (circuits/pixel_core.spice and its four children) in Magic from the kit's
+# device draw procedures, placed in rows and wired by coordinates: every device terminal runs
+# on metal1 into the channel beside its row, each net has one metal2 track in each channel it
+# touches, and a net in more than one channel rises on metal3 at the right-hand side.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel_core.tcl
+#
+# Writes build/layout/pixel_core.gds (device cells as .mag beside it). Run from the project root.
+
+# Device sizes
+# One line a device: name, kit model, w (um, in all), l (um), nf, then drain gate source body,
+# named as in pixel_core with the children's inner nets. nf must stay 1.
+set devices {
+    M_RESET          pfet_01v8_hvt 0.42 0.35 1  NODE RSTB VRST VRST
+    M_INPUT_P        nfet_01v8     2    0.5  1  drain_p NODE source VSS
+    M_INPUT_N        nfet_01v8     2    0.5  1  drain_n VTHR source VSS
+    M_REPLICA        nfet_01v8     2    0.5  1  drain_r VTHR source VSS
+    M_CASCODE_P      nfet_01v8_lvt 1    0.5  1  out_p VRST drain_p VSS
+    M_CASCODE_N      nfet_01v8_lvt 1    0.5  1  out_n VRST drain_n VSS
+    M_CASCODE_R      nfet_01v8_lvt 1    0.5  1  timer VRST drain_r VSS
+    M_PRECHARGE_R    pfet_01v8     0.42 0.25 1  timer restore_b VDD VDD
+    M_TAIL           nfet_01v8     0.42 0.5  1  tail integrate source VSS
+    M_CLAMP_SOURCE   pfet_01v8     1    0.25 1  source integrate clamp_idle VTHR
+    M_CLAMP_DRAIN_P  pfet_01v8     1    0.25 1  drain_p RSTB clamp_reset VTHR
+    M_CLAMP_DRAIN_N  pfet_01v8     1    0.25 1  drain_n RSTB clamp_reset VTHR
+    M_CLAMP_RESET    pfet_01v8     1    0.25 1  clamp_reset integrate clamp_idle VTHR
+    M_CLAMP_PD       pfet_01v8     1    0.25 1  clamp_idle PD VTHR VTHR
+    M_PRECHARGE_P    pfet_01v8     0.42 0.25 1  out_p restore_b VDD VDD
+    M_PRECHARGE_N    pfet_01v8     0.42 0.25 1  out_n restore_b VDD VDD
+    M_DETECT_ENABLE  pfet_01v8     1    0.25 1  detect_supply CMPB VDD VDD
+    M_DETECT_P       pfet_01v8     1    0.15 1  detect out_p detect_supply VDD
+    M_DETECT_N       pfet_01v8     1    0.15 1  detect out_n detect_supply VDD
+    M_DETECT_R       pfet_01v8     1    0.15 1  detect timer detect_supply VDD
+    M_DETECT_RESET   nfet_01v8     0.42 0.15 1  detect CMPB VSS VSS
+    M_CLOCK_NAND_P1  pfet_01v8     0.42 0.25 1  latch_clock_b CMP VDD VDD
+    M_CLOCK_NAND_P2  pfet_01v8     0.42 0.25 1  latch_clock_b detect VDD VDD
+    M_CLOCK_NAND_N1  nfet_01v8     0.42 0.15 1  latch_clock_b detect clock_stack VSS
+    M_CLOCK_NAND_N2  nfet_01v8     0.42 0.15 1  clock_stack CMP VSS VSS
+    M_CLOCK_INV_P    pfet_01v8     0.84 0.25 1  latch_clock latch_clock_b VDD VDD
+    M_CLOCK_INV_N    nfet_01v8     0.42 0.15 1  latch_clock latch_clock_b VSS VSS
+    M_ENABLE_NOR_P1  pfet_01v8     0.42 0.25 1  enable_stack CMPB VDD VDD
+    M_ENABLE_NOR_P2  pfet_01v8     0.42 0.25 1  integrate detect enable_stack VDD
+    M_ENABLE_NOR_N1  nfet_01v8     0.42 0.15 1  integrate CMPB VSS VSS
+    M_ENABLE_NOR_N2  nfet_01v8     0.42 0.15 1  integrate detect VSS VSS
+    M_LATCH_TAIL     nfet_01v8     1    0.15 1  latch_tail latch_clock VSS VSS
+    M_LATCH_INPUT_P  nfet_01v8_lvt 1    0.5  1  stack_p out_p latch_tail VSS
+    M_LATCH_INPUT_N  nfet_01v8_lvt 1    0.5  1  stack_n out_n latch_tail VSS
+    M_LATCH_NMOS_P   nfet_01v8     1.5  0.2  1  latch_p latch_n stack_p VSS
+    M_LATCH_NMOS_N   nfet_01v8     1.5  0.2  1  latch_n latch_p stack_n VSS
+    M_LATCH_PMOS_P   pfet_01v8     0.42 0.25 1  latch_p latch_n VDD VDD
+    M_LATCH_PMOS_N   pfet_01v8     0.42 0.25 1  latch_n latch_p VDD VDD
+    M_LATCH_RESET_P  pfet_01v8     0.42 0.25 1  latch_p latch_clock VDD VDD
+    M_LATCH_RESET_N  pfet_01v8     0.42 0.25 1  latch_n latch_clock VDD VDD
+    M_LATCH_RESET_SP pfet_01v8     0.42 0.25 1  stack_p latch_clock VDD VDD
+    M_LATCH_RESET_SN pfet_01v8     0.42 0.25 1  stack_n latch_clock VDD VDD
+    M_LOW_P_P        pfet_01v8     0.42 1    1  low_p latch_p VDD VDD
+    M_LOW_P_N        nfet_01v8     0.42 0.15 1  low_p latch_p VSS VSS
+    M_LOW_N_P        pfet_01v8     0.42 1    1  low_n latch_n VDD VDD
+    M_LOW_N_N        nfet_01v8     0.42 0.15 1  low_n latch_n VSS VSS
+    M_SET_P1         pfet_01v8     0.42 0.25 1  set_b low_p VDD VDD
+    M_SET_P2         pfet_01v8     0.42 0.25 1  set_b latch_n VDD VDD
+    M_SET_N1         nfet_01v8     0.42 0.15 1  set_b low_p set_stack VSS
+    M_SET_N2         nfet_01v8     0.42 0.15 1  set_stack latch_n VSS VSS
+    M_RESET_P1       pfet_01v8     0.42 0.25 1  reset_b low_n VDD VDD
+    M_RESET_P2       pfet_01v8     0.42 0.25 1  reset_b latch_p VDD VDD
+    M_RESET_N1       nfet_01v8     0.42 0.15 1  reset_b low_n reset_stack VSS
+    M_RESET_N2       nfet_01v8     0.42 0.15 1  reset_stack latch_p VSS VSS
+    M_FIRE_P         pfet_01v8     0.84 0.25 1  FIRE set_b VDD VDD
+    M_FIRE_N         nfet_01v8     0.42 0.15 1  FIRE set_b VSS VSS
+    M_FIRE_SENSE_P   pfet_01v8     0.42 0.25 1  fire_b FIRE VDD VDD
+    M_FIRE_SENSE_N   nfet_01v8     0.42 0.15 1  fire_b FIRE VSS VSS
+    M_RESTORE_P1     pfet_01v8     0.42 0.25 1  restore_b CMPB VDD VDD
+    M_RESTORE_P2     pfet_01v8     0.42 0.25 1  restore_b fire_b VDD VDD
+    M_RESTORE_N1     nfet_01v8     0.42 0.15 1  restore_b CMPB restore_stack VSS
+    M_RESTORE_N2     nfet_01v8     0.42 0.15 1  restore_stack fire_b VSS VSS
+    M_SR_Q_P1        pfet_01v8     0.42 0.25 1  hold set_b VDD VDD
+    M_SR_Q_P2        pfet_01v8     0.42 0.25 1  hold hold_b VDD VDD
+    M_SR_Q_N1        nfet_01v8     0.42 0.15 1  hold set_b hold_stack VSS
+    M_SR_Q_N2        nfet_01v8     0.42 0.15 1  hold_stack hold_b VSS VSS
+    M_SR_QB_P1       pfet_01v8     0.42 0.25 1  hold_b reset_b VDD VDD
+    M_SR_QB_P2       pfet_01v8     0.42 0.25 1  hold_b hold VDD VDD
+    M_SR_QB_N1       nfet_01v8     0.42 0.15 1  hold_b reset_b hold_b_stack VSS
+    M_SR_QB_N2       nfet_01v8     0.42 0.15 1  hold_b_stack hold VSS VSS
+    M_DEC_P          pfet_01v8     0.84 0.25 1  DEC hold_b VDD VDD
+    M_DEC_N          nfet_01v8     0.42 0.15 1  DEC hold_b VSS VSS
+    M_READY_P1       pfet_01v8     0.42 0.25 1  READY set_b VDD VDD
+    M_READY_P2       pfet_01v8     0.42 0.25 1  READY reset_b VDD VDD
+    M_READY_N1       nfet_01v8     0.42 0.15 1  READY set_b ready_stack VSS
+    M_READY_N2       nfet_01v8     0.42 0.15 1  ready_stack reset_b VSS VSS
+    M_DRIVE_1        nfet_01v8     0.42 0.15 1  ENLB ENL VSS VSS
+    M_DRIVE_2        pfet_01v8     0.42 0.35 1  ENLB ENL VDD VDD
+    M_DRIVE_3        nfet_01v8     0.42 0.15 1  RSTB PD VSS VSS
+    M_DRIVE_4        nfet_01v8     0.84 0.15 1  RSTB FIRE VSS VSS
+    M_DRIVE_5        nfet_01v8     0.84 0.15 1  RSTB CMP FORCE VSS
+    M_DRIVE_6        nfet_01v8     0.84 0.15 1  FORCE ENLB VSS VSS
+    M_DRIVE_7        pfet_01v8     0.42 6    1  RSTB FIRE PULLA VDD
+    M_DRIVE_8        pfet_01v8     0.84 0.35 1  PULLA PD PULLB VDD
+    M_DRIVE_9        pfet_01v8     0.84 0.35 1  PULLB CMP VDD VDD
+    M_DRIVE_10       pfet_01v8     0.84 0.35 1  PULLB ENLB VDD VDD
+    M_FOLLOW         nfet_01v8_lvt 0.42 0.5  1  VDD NODE COL VSS
+    M_COMPENSATE     pfet_01v8     0.95 0.15 1  READR NODE READR VRST
+    M_READ_INV_N     nfet_01v8     0.42 0.15 1  READB READ VSS VSS
+    M_READ_INV_P     pfet_01v8     0.42 0.35 1  READB READ VDD VDD
+    M_READR_N        nfet_01v8     0.42 0.15 1  READR READB VSS VSS
+    M_READR_P        pfet_01v8     0.42 0.35 1  READR READB VRST VRST
+}
+
+# MIM capacitors: name, w, l (um), top plate, bottom plate
+set capacitors {
+    C_NODE       3.5 3.5 NODE  VSS
+    C_COMPENSATE 1   1   NODE  tap
+    C_TIMER      1   1   timer VSS
+    C_OUT_P      1.8 1.8 out_p VSS
+    C_OUT_N      1.8 1.8 out_n VSS
+}
+
+# Tail resistors (res_high_po): name, w, l (um), ends; drawn as straight segments in series
+set resistors {
+    R_TAIL_UPPER 0.35 140 tail tap
+    R_TAIL_LOWER 0.35 260 tap  VSS
+}
+set segment_target 20.0
+
+# Matched devices drawn as equal parallel units
+set units {M_INPUT_P 2 M_INPUT_N 2 M_REPLICA 2 M_CASCODE_P 2 M_CASCODE_N 2 M_CASCODE_R 2}
+
+# Floorplan, top row first
+# dev NAME[.UNIT] [down] (gate toward the channel below), dummy LIKE, ptap, ntap NET,
+# well NET ... endwell (n-well group), gap UM, cap NAME, res
+set rows {
+    {cap C_NODE cap C_COMPENSATE cap C_TIMER cap C_OUT_P cap C_OUT_N}
+    {ptap up dummy M_INPUT_P dev M_INPUT_P.1 dev M_INPUT_N.1 dev M_REPLICA.1 dev M_REPLICA.2
+     dev M_INPUT_N.2 dev M_INPUT_P.2 dummy M_INPUT_P dev M_FOLLOW gap 1.6
+     well VRST dev M_COMPENSATE dev M_RESET down ntap up endwell}
+    {ptap down dummy M_CASCODE_P dev M_CASCODE_P.1 dev M_CASCODE_N.1 dev M_CASCODE_R.1
+     dev M_CASCODE_R.2 dev M_CASCODE_N.2 dev M_CASCODE_P.2 dummy M_CASCODE_P dev M_TAIL gap 1.6
+     well VTHR dev M_CLAMP_DRAIN_P dev M_CLAMP_SOURCE dev M_CLAMP_RESET dev M_CLAMP_PD
+     dev M_CLAMP_DRAIN_N ntap down endwell}
+    {well VDD ntap down dev M_LATCH_RESET_SP dev M_LATCH_RESET_P dev M_LATCH_PMOS_P
+     dev M_LATCH_PMOS_N dev M_LATCH_RESET_N dev M_LATCH_RESET_SN dev M_PRECHARGE_P dev M_PRECHARGE_N
+     dev M_PRECHARGE_R dev M_DETECT_ENABLE dev M_DETECT_P dev M_DETECT_N dev M_DETECT_R
+     dev M_CLOCK_NAND_P1 dev M_CLOCK_NAND_P2 dev M_CLOCK_INV_P dev M_ENABLE_NOR_P1
+     dev M_ENABLE_NOR_P2 ntap down endwell}
+    {ptap up dev M_LATCH_NMOS_P dev M_LATCH_INPUT_P dev M_LATCH_TAIL dev M_LATCH_INPUT_N
+     dev M_LATCH_NMOS_N dev M_DETECT_RESET dev M_CLOCK_NAND_N1 dev M_CLOCK_NAND_N2
+     dev M_CLOCK_INV_N dev M_ENABLE_NOR_N1 dev M_ENABLE_NOR_N2 dev M_LOW_P_N dev M_LOW_N_N ptap up}
+    {well VDD ntap down dev M_LOW_P_P dev M_LOW_N_P dev M_SET_P1 dev M_SET_P2 dev M_RESET_P1
+     dev M_RESET_P2 dev M_FIRE_P dev M_FIRE_SENSE_P dev M_RESTORE_P1 dev M_RESTORE_P2
+     ntap down dev M_SR_Q_P1 dev M_SR_Q_P2 dev M_SR_QB_P1 dev M_SR_QB_P2 dev M_DEC_P dev M_READY_P1
+     dev M_READY_P2 dev M_DRIVE_2 dev M_DRIVE_8 dev M_DRIVE_9 dev M_DRIVE_10 dev M_READ_INV_P
+     dev M_DRIVE_7 ntap down endwell}
+    {ptap up dev M_SET_N1 dev M_SET_N2 dev M_RESET_N1 dev M_RESET_N2 dev M_FIRE_N dev M_FIRE_SENSE_N
+     dev M_RESTORE_N1 dev M_RESTORE_N2 ptap up dev M_SR_Q_N1 dev M_SR_Q_N2 dev M_SR_QB_N1 dev M_SR_QB_N2
+     dev M_DEC_N dev M_READY_N1 dev M_READY_N2 dev M_DRIVE_1 dev M_DRIVE_3 dev M_DRIVE_4
+     dev M_DRIVE_5 dev M_DRIVE_6 dev M_READ_INV_N dev M_READR_N ptap up gap 1.6
+     well VRST dev M_READR_P ntap up endwell}
+    {ptap up gap 1.0 res ptap up}
+}
+
+# Track order in the node channel, top first: NODE between VSS and VRST, no logic line crosses it.
+set node_channel_order {out_p out_n timer tap VSS NODE VRST VTHR}
+
+# Ports and probed inner nets labelled in the top cell
+set ports {NODE VRST VTHR CMP CMPB ENL PD READ COL DEC READY VDD VSS}
+set probes {RSTB}
+
+# Rules (um)
+set grid 0.005
+set device_gap 0.34
+set row_gap 0.5
+set track_pitch 0.56
+set track_width 0.38
+set stub_width 0.23
+set riser_pitch 0.8
+set riser_width 0.38
+
+set root [pwd]
+set out $root/build/layout
+file mkdir $out
+cd $out
+# cells left by an earlier run would be loaded under the new drawing
+foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
+snap internal
+
+# Coordinates
+proc i {x} { return [expr {int(round($x / $::grid))}] }
+proc u {n} { return [expr {$n * $::grid}] }
+proc paintbox {layer x1 y1 x2 y2} {
+    box [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc via1 {x y} { paintbox via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    paintbox metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    paintbox metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}] }
+proc via2 {x y} { paintbox via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    paintbox metal2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
+    paintbox metal3 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}] }
+proc via3 {x y} { paintbox via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    paintbox metal3 [expr {$x-0.21}] [expr {$y-0.19}] [expr {$x+0.21}] [expr {$y+0.19}]
+    paintbox metal4 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}] }
+
+# Rectangles of one layer group in a saved cell, in um
+proc cellrects {cell pattern} {
+    set f [open $cell.mag]; set layer ""; set rects {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[string match $pattern $layer] && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend rects [list [u $a] [u $b] [u $c] [u $d]]
+        }
+    }
+    close $f
+    return $rects
+}
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects { lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}] }
+    return [list $x1 $y1 $x2 $y2]
+}
+proc cellbox {cell} {
+    load $cell; select top cell
+    set b [box values]; select clear
+    return [list [u [lindex $b 0]] [u [lindex $b 1]] [u [lindex $b 2]] [u [lindex $b 3]]]
+}
+proc tag {x} { return [string map {. p} [format %g $x]] }
+
+# Device cells
+# Each cell gives its box and its terminals {net x y side}: x at the stub, y at the metal edge.
+array set cellinfo {}
+proc mos_cell {model w l down} {
+    set name [string map {sky130_fd_pr__ ""} $model]_w[tag $w]_l[tag $l][expr {$down ? "_down" : ""}]
+    if {[info exists ::cellinfo($name)]} { return $name }
+    load $name -force
+    box 0 0 0 0
+    set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf 1 guard 0 topc [expr {!$down}] botc $down]]
+    sky130::sky130_fd_pr__${model}_draw $p
+    save $name
+    set sd [lsort -real -index 0 [cellrects $name *diffc]]
+    set g [bounds [cellrects $name polycont]]
+    set ::cellinfo($name) [list [cellbox $name] $sd $g]
+    return $name
+}
+proc cap_cell {w l} {
+    set name cap_mim_m3_1_w[tag $w]_l[tag $l]
+    if {[info exists ::cellinfo($name)]} { return $name }
+    load $name -force
+    box 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    save $name
+    set ::cellinfo($name) [list [cellbox $name] [bounds [cellrects $name metal3]] \
+        [bounds [cellrects $name mimcapcontact]] [bounds [cellrects $name mimcap]]]
+    return $name
+}
+proc res_cell {w l n} {
+    set name res_high_po_w[tag $w]_l[tag $l]_x$n
+    if {[info exists ::cellinfo($name)]} { return $name }
+    load $name -force
+    box 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list w $w l $l nx $n guard 0]]
+    save $name
+    set ::cellinfo($name) [list [cellbox $name] [lsort -real -index 0 [cellrects $name viali]]]
+    return $name
+}
+
+# Device table
+array set dev {}
+foreach {name model w l nf d g s b} $devices {
+    if {$nf != 1} { error "$name: only nf 1 is drawn" }
+    set dev($name) [list $model $w $l $d $g $s $b]
+}
+
+# Terminals: {row side net x y layer}, y at the edge of the terminal's metal
+proc term {row side net x y {layer metal1}} { lappend ::terminals [list $row $side $net $x $y $layer] }
+
+# Row items and their cells
+set wells {}
+load pixel_core -force
+foreach row $rows {
+    # first pass: cells and widths
+    set items {}
+    set k 0
+    while {$k < [llength $row]} {
+        set kind [lindex $row $k]; incr k
+        switch $kind {
+            dev - dummy {
+                set ref [lindex $row $k]; incr k
+                set down 0
+                if {[lindex $row $k] eq "down"} { set down 1; incr k }
+                set base [lindex [split $ref .] 0]
+                lassign $dev($base) model w l d g s b
+                set n [expr {[dict exists $units $base] ? [dict get $units $base] : 1}]
+                set wu [expr {double($w) / $n}]
+                if {$kind eq "dummy"} { set d VSS; set g VSS; set s VSS }
+                set cell [mos_cell $model $wu $l $down]
+                lappend items [list mos $cell $down $d $g $s]
+            }
+            ptap - ntap {
+                set net VSS
+                if {$kind eq "ntap"} { set net [lindex $wells end] }
+                set side [lindex $row $k]; incr k
+                lappend items [list tap $kind $net $side]
+            }
+            well { lappend wells [lindex $row $k]; incr k; lappend items [list well [lindex $wells end]] }
+            endwell { lappend items [list endwell] }
+            gap { lappend items [list gap [lindex $row $k]]; incr k }
+            cap {
+                set ref [lindex $row $k]; incr k
+                set c [lsearch -exact $capacitors $ref]
+                lassign [lrange $capacitors [expr {$c+1}] [expr {$c+4}]] w l top bottom
+                lappend items [list cap [cap_cell $w $l] $top $bottom]
+            }
+            res { lappend items [list res] }
+        }
+    }
+    lappend row_items $items
+}
+
+# Resistor segments
+set res_parts {}
+foreach {name w l a b} $resistors {
+    set n [expr {max(1, int(round($l / $segment_target)))}]
+    lappend res_parts [list [res_cell $w [expr {double($l) / $n}] $n] $a $b $n]
+}
+
+# Placement, twice: a dry pass finds each channel's nets, the second draws
+proc place {cell x y} { if {$::dry} return; box [i $x] [i $y] [i $x] [i $y]; getcell $cell child 0 0 }
+rename paintbox paintbox_always
+proc paintbox {args} { if {$::dry} return; paintbox_always {*}$args }
+load pixel_core
+foreach pass {dry draw} {
+    set dry [expr {$pass eq "dry"}]
+    set terminals {}
+    set well_rects {}
+    set row_number 0
+    foreach items $row_items {
+        set height 0.0
+        foreach it $items {
+            switch [lindex $it 0] {
+                mos - cap { lassign [lindex $cellinfo([lindex $it 1]) 0] x1 y1 x2 y2
+                            set height [expr {max($height, $y2 - $y1)}] }
+                res { foreach p $res_parts { lassign [lindex $cellinfo([lindex $p 0]) 0] x1 y1 x2 y2
+                            set height [expr {max($height, $y2 - $y1)}] } }
+                tap { set height [expr {max($height, 1.0)}] }
+            }
+        }
+        set row_height($row_number) $height
+        set y0 [expr {$dry ? 0.0 : $row_y0($row_number)}]
+        set x 0.0
+        foreach it $items {
+            switch [lindex $it 0] {
+                mos {
+                    lassign $it - cell down d g s
+                    lassign $cellinfo($cell) cb sd gb
+                    lassign $cb x1 y1 x2 y2
+                    set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
+                    place $cell $ox $oy
+                    set sdside [expr {$down ? "up" : "down"}]
+                    set gside [expr {$down ? "down" : "up"}]
+                    foreach r [list [lindex $sd 0] [lindex $sd end]] net [list $s $d] {
+                        lassign $r a b c e
+                        set yy [expr {$down ? $oy + $e + 0.06 : $oy + $b - 0.06}]
+                        term $row_number $sdside $net [expr {$ox + ($a + $c) / 2}] $yy
+                    }
+                    lassign $gb a b c e
+                    set yy [expr {$down ? $oy + $b - 0.03 : $oy + $e + 0.03}]
+                    term $row_number $gside $g [expr {$ox + ($a + $c) / 2}] $yy
+                    set x [expr {$x + $x2 - $x1 + $device_gap}]
+                }
+                tap {
+                    lassign $it - kind net side
+                    set xc [expr {$x + 0.3}]; set yc [expr {$y0 + $height / 2}]
+                    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+                    paintbox [expr {$kind eq "ptap" ? "psc" : "nsc"}] [expr {$xc-0.085}] [expr {$yc-0.3}] [expr {$xc+0.085}] [expr {$yc+0.3}]
+                    paintbox locali [expr {$xc-0.085}] [expr {$yc-0.38}] [expr {$xc+0.085}] [expr {$yc+0.38}]
+                    paintbox $diff [expr {$xc-0.085}] [expr {$yc-0.42}] [expr {$xc+0.085}] [expr {$yc+0.42}]
+                    paintbox mcon [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
+                    paintbox metal1 [expr {$xc-0.115}] [expr {$yc-0.3}] [expr {$xc+0.115}] [expr {$yc+0.3}]
+                    term $row_number $side $net $xc [expr {$side eq "up" ? $yc + 0.3 : $yc - 0.3}]
+                    set x [expr {$x + 0.6 + $device_gap}]
+                }
+                well { set well_start $x }
+                endwell {
+                    lappend well_rects [list [expr {$well_start - 0.2}] [expr {$y0 - 0.2}] [expr {$x - $device_gap + 0.2}] [expr {$y0 + $height + 0.2}]]
+                }
+                gap { set x [expr {$x + [lindex $it 1]}] }
+                cap {
+                    lassign $it - cell top bottom
+                    lassign $cellinfo($cell) cb m3 cc mc
+                    lassign $cb x1 y1 x2 y2
+                    set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
+                    place $cell $ox $oy
+                    # top plate: metal4 down past the bottom plate, then metal3
+                    set tx [expr {$ox + ([lindex $cc 0] + [lindex $cc 2]) / 2}]
+                    set ty [expr {$oy + [lindex $m3 1] - 1.4}]
+                    paintbox metal4 [expr {$tx-0.2}] [expr {$oy + ([lindex $cc 1] + [lindex $cc 3]) / 2}] [expr {$tx+0.2}] $ty
+                    if {!$dry} { via3 $tx $ty }
+                    term $row_number down $top $tx [expr {$ty - 0.1}] metal3
+                    # bottom plate: metal3 straight down
+                    set bx [expr {$ox + ([lindex $mc 2] + [lindex $m3 2]) / 2}]
+                    term $row_number down $bottom $bx [expr {$oy + [lindex $m3 1]}] metal3
+                    set x [expr {$x + $x2 - $x1 + 1.5}]
+                }
+                res {
+                    # segments as one snake: ends joined alternately at the bottom and the top
+                    set heads {}
+                    foreach p $res_parts {
+                        lassign $p cell - - n
+                        lassign $cellinfo($cell) cb vias
+                        lassign $cb x1 y1 x2 y2
+                        set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
+                        place $cell $ox $oy
+                        set segs {}
+                        foreach v $vias { lassign $v a1 b1 c1 e1
+                            set key [format %.3f [expr {($a1 + $c1) / 2}]]
+                            dict lappend segs $key [list [expr {$ox + $a1 - 0.03}] [expr {$oy + $b1 - 0.06}] [expr {$ox + $c1 + 0.03}] [expr {$oy + $e1 + 0.06}]] }
+                        foreach key [lsort -real [dict keys $segs]] {
+                            set hs [lsort -real -index 1 [dict get $segs $key]]
+                            lappend heads [list [lindex $hs 0] [lindex $hs end]]
+                        }
+                        set x [expr {$x + $x2 - $x1 + 0.6}]
+                    }
+                    set starts {}
+                    set k 0
+                    foreach p $res_parts { dict set starts $k [lindex $p 1]; incr k [lindex $p 3] }
+                    set last [expr {[llength $heads] - 1}]
+                    for {set k 0} {$k < $last} {incr k} {
+                        set side [expr {$k % 2}]
+                        lassign [lindex $heads $k $side] a1 b1 c1 e1
+                        lassign [lindex $heads [expr {$k+1}] $side] a2 b2 c2 e2
+                        if {$side == 0} { paintbox metal1 $a1 $b1 $c2 [expr {$b1 + 0.3}]
+                        } else { paintbox metal1 $a1 [expr {$e1 - 0.3}] $c2 $e1 }
+                        # the joint between two resistors is a terminal
+                        if {[dict exists $starts [expr {$k + 1}]]} {
+                            set net [dict get $starts [expr {$k + 1}]]
+                            set xm [expr {($c1 + $a2) / 2}]
+                            if {$side == 0} { term $row_number down $net $xm [expr {$b1 + 0.1}]
+                            } else { term $row_number up $net $xm [expr {$e1 - 0.1}] }
+                        }
+                    }
+                    lassign [lindex $heads 0 1] a1 b1 c1 e1
+                    term $row_number up [lindex $res_parts 0 1] [expr {($a1+$c1)/2}] $e1
+                    set side [expr {$last % 2}]
+                    lassign [lindex $heads $last $side] a1 b1 c1 e1
+                    term $row_number [expr {$side ? "up" : "down"}] [lindex $res_parts end 2] [expr {($a1+$c1)/2}] [expr {$side ? $e1 : $b1}]
+                }
+            }
+        }
+        set row_width($row_number) $x
+        if {!$dry} { puts [format "pixel_core: row %d at y %.2f um, %.2f um wide, %.2f um high" $row_number $y0 $x $height] }
+        incr row_number
+    }
+    if {!$dry} break
+
+    # Channels: the capacitor row's terminals join the channel above the first device row
+    array unset chan_nets
+    foreach t $terminals {
+        lassign $t r side net
+        if {$r == 0} { set r 1; set side up }
+        if {![info exists chan_nets($r:$side)] || [lsearch -exact $chan_nets($r:$side) $net] < 0} {
+            lappend chan_nets($r:$side) $net
+        }
+    }
+    if {[info exists chan_nets(1:up)]} {
+        set ordered {}
+        foreach n $node_channel_order { if {[lsearch -exact $chan_nets(1:up) $n] >= 0} { lappend ordered $n } }
+        foreach n $chan_nets(1:up) { if {[lsearch -exact $ordered $n] < 0} { lappend ordered $n } }
+        # node channel tracks are numbered from the row upward
+        set chan_nets(1:up) [lreverse $ordered]
+    }
+    # Rows and channels from the top down
+    set y 0.0
+    set row_y0(0) [expr {$y - $row_height(0)}]
+    set y [expr {$row_y0(0) - 2.0}]
+    for {set r 1} {$r < $row_number} {incr r} {
+        foreach side {up down} {
+            set n [expr {[info exists chan_nets($r:$side)] ? [llength $chan_nets($r:$side)] : 0}]
+            set h [expr {$n * $track_pitch + 0.4}]
+            if {$side eq "up"} {
+                set chan_y($r:up) [expr {$y - $h}]
+                set y [expr {$y - $h - $row_gap}]
+                set row_y0($r) [expr {$y - $row_height($r)}]
+                set y [expr {$row_y0($r) - $row_gap}]
+            } else {
+                set chan_y($r:down) $y
+                set y [expr {$y - $h - $row_gap}]
+            }
+        }
+    }
+}
+
+# Tracks: one per net and channel, at its stubs
+array set track_y {}
+array set track_x {}
+foreach key [array names chan_nets] {
+    set k 0
+    foreach net $chan_nets($key) {
+        if {[string match *:up $key]} {
+            set yt [expr {$chan_y($key) + 0.4 + $k * $track_pitch}]
+        } else {
+            set yt [expr {$chan_y($key) - 0.4 - $k * $track_pitch}]
+        }
+        set track_y($key,$net) $yt
+        incr k
+    }
+}
+foreach t $terminals {
+    lassign $t r side net x yt layer
+    if {$r == 0} { set key 1:up } else { set key $r:$side }
+    set yk $track_y($key,$net)
+    if {$layer eq "metal1"} {
+        set dir [expr {$yk > $yt ? 1 : -1}]
+        paintbox metal1 [expr {$x - $stub_width/2}] [expr {$yt - 0.1*$dir}] [expr {$x + $stub_width/2}] $yk
+        via1 $x $yk
+    } else {
+        paintbox metal3 [expr {$x - $riser_width/2}] [expr {$yt + 0.1}] [expr {$x + $riser_width/2}] $yk
+        via2 $x $yk
+    }
+    lappend track_x($key,$net) $x
+}
+
+# Risers on metal3 at the right for nets in more than one channel
+set right 0.0
+foreach r [array names row_width] { set right [expr {max($right, $row_width($r))}] }
+set riser_x [expr {$right + 1.5}]
+array set net_tracks {}
+foreach kn [array names track_y] {
+    lassign [split $kn ,] key net
+    lappend net_tracks($net) $key
+}
+foreach net [lsort [array names net_tracks]] {
+    set keys $net_tracks($net)
+    set xs {}
+    if {[llength $keys] > 1} {
+        set ys {}
+        foreach key $keys { lappend ys $track_y($key,$net); via2 $riser_x $track_y($key,$net); lappend track_x($key,$net) $riser_x }
+        paintbox metal3 [expr {$riser_x - $riser_width/2}] [tcl::mathfunc::min {*}$ys] [expr {$riser_x + $riser_width/2}] [tcl::mathfunc::max {*}$ys]
+        set riser_x [expr {$riser_x + $riser_pitch}]
+    }
+    foreach key $keys {
+        set xs $track_x($key,$net)
+        paintbox metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y($key,$net) - $track_width/2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y($key,$net) + $track_width/2}]
+    }
+}
+
+# N-wells
+foreach w $well_rects { paintbox nwell {*}$w }
+
+# Port and probe labels on their topmost track
+foreach net [concat $ports $probes] {
+    set best ""
+    foreach key $net_tracks($net) { if {$best eq "" || $track_y($key,$net) > $track_y($best,$net)} { set best $key } }
+    set x0 [expr {[tcl::mathfunc::min {*}$track_x($best,$net)] - 0.2}]
+    set yk $track_y($best,$net)
+    box [i $x0] [i [expr {$yk - 0.1}]] [i [expr {$x0 + 0.2}]] [i [expr {$yk + 0.1}]]
+    label $net c metal2
+}
+
+# Save and write
+select top cell
+puts "pixel_core: [format %.2f [u [expr {[lindex [box values] 2] - [lindex [box values] 0]}]]] um x [format %.2f [u [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]] um"
+save pixel_core
+gds write pixel_core.gds
+puts "pixel_core: wrote $out/pixel_core.gds"
+quit -noprompt
