@@ -121,7 +121,7 @@ set resistors {
     R_TAIL_UPPER 0.35 140 tail tap
     R_TAIL_LOWER 0.35 260 tap  VSS
 }
-set segment_target 20.0
+set segment_target 10.0
 
 # Matched devices drawn as equal parallel units
 set units {M_INPUT_P 2 M_INPUT_N 2 M_REPLICA 2 M_CASCODE_P 2 M_CASCODE_N 2 M_CASCODE_R 2}
@@ -274,8 +274,8 @@ foreach {name model w l nf d g s b} $devices {
     set dev($name) [list $model $w $l $d $g $s $b]
 }
 
-# Terminals: {row side net x y layer}, y at the edge of the terminal's metal
-proc term {row side net x y {layer metal1}} { lappend ::terminals [list $row $side $net $x $y $layer] }
+# Terminals: {row side net x y layer owner}, y at the edge of the terminal's metal
+proc term {row side net x y {layer metal1} {owner ""}} { lappend ::terminals [list $row $side $net $x $y $layer $owner] }
 
 # Row items and their cells
 set wells {}
@@ -297,7 +297,7 @@ foreach row $rows {
                 set wu [expr {double($w) / $n}]
                 if {$kind eq "dummy"} { set d VSS; set g VSS; set s VSS }
                 set cell [mos_cell $model $wu $l $down]
-                lappend items [list mos $cell $down $d $g $s]
+                lappend items [list mos $cell $down $d $g $s $ref]
             }
             ptap - ntap {
                 set net VSS
@@ -312,7 +312,7 @@ foreach row $rows {
                 set ref [lindex $row $k]; incr k
                 set c [lsearch -exact $capacitors $ref]
                 lassign [lrange $capacitors [expr {$c+1}] [expr {$c+4}]] w l top bottom
-                lappend items [list cap [cap_cell $w $l] $top $bottom]
+                lappend items [list cap [cap_cell $w $l] $top $bottom $ref]
             }
             res { lappend items [list res] }
         }
@@ -354,7 +354,7 @@ foreach pass {dry draw} {
         foreach it $items {
             switch [lindex $it 0] {
                 mos {
-                    lassign $it - cell down d g s
+                    lassign $it - cell down d g s ref
                     lassign $cellinfo($cell) cb sd gb
                     lassign $cb x1 y1 x2 y2
                     set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
@@ -364,11 +364,11 @@ foreach pass {dry draw} {
                     foreach r [list [lindex $sd 0] [lindex $sd end]] net [list $s $d] {
                         lassign $r a b c e
                         set yy [expr {$down ? $oy + $e + 0.06 : $oy + $b - 0.06}]
-                        term $row_number $sdside $net [expr {$ox + ($a + $c) / 2}] $yy
+                        term $row_number $sdside $net [expr {$ox + ($a + $c) / 2}] $yy metal1 $ref
                     }
                     lassign $gb a b c e
                     set yy [expr {$down ? $oy + $b - 0.03 : $oy + $e + 0.03}]
-                    term $row_number $gside $g [expr {$ox + ($a + $c) / 2}] $yy
+                    term $row_number $gside $g [expr {$ox + ($a + $c) / 2}] $yy metal1 $ref
                     set x [expr {$x + $x2 - $x1 + $device_gap}]
                 }
                 tap {
@@ -389,7 +389,7 @@ foreach pass {dry draw} {
                 }
                 gap { set x [expr {$x + [lindex $it 1]}] }
                 cap {
-                    lassign $it - cell top bottom
+                    lassign $it - cell top bottom ref
                     lassign $cellinfo($cell) cb m3 cc mc
                     lassign $cb x1 y1 x2 y2
                     set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
@@ -399,10 +399,10 @@ foreach pass {dry draw} {
                     set ty [expr {$oy + [lindex $m3 1] - 1.4}]
                     paintbox metal4 [expr {$tx-0.2}] [expr {$oy + ([lindex $cc 1] + [lindex $cc 3]) / 2}] [expr {$tx+0.2}] $ty
                     if {!$dry} { via3 $tx $ty }
-                    term $row_number down $top $tx [expr {$ty - 0.1}] metal3
+                    term $row_number down $top $tx [expr {$ty - 0.1}] metal3 $ref
                     # bottom plate: metal3 straight down
                     set bx [expr {$ox + ([lindex $mc 2] + [lindex $m3 2]) / 2}]
-                    term $row_number down $bottom $bx [expr {$oy + [lindex $m3 1]}] metal3
+                    term $row_number down $bottom $bx [expr {$oy + [lindex $m3 1]}] metal3 $ref
                     set x [expr {$x + $x2 - $x1 + 1.5}]
                 }
                 res {
@@ -456,30 +456,92 @@ foreach pass {dry draw} {
     }
     if {!$dry} break
 
-    # Channels: the capacitor row's terminals join the channel above the first device row
-    array unset chan_nets
+    # Channels, top first; the capacitor row's terminals join the channel above the first device row
+    set channels {}
+    for {set r 1} {$r < $row_number} {incr r} { lappend channels $r:up $r:down }
+    array unset stubx
     foreach t $terminals {
-        lassign $t r side net
-        if {$r == 0} { set r 1; set side up }
-        if {![info exists chan_nets($r:$side)] || [lsearch -exact $chan_nets($r:$side) $net] < 0} {
-            lappend chan_nets($r:$side) $net
+        lassign $t r side net x
+        set key [expr {$r == 0 ? "1:up" : "$r:$side"}]
+        lappend stubx($key,$net) $x
+    }
+    array unset net_keys
+    foreach kn [lsort [array names stubx]] {
+        lassign [split $kn ,] key net
+        lappend net_keys($net) $key
+    }
+
+    # Risers: a net in more than one channel rises on metal3 near the middle of its terminals,
+    # clear of other risers, of the capacitor stubs and of NODE's track.
+    set keep_out {}
+    foreach t $terminals {
+        lassign $t r side net x
+        if {$r == 0} { lappend keep_out [list [expr {$x - 0.8}] [expr {$x + 0.8}]] }
+    }
+    set node_xs $stubx(1:up,NODE)
+    lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$node_xs] + 0.8}]]
+    array unset riser
+    set placed {}
+    foreach net [lsort [array names net_keys]] {
+        set keys $net_keys($net)
+        if {[llength $keys] < 2} continue
+        set idx {}
+        set xs {}
+        foreach key $keys { lappend idx [lsearch -exact $channels $key]; lappend xs {*}$stubx($key,$net) }
+        set lo [tcl::mathfunc::min {*}$idx]; set hi [tcl::mathfunc::max {*}$idx]
+        set xs [lsort -real $xs]
+        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch)}]
+        for {set k 0} {1} {incr k} {
+            set slot [expr {($want + (($k % 2) ? ($k + 1) / 2 : -$k / 2)) * $riser_pitch}]
+            if {$slot < 0} continue
+            set free 1
+            foreach p $placed { lassign $p px plo phi
+                if {abs($px - $slot) < $riser_pitch - 0.01 && $plo <= $hi && $phi >= $lo} { set free 0; break } }
+            if {$free && $lo == 0} {
+                foreach ko $keep_out { if {$slot > [lindex $ko 0] && $slot < [lindex $ko 1]} { set free 0; break } }
+            }
+            if {$free} break
         }
+        lappend placed [list $slot $lo $hi]
+        set riser($net) $slot
+        foreach key $keys { lappend stubx($key,$net) $slot }
     }
-    if {[info exists chan_nets(1:up)]} {
-        set ordered {}
-        foreach n $node_channel_order { if {[lsearch -exact $chan_nets(1:up) $n] >= 0} { lappend ordered $n } }
-        foreach n $chan_nets(1:up) { if {[lsearch -exact $ordered $n] < 0} { lappend ordered $n } }
-        # node channel tracks are numbered from the row upward
-        set chan_nets(1:up) [lreverse $ordered]
+
+    # Tracks: nets whose spans do not overlap share a track; the node channel keeps its order.
+    array unset track_index
+    foreach key $channels {
+        set spans {}
+        foreach kn [array names stubx $key,*] {
+            set net [lindex [split $kn ,] 1]
+            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$stubx($kn)] - 0.2}] [expr {[tcl::mathfunc::max {*}$stubx($kn)] + 0.2}]]
+        }
+        if {$key eq "1:up"} {
+            set order {}
+            foreach n $node_channel_order { if {[info exists stubx(1:up,$n)]} { lappend order $n } }
+            foreach sp [lsort -index 0 $spans] { if {[lsearch -exact $order [lindex $sp 0]] < 0} { lappend order [lindex $sp 0] } }
+            set k [llength $order]
+            foreach n $order { incr k -1; set track_index($key,$n) $k }
+            set chan_tracks($key) [llength $order]
+            continue
+        }
+        set ends {}
+        foreach sp [lsort -real -index 1 $spans] {
+            lassign $sp net x1 x2
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.3} { incr k }
+            if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
+            set track_index($key,$net) $k
+        }
+        set chan_tracks($key) [llength $ends]
     }
+
     # Rows and channels from the top down
     set y 0.0
     set row_y0(0) [expr {$y - $row_height(0)}]
     set y [expr {$row_y0(0) - 2.0}]
     for {set r 1} {$r < $row_number} {incr r} {
         foreach side {up down} {
-            set n [expr {[info exists chan_nets($r:$side)] ? [llength $chan_nets($r:$side)] : 0}]
-            set h [expr {$n * $track_pitch + 0.4}]
+            set h [expr {$chan_tracks($r:$side) * $track_pitch + 0.4}]
             if {$side eq "up"} {
                 set chan_y($r:up) [expr {$y - $h}]
                 set y [expr {$y - $h - $row_gap}]
@@ -493,24 +555,23 @@ foreach pass {dry draw} {
     }
 }
 
-# Tracks: one per net and channel, at its stubs
+# Track heights
+foreach key $channels { puts "pixel_core: channel $key, $chan_tracks($key) tracks" }
 array set track_y {}
-array set track_x {}
-foreach key [array names chan_nets] {
-    set k 0
-    foreach net $chan_nets($key) {
-        if {[string match *:up $key]} {
-            set yt [expr {$chan_y($key) + 0.4 + $k * $track_pitch}]
-        } else {
-            set yt [expr {$chan_y($key) - 0.4 - $k * $track_pitch}]
-        }
-        set track_y($key,$net) $yt
-        incr k
+foreach kn [array names track_index] {
+    lassign [split $kn ,] key net
+    set k $track_index($kn)
+    if {[string match *:up $key]} {
+        set track_y($kn) [expr {$chan_y($key) + 0.4 + $k * $track_pitch}]
+    } else {
+        set track_y($kn) [expr {$chan_y($key) - 0.4 - $k * $track_pitch}]
     }
 }
+
+# Stubs from the terminals to their tracks
 foreach t $terminals {
-    lassign $t r side net x yt layer
-    if {$r == 0} { set key 1:up } else { set key $r:$side }
+    lassign $t r side net x yt layer owner
+    set key [expr {$r == 0 ? "1:up" : "$r:$side"}]
     set yk $track_y($key,$net)
     if {$layer eq "metal1"} {
         set dir [expr {$yk > $yt ? 1 : -1}]
@@ -520,32 +581,19 @@ foreach t $terminals {
         paintbox metal3 [expr {$x - $riser_width/2}] [expr {$yt + 0.1}] [expr {$x + $riser_width/2}] $yk
         via2 $x $yk
     }
-    lappend track_x($key,$net) $x
 }
 
-# Risers on metal3 at the right for nets in more than one channel
-set right 0.0
-foreach r [array names row_width] { set right [expr {max($right, $row_width($r))}] }
-set riser_x [expr {$right + 1.5}]
-array set net_tracks {}
-foreach kn [array names track_y] {
-    lassign [split $kn ,] key net
-    lappend net_tracks($net) $key
+# Tracks on metal2, risers on metal3
+foreach kn [array names stubx] {
+    set xs $stubx($kn)
+    paintbox metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y($kn) - $track_width/2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y($kn) + $track_width/2}]
 }
-foreach net [lsort [array names net_tracks]] {
-    set keys $net_tracks($net)
-    set xs {}
-    if {[llength $keys] > 1} {
-        set ys {}
-        foreach key $keys { lappend ys $track_y($key,$net); via2 $riser_x $track_y($key,$net); lappend track_x($key,$net) $riser_x }
-        paintbox metal3 [expr {$riser_x - $riser_width/2}] [tcl::mathfunc::min {*}$ys] [expr {$riser_x + $riser_width/2}] [tcl::mathfunc::max {*}$ys]
-        set riser_x [expr {$riser_x + $riser_pitch}]
-    }
-    foreach key $keys {
-        set xs $track_x($key,$net)
-        paintbox metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y($key,$net) - $track_width/2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y($key,$net) + $track_width/2}]
-    }
+foreach net [array names riser] {
+    set ys {}
+    foreach key $net_keys($net) { lappend ys $track_y($key,$net); via2 $riser($net) $track_y($key,$net) }
+    paintbox metal3 [expr {$riser($net) - $riser_width/2}] [tcl::mathfunc::min {*}$ys] \
+        [expr {$riser($net) + $riser_width/2}] [tcl::mathfunc::max {*}$ys]
 }
 
 # N-wells
@@ -554,8 +602,8 @@ foreach w $well_rects { paintbox nwell {*}$w }
 # Port and probe labels on their topmost track
 foreach net [concat $ports $probes] {
     set best ""
-    foreach key $net_tracks($net) { if {$best eq "" || $track_y($key,$net) > $track_y($best,$net)} { set best $key } }
-    set x0 [expr {[tcl::mathfunc::min {*}$track_x($best,$net)] - 0.2}]
+    foreach key $net_keys($net) { if {$best eq "" || $track_y($key,$net) > $track_y($best,$net)} { set best $key } }
+    set x0 [expr {[tcl::mathfunc::min {*}$stubx($best,$net)] - 0.2}]
     set yk $track_y($best,$net)
     box [i $x0] [i [expr {$yk - 0.1}]] [i [expr {$x0 + 0.2}]] [i [expr {$yk + 0.1}]]
     label $net c metal2
