@@ -327,6 +327,22 @@ foreach {name w l a b} $resistors {
     lappend res_parts [list [res_cell $w [expr {double($l) / $n}] $n] $a $b $n]
 }
 
+# Channel of a terminal: the one under its row, or above it
+proc channel_of {row side} { return c[expr {$side eq "down" ? $row : $row - 1}] }
+
+# Tracks from index k for spans {net x1 x2}: nets whose spans do not overlap share a track
+proc pack_tracks {key spans k} {
+    set ends {}
+    foreach sp [lsort -real -index 1 $spans] {
+        lassign $sp net x1 x2
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $x1 - 0.3} { incr t }
+        if {$t == [llength $ends]} { lappend ends $x2 } else { lset ends $t $x2 }
+        set ::track_index($key,$net) [expr {$k + $t}]
+    }
+    return [expr {$k + [llength $ends]}]
+}
+
 # Placement, twice: a dry pass finds each channel's nets, the second draws
 proc place {cell x y} { if {$::dry} return; box [i $x] [i $y] [i $x] [i $y]; getcell $cell child 0 0 }
 rename paintbox paintbox_always
@@ -456,38 +472,85 @@ foreach pass {dry draw} {
     }
     if {!$dry} break
 
-    # Channels, top first; the capacitor row's terminals join the channel above the first device row
+    # Channels, top first: channel k lies under row k and takes its downward terminals (stubs from
+    # above) and the upward terminals of row k+1 (stubs from below).
     set channels {}
-    for {set r 1} {$r < $row_number} {incr r} { lappend channels $r:up $r:down }
+    for {set r 0} {$r < $row_number} {incr r} { lappend channels c$r }
+    # Stubs of each net in each channel, and the side they come from
     array unset stubx
+    array unset from
     foreach t $terminals {
         lassign $t r side net x
-        set key [expr {$r == 0 ? "1:up" : "$r:$side"}]
+        set key [channel_of $r $side]
         lappend stubx($key,$net) $x
-    }
-    array unset net_keys
-    foreach kn [lsort [array names stubx]] {
-        lassign [split $kn ,] key net
-        lappend net_keys($net) $key
+        lappend from($key,$net) $side
     }
 
-    # Risers: a net in more than one channel rises on metal3 near the middle of its terminals,
+    # Nets reached from both sides of a channel: a net lies above any net whose upward stub meets
+    # one of its downward stubs. Where that cannot hold, the net takes a track for each side,
+    # joined by its riser.
+    array unset split
+    array unset both_order
+    foreach key $channels {
+        set names {}
+        foreach kn [lsort [array names stubx $key,*]] {
+            if {[llength [lsort -unique $from($kn)]] == 2} { lappend names [lindex [split $kn ,] 1] }
+        }
+        set edges {}
+        if {$key ne "c0"} {
+            foreach d $terminals { lassign $d ra sa na xa
+                if {$sa ne "down" || [channel_of $ra $sa] ne $key || [lsearch -exact $names $na] < 0} continue
+                foreach u $terminals { lassign $u rb sb nb xb
+                    if {$sb ne "up" || [channel_of $rb $sb] ne $key || $na eq $nb} continue
+                    if {[lsearch -exact $names $nb] >= 0 && abs($xa - $xb) < 0.5} { lappend edges [list $na $nb] } } }
+        }
+        set left $names
+        set order {}
+        while {[llength $left]} {
+            set pick ""
+            foreach n $left {
+                set free 1
+                foreach e $edges { if {[lindex $e 1] eq $n && [lsearch -exact $left [lindex $e 0]] >= 0} { set free 0; break } }
+                if {$free} { set pick $n; break }
+            }
+            if {$pick eq ""} { set split($key,[lindex $left 0]) 1 } else { lappend order $pick }
+            set left [lsearch -all -inline -not -exact $left [expr {$pick eq "" ? [lindex $left 0] : $pick}]]
+        }
+        set both_order($key) $order
+    }
+
+    # Track parts: a net, or net:a and net:b where it is split
+    array unset part
+    foreach t $terminals {
+        lassign $t r side net x
+        set key [channel_of $r $side]
+        set name $net
+        if {[info exists split($key,$net)]} { set name $net:[expr {$side eq "down" ? "a" : "b"}] }
+        lappend part($key,$name) $x
+    }
+    array unset net_keys
+    foreach kn [lsort [array names part]] {
+        lassign [split $kn ,] key name
+        lappend net_keys([lindex [split $name :] 0]) $kn
+    }
+
+    # Risers: a net on more than one track rises on metal3 near the middle of its terminals,
     # clear of other risers, of the capacitor stubs and of NODE's track.
     set keep_out {}
     foreach t $terminals {
         lassign $t r side net x
         if {$r == 0} { lappend keep_out [list [expr {$x - 0.8}] [expr {$x + 0.8}]] }
     }
-    set node_xs $stubx(1:up,NODE)
+    set node_xs $part(c0,NODE)
     lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$node_xs] + 0.8}]]
     array unset riser
     set placed {}
     foreach net [lsort [array names net_keys]] {
-        set keys $net_keys($net)
-        if {[llength $keys] < 2} continue
+        set kns $net_keys($net)
+        if {[llength $kns] < 2} continue
         set idx {}
         set xs {}
-        foreach key $keys { lappend idx [lsearch -exact $channels $key]; lappend xs {*}$stubx($key,$net) }
+        foreach kn $kns { lappend idx [lsearch -exact $channels [lindex [split $kn ,] 0]]; lappend xs {*}$part($kn) }
         set lo [tcl::mathfunc::min {*}$idx]; set hi [tcl::mathfunc::max {*}$idx]
         set xs [lsort -real $xs]
         set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch)}]
@@ -504,53 +567,50 @@ foreach pass {dry draw} {
         }
         lappend placed [list $slot $lo $hi]
         set riser($net) $slot
-        foreach key $keys { lappend stubx($key,$net) $slot }
+        foreach kn $kns { lappend part($kn) $slot }
     }
 
-    # Tracks: nets whose spans do not overlap share a track; the node channel keeps its order.
+    # Tracks, top first: parts reached only from above, nets reached from both sides in their
+    # order, parts reached only from below. Parts whose spans do not overlap share a track.
+    # The node channel keeps its own order.
     array unset track_index
     foreach key $channels {
-        set spans {}
-        foreach kn [array names stubx $key,*] {
-            set net [lindex [split $kn ,] 1]
-            lappend spans [list $net [expr {[tcl::mathfunc::min {*}$stubx($kn)] - 0.2}] [expr {[tcl::mathfunc::max {*}$stubx($kn)] + 0.2}]]
+        set above {}; set below {}
+        foreach kn [lsort [array names part $key,*]] {
+            set name [lindex [split $kn ,] 1]
+            set net [lindex [split $name :] 0]
+            set span [list $name [expr {[tcl::mathfunc::min {*}$part($kn)] - 0.2}] [expr {[tcl::mathfunc::max {*}$part($kn)] + 0.2}]]
+            if {[string match *:a $name] || (![string match *:b $name] && [lsort -unique $from($key,$net)] eq "down")} {
+                lappend above $span
+            } elseif {[string match *:b $name] || [lsort -unique $from($key,$net)] eq "up"} {
+                lappend below $span
+            }
         }
-        if {$key eq "1:up"} {
+        set k 0
+        if {$key eq "c0"} {
             set order {}
-            foreach n $node_channel_order { if {[info exists stubx(1:up,$n)]} { lappend order $n } }
-            foreach sp [lsort -index 0 $spans] { if {[lsearch -exact $order [lindex $sp 0]] < 0} { lappend order [lindex $sp 0] } }
-            set k [llength $order]
-            foreach n $order { incr k -1; set track_index($key,$n) $k }
-            set chan_tracks($key) [llength $order]
+            foreach n $node_channel_order { if {[info exists part(c0,$n)]} { lappend order $n } }
+            foreach kn [lsort [array names part c0,*]] { set n [lindex [split $kn ,] 1]; if {[lsearch -exact $order $n] < 0} { lappend order $n } }
+            foreach n $order { set track_index($key,$n) $k; incr k }
+            set chan_tracks($key) $k
             continue
         }
-        set ends {}
-        foreach sp [lsort -real -index 1 $spans] {
-            lassign $sp net x1 x2
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.3} { incr k }
-            if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
-            set track_index($key,$net) $k
-        }
-        set chan_tracks($key) [llength $ends]
+        set k [pack_tracks $key $above $k]
+        foreach n $both_order($key) { set track_index($key,$n) $k; incr k }
+        set k [pack_tracks $key $below $k]
+        set chan_tracks($key) $k
     }
 
     # Rows and channels from the top down
     set y 0.0
     set row_y0(0) [expr {$y - $row_height(0)}]
     set y [expr {$row_y0(0) - 2.0}]
-    for {set r 1} {$r < $row_number} {incr r} {
-        foreach side {up down} {
-            set h [expr {$chan_tracks($r:$side) * $track_pitch + 0.4}]
-            if {$side eq "up"} {
-                set chan_y($r:up) [expr {$y - $h}]
-                set y [expr {$y - $h - $row_gap}]
-                set row_y0($r) [expr {$y - $row_height($r)}]
-                set y [expr {$row_y0($r) - $row_gap}]
-            } else {
-                set chan_y($r:down) $y
-                set y [expr {$y - $h - $row_gap}]
-            }
+    for {set r 0} {$r < $row_number} {incr r} {
+        set chan_y(c$r) $y
+        set y [expr {$y - max(1, $chan_tracks(c$r)) * $track_pitch - 0.4 - $row_gap}]
+        if {$r + 1 < $row_number} {
+            set row_y0([expr {$r + 1}]) [expr {$y - $row_height([expr {$r + 1}])}]
+            set y [expr {$row_y0([expr {$r + 1}]) - $row_gap}]
         }
     }
 }
@@ -559,39 +619,45 @@ foreach pass {dry draw} {
 foreach key $channels { puts "pixel_core: channel $key, $chan_tracks($key) tracks" }
 array set track_y {}
 foreach kn [array names track_index] {
-    lassign [split $kn ,] key net
-    set k $track_index($kn)
-    if {[string match *:up $key]} {
-        set track_y($kn) [expr {$chan_y($key) + 0.4 + $k * $track_pitch}]
-    } else {
-        set track_y($kn) [expr {$chan_y($key) - 0.4 - $k * $track_pitch}]
-    }
+    set key [lindex [split $kn ,] 0]
+    set track_y($kn) [expr {$chan_y($key) - 0.4 - $track_index($kn) * $track_pitch}]
 }
 
 # Stubs from the terminals to their tracks
 foreach t $terminals {
     lassign $t r side net x yt layer owner
-    set key [expr {$r == 0 ? "1:up" : "$r:$side"}]
-    set yk $track_y($key,$net)
+    set key [channel_of $r $side]
+    set name $net
+    if {[info exists split($key,$net)]} { set name $net:[expr {$side eq "down" ? "a" : "b"}] }
+    set yk $track_y($key,$name)
     if {$layer eq "metal1"} {
         set dir [expr {$yk > $yt ? 1 : -1}]
         paintbox metal1 [expr {$x - $stub_width/2}] [expr {$yt - 0.1*$dir}] [expr {$x + $stub_width/2}] $yk
         via1 $x $yk
+        lappend pads($key,$name) $x
     } else {
         paintbox metal3 [expr {$x - $riser_width/2}] [expr {$yt + 0.1}] [expr {$x + $riser_width/2}] $yk
         via2 $x $yk
     }
 }
 
+# Pads of one track closer than the metal1 spacing are joined
+foreach kn [array names pads] {
+    set xs [lsort -real $pads($kn)]
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 - $x1 < 0.6} { paintbox metal1 $x1 [expr {$track_y($kn) - 0.16}] $x2 [expr {$track_y($kn) + 0.16}] }
+    }
+}
+
 # Tracks on metal2, risers on metal3
-foreach kn [array names stubx] {
-    set xs $stubx($kn)
+foreach kn [array names part] {
+    set xs $part($kn)
     paintbox metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track_y($kn) - $track_width/2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track_y($kn) + $track_width/2}]
 }
 foreach net [array names riser] {
     set ys {}
-    foreach key $net_keys($net) { lappend ys $track_y($key,$net); via2 $riser($net) $track_y($key,$net) }
+    foreach kn $net_keys($net) { lappend ys $track_y($kn); via2 $riser($net) $track_y($kn) }
     paintbox metal3 [expr {$riser($net) - $riser_width/2}] [tcl::mathfunc::min {*}$ys] \
         [expr {$riser($net) + $riser_width/2}] [tcl::mathfunc::max {*}$ys]
 }
@@ -602,9 +668,9 @@ foreach w $well_rects { paintbox nwell {*}$w }
 # Port and probe labels on their topmost track
 foreach net [concat $ports $probes] {
     set best ""
-    foreach key $net_keys($net) { if {$best eq "" || $track_y($key,$net) > $track_y($best,$net)} { set best $key } }
-    set x0 [expr {[tcl::mathfunc::min {*}$stubx($best,$net)] - 0.2}]
-    set yk $track_y($best,$net)
+    foreach kn $net_keys($net) { if {$best eq "" || $track_y($kn) > $track_y($best)} { set best $kn } }
+    set x0 [expr {[tcl::mathfunc::min {*}$part($best)] - 0.2}]
+    set yk $track_y($best)
     box [i $x0] [i [expr {$yk - 0.1}]] [i [expr {$x0 + 0.2}]] [i [expr {$yk + 0.1}]]
     label $net c metal2
 }
