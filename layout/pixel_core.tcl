@@ -130,7 +130,7 @@ set units {M_INPUT_P 2 M_INPUT_N 2 M_REPLICA 2 M_CASCODE_P 2 M_CASCODE_N 2 M_CAS
 # dev NAME[.UNIT] [down] (gate toward the channel below), dummy LIKE, ptap, ntap NET,
 # well NET ... endwell (n-well group), gap UM, cap NAME, res
 set rows {
-    {cap C_NODE cap C_COMPENSATE cap C_TIMER cap C_OUT_P cap C_OUT_N}
+    {cap C_NODE cap C_COMPENSATE}
     {ptap up dummy M_INPUT_P dev M_INPUT_P.1 dev M_INPUT_N.1 dev M_REPLICA.1 dev M_REPLICA.2
      dev M_INPUT_N.2 dev M_INPUT_P.2 dummy M_INPUT_P dev M_FOLLOW gap 1.6
      well VRST dev M_COMPENSATE dev M_RESET down ntap up endwell}
@@ -138,29 +138,29 @@ set rows {
      dev M_CASCODE_R.2 dev M_CASCODE_N.2 dev M_CASCODE_P.2 dummy M_CASCODE_P dev M_TAIL gap 1.6
      well VTHR dev M_CLAMP_DRAIN_P dev M_CLAMP_SOURCE dev M_CLAMP_RESET dev M_CLAMP_PD
      dev M_CLAMP_DRAIN_N ntap down endwell}
-    {well VDD ntap down dev M_LATCH_RESET_SP dev M_LATCH_RESET_P dev M_LATCH_PMOS_P
-     dev M_LATCH_PMOS_N dev M_LATCH_RESET_N dev M_LATCH_RESET_SN dev M_PRECHARGE_P dev M_PRECHARGE_N
-     dev M_PRECHARGE_R dev M_DETECT_ENABLE dev M_DETECT_P dev M_DETECT_N dev M_DETECT_R
+    {cap C_OUT_P cap C_OUT_N cap C_TIMER}
+    {well VDD ntap down dev M_PRECHARGE_P dev M_PRECHARGE_N dev M_PRECHARGE_R dev M_DETECT_P
+     dev M_DETECT_N dev M_DETECT_R dev M_DETECT_ENABLE dev M_LATCH_RESET_SP dev M_LATCH_RESET_P
+     dev M_LATCH_PMOS_P dev M_LATCH_PMOS_N dev M_LATCH_RESET_N dev M_LATCH_RESET_SN ntap down
      dev M_CLOCK_NAND_P1 dev M_CLOCK_NAND_P2 dev M_CLOCK_INV_P dev M_ENABLE_NOR_P1
-     dev M_ENABLE_NOR_P2 ntap down endwell}
-    {ptap up dev M_LATCH_NMOS_P dev M_LATCH_INPUT_P dev M_LATCH_TAIL dev M_LATCH_INPUT_N
-     dev M_LATCH_NMOS_N dev M_DETECT_RESET dev M_CLOCK_NAND_N1 dev M_CLOCK_NAND_N2
-     dev M_CLOCK_INV_N dev M_ENABLE_NOR_N1 dev M_ENABLE_NOR_N2 dev M_LOW_P_N dev M_LOW_N_N ptap up}
-    {well VDD ntap down dev M_LOW_P_P dev M_LOW_N_P dev M_SET_P1 dev M_SET_P2 dev M_RESET_P1
-     dev M_RESET_P2 dev M_FIRE_P dev M_FIRE_SENSE_P dev M_RESTORE_P1 dev M_RESTORE_P2
-     ntap down dev M_SR_Q_P1 dev M_SR_Q_P2 dev M_SR_QB_P1 dev M_SR_QB_P2 dev M_DEC_P dev M_READY_P1
-     dev M_READY_P2 dev M_DRIVE_2 dev M_DRIVE_8 dev M_DRIVE_9 dev M_DRIVE_10 dev M_READ_INV_P
-     dev M_DRIVE_7 ntap down endwell}
-    {ptap up dev M_SET_N1 dev M_SET_N2 dev M_RESET_N1 dev M_RESET_N2 dev M_FIRE_N dev M_FIRE_SENSE_N
-     dev M_RESTORE_N1 dev M_RESTORE_N2 ptap up dev M_SR_Q_N1 dev M_SR_Q_N2 dev M_SR_QB_N1 dev M_SR_QB_N2
-     dev M_DEC_N dev M_READY_N1 dev M_READY_N2 dev M_DRIVE_1 dev M_DRIVE_3 dev M_DRIVE_4
-     dev M_DRIVE_5 dev M_DRIVE_6 dev M_READ_INV_N dev M_READR_N ptap up gap 1.6
-     well VRST dev M_READR_P ntap up endwell}
+     dev M_ENABLE_NOR_P2 dev M_LOW_P_P dev M_LOW_N_P ntap down endwell}
+    {ptap up dev M_DETECT_RESET dev M_LATCH_NMOS_P dev M_LATCH_INPUT_P dev M_LATCH_TAIL
+     dev M_LATCH_INPUT_N dev M_LATCH_NMOS_N dev M_CLOCK_NAND_N1 dev M_CLOCK_NAND_N2
+     dev M_CLOCK_INV_N dev M_ENABLE_NOR_N1 dev M_ENABLE_NOR_N2 dev M_LOW_P_N dev M_LOW_N_N
+     dev M_SET_N1 dev M_SET_N2 dev M_RESET_N1 dev M_RESET_N2 ptap up}
+    {well VDD ntap down dev M_SET_P1 dev M_SET_P2 dev M_RESET_P1 dev M_RESET_P2 dev M_FIRE_P
+     dev M_FIRE_SENSE_P dev M_RESTORE_P1 dev M_RESTORE_P2 ntap down dev M_SR_Q_P1 dev M_SR_Q_P2
+     dev M_SR_QB_P1 dev M_SR_QB_P2 dev M_DEC_P dev M_READY_P1 dev M_READY_P2 dev M_DRIVE_2
+     dev M_DRIVE_8 dev M_DRIVE_9 dev M_DRIVE_10 dev M_READ_INV_P dev M_DRIVE_7 ntap down endwell}
+    {ptap up dev M_FIRE_N dev M_FIRE_SENSE_N dev M_RESTORE_N1 dev M_RESTORE_N2 dev M_SR_Q_N1
+     dev M_SR_Q_N2 dev M_SR_QB_N1 dev M_SR_QB_N2 ptap up dev M_DEC_N dev M_READY_N1 dev M_READY_N2
+     dev M_DRIVE_1 dev M_DRIVE_3 dev M_DRIVE_4 dev M_DRIVE_5 dev M_DRIVE_6 dev M_READ_INV_N
+     dev M_READR_N ptap up gap 1.6 well VRST dev M_READR_P ntap up endwell}
     {ptap up gap 1.0 res ptap up}
 }
 
 # Track order in the node channel, top first: NODE between VSS and VRST, no logic line crosses it.
-set node_channel_order {out_p out_n timer tap VSS NODE VRST VTHR}
+set node_channel_order {tap VSS NODE VRST VTHR}
 
 # Ports and probed inner nets labelled in the top cell
 set ports {NODE VRST VTHR CMP CMPB ENL PD READ COL DEC READY VDD VSS}
@@ -352,6 +352,7 @@ foreach pass {dry draw} {
     set dry [expr {$pass eq "dry"}]
     set terminals {}
     set well_rects {}
+    set cap_boxes {}
     set row_number 0
     foreach items $row_items {
         set height 0.0
@@ -365,6 +366,8 @@ foreach pass {dry draw} {
             }
         }
         set row_height($row_number) $height
+        # under a capacitor row the top plate's via3 needs room
+        set row_below($row_number) $row_gap
         set y0 [expr {$dry ? 0.0 : $row_y0($row_number)}]
         set x 0.0
         foreach it $items {
@@ -410,6 +413,8 @@ foreach pass {dry draw} {
                     lassign $cb x1 y1 x2 y2
                     set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
                     place $cell $ox $oy
+                    lappend cap_boxes [list $row_number $x [expr {$x + $x2 - $x1}]]
+                    set row_below($row_number) 2.0
                     # top plate: metal4 down past the bottom plate, then metal3
                     set tx [expr {$ox + ([lindex $cc 0] + [lindex $cc 2]) / 2}]
                     set ty [expr {$oy + [lindex $m3 1] - 1.4}]
@@ -498,8 +503,8 @@ foreach pass {dry draw} {
         }
         set edges {}
         if {$key ne "c0"} {
-            foreach d $terminals { lassign $d ra sa na xa
-                if {$sa ne "down" || [channel_of $ra $sa] ne $key || [lsearch -exact $names $na] < 0} continue
+            foreach d $terminals { lassign $d ra sa na xa - la
+                if {$sa ne "down" || $la ne "metal1" || [channel_of $ra $sa] ne $key || [lsearch -exact $names $na] < 0} continue
                 foreach u $terminals { lassign $u rb sb nb xb
                     if {$sb ne "up" || [channel_of $rb $sb] ne $key || $na eq $nb} continue
                     if {[lsearch -exact $names $nb] >= 0 && abs($xa - $xb) < 0.5} { lappend edges [list $na $nb] } } }
@@ -535,14 +540,19 @@ foreach pass {dry draw} {
     }
 
     # Risers: a net on more than one track rises on metal3 near the middle of its terminals,
-    # clear of other risers, of the capacitor stubs and of NODE's track.
+    # clear of other risers, of the capacitors and their stubs, and of NODE's track.
+    # A keep-out {x1 x2 a b} bars risers from the first channel at or above a to the last at or below b.
     set keep_out {}
     foreach t $terminals {
-        lassign $t r side net x
-        if {$r == 0} { lappend keep_out [list [expr {$x - 0.8}] [expr {$x + 0.8}]] }
+        lassign $t r side net x yt layer
+        if {$layer eq "metal3"} { lappend keep_out [list [expr {$x - 0.8}] [expr {$x + 0.8}] $r $r] }
+    }
+    foreach c $cap_boxes {
+        lassign $c r x1 x2
+        lappend keep_out [list [expr {$x1 - 0.8}] [expr {$x2 + 0.8}] [expr {$r - 1}] $r]
     }
     set node_xs $part(c0,NODE)
-    lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$node_xs] + 0.8}]]
+    lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$node_xs] + 0.8}] 0 0]
     array unset riser
     set placed {}
     foreach net [lsort [array names net_keys]] {
@@ -560,9 +570,8 @@ foreach pass {dry draw} {
             set free 1
             foreach p $placed { lassign $p px plo phi
                 if {abs($px - $slot) < $riser_pitch - 0.01 && $plo <= $hi && $phi >= $lo} { set free 0; break } }
-            if {$free && $lo == 0} {
-                foreach ko $keep_out { if {$slot > [lindex $ko 0] && $slot < [lindex $ko 1]} { set free 0; break } }
-            }
+            foreach ko $keep_out { lassign $ko x1 x2 a b
+                if {$free && $slot > $x1 && $slot < $x2 && $lo <= $a && $hi >= $b} { set free 0 } }
             if {$free} break
         }
         lappend placed [list $slot $lo $hi]
@@ -604,13 +613,13 @@ foreach pass {dry draw} {
     # Rows and channels from the top down
     set y 0.0
     set row_y0(0) [expr {$y - $row_height(0)}]
-    set y [expr {$row_y0(0) - 2.0}]
+    set y [expr {$row_y0(0) - $row_below(0)}]
     for {set r 0} {$r < $row_number} {incr r} {
         set chan_y(c$r) $y
         set y [expr {$y - max(1, $chan_tracks(c$r)) * $track_pitch - 0.4 - $row_gap}]
         if {$r + 1 < $row_number} {
             set row_y0([expr {$r + 1}]) [expr {$y - $row_height([expr {$r + 1}])}]
-            set y [expr {$row_y0([expr {$r + 1}]) - $row_gap}]
+            set y [expr {$row_y0([expr {$r + 1}]) - $row_below([expr {$r + 1}])}]
         }
     }
 }
@@ -633,7 +642,10 @@ foreach t $terminals {
     if {$layer eq "metal1"} {
         set dir [expr {$yk > $yt ? 1 : -1}]
         paintbox metal1 [expr {$x - $stub_width/2}] [expr {$yt - 0.1*$dir}] [expr {$x + $stub_width/2}] $yk
-        via1 $x $yk
+        # a stub that meets another pad of its track is joined to it below, without a via of its own
+        set near 0
+        if {[info exists pads($key,$name)]} { foreach p $pads($key,$name) { if {abs($p - $x) < 0.35} { set near 1 } } }
+        if {!$near} { via1 $x $yk }
         lappend pads($key,$name) $x
     } else {
         paintbox metal3 [expr {$x - $riser_width/2}] [expr {$yt + 0.1}] [expr {$x + $riser_width/2}] $yk
@@ -645,7 +657,7 @@ foreach t $terminals {
 foreach kn [array names pads] {
     set xs [lsort -real $pads($kn)]
     foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
-        if {$x2 - $x1 < 0.6} { paintbox metal1 $x1 [expr {$track_y($kn) - 0.16}] $x2 [expr {$track_y($kn) + 0.16}] }
+        if {$x2 - $x1 < 0.6} { paintbox metal1 [expr {$x1 - 0.13}] [expr {$track_y($kn) - 0.16}] [expr {$x2 + 0.13}] [expr {$track_y($kn) + 0.16}] }
     }
 }
 
