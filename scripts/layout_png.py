@@ -37,9 +37,9 @@ for layer, datatype, colour, name in LAYERS:
     props.dither_pattern = 1
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
-height = int(width * box.height() / box.width())
+box = view.cellview(0).layout().top_cell().dbbox()
+view.zoom_box(box.enlarged(1.0, 1.0))
+height = int(width * (box.height() + 2.0) / (box.width() + 2.0))
 print(f"layout_png: {box.width():.1f} um x {box.height():.1f} um, {width} x {height} pixels")
 view.save_image(png, width, height)
 print(f"layout_png: wrote {png}")
