@@ -2,8 +2,9 @@
 #
 # Draws pixel_core (circuits/pixel_core.spice and its four children) in Magic from the kit's
 # device draw procedures, placed in rows and wired by coordinates: every device terminal runs
-# on metal1 into the channel beside its row, each net has one metal2 track in each channel it
-# touches, and a net in more than one channel rises on metal3 at the right-hand side.
+# on metal1 into the channel under or over its row, each net has a metal2 track in each channel
+# it touches (nets whose spans do not overlap share one), and a net on more than one track rises
+# on metal3 beside its terminals. Capacitor rows reach their channel on metal3.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pixel_core.tcl
 #
@@ -123,7 +124,7 @@ set resistors {
 }
 set segment_target 10.0
 
-# Matched devices drawn as equal parallel units
+# Matched devices drawn as equal parallel units, which LVS merges back into the schematic's one device
 set units {M_INPUT_P 2 M_INPUT_N 2 M_REPLICA 2 M_CASCODE_P 2 M_CASCODE_N 2 M_CASCODE_R 2}
 
 # Floorplan, top row first
@@ -295,6 +296,7 @@ foreach row $rows {
                 lassign $dev($base) model w l d g s b
                 set n [expr {[dict exists $units $base] ? [dict get $units $base] : 1}]
                 set wu [expr {double($w) / $n}]
+                if {$wu < 0.42} { error "$base: units of $wu um have no model; draw it as fewer units" }
                 if {$kind eq "dummy"} { set d VSS; set g VSS; set s VSS }
                 set cell [mos_cell $model $wu $l $down]
                 lappend items [list mos $cell $down $d $g $s $ref]
