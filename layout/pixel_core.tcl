@@ -229,7 +229,7 @@ proc cellbox {cell} {
 proc tag {x} { return [string map {. p} [format %g $x]] }
 
 # Device cells
-# Each cell gives its box and its terminals {net x y side}: x at the stub, y at the metal edge.
+# Each cell records its box and the rectangles its terminals are found from.
 array set cellinfo {}
 proc mos_cell {model w l down} {
     set name [string map {sky130_fd_pr__ ""} $model]_w[tag $w]_l[tag $l][expr {$down ? "_down" : ""}]
@@ -282,8 +282,8 @@ proc term {row side net x y {layer metal1} {owner ""}} { lappend ::terminals [li
 set wells {}
 load pixel_core -force
 foreach row $rows {
-    # first pass: cells and widths
     set items {}
+    set well ""
     set k 0
     while {$k < [llength $row]} {
         set kind [lindex $row $k]; incr k
@@ -297,7 +297,8 @@ foreach row $rows {
                 set n [expr {[dict exists $units $base] ? [dict get $units $base] : 1}]
                 set wu [expr {double($w) / $n}]
                 if {$wu < 0.42} { error "$base: units of $wu um have no model; draw it as fewer units" }
-                if {$kind eq "dummy"} { set d VSS; set g VSS; set s VSS }
+                if {$kind eq "dummy"} { set d VSS; set g VSS; set s VSS; set b VSS }
+                if {$b ne [expr {$well eq "" ? "VSS" : $well}]} { error "$base: body $b, drawn in the well of [expr {$well eq "" ? "VSS" : $well}]" }
                 set cell [mos_cell $model $wu $l $down]
                 lappend items [list mos $cell $down $d $g $s $ref]
             }
@@ -307,8 +308,8 @@ foreach row $rows {
                 set side [lindex $row $k]; incr k
                 lappend items [list tap $kind $net $side]
             }
-            well { lappend wells [lindex $row $k]; incr k; lappend items [list well [lindex $wells end]] }
-            endwell { lappend items [list endwell] }
+            well { set well [lindex $row $k]; lappend wells $well; incr k; lappend items [list well $well] }
+            endwell { set well ""; lappend items [list endwell] }
             gap { lappend items [list gap [lindex $row $k]]; incr k }
             cap {
                 set ref [lindex $row $k]; incr k
@@ -325,6 +326,7 @@ foreach row $rows {
 # Resistor segments
 set res_parts {}
 foreach {name w l a b} $resistors {
+    if {$w != 0.35} { error "$name: only the 0.35 um res_high_po is drawn" }
     set n [expr {max(1, int(round($l / $segment_target)))}]
     lappend res_parts [list [res_cell $w [expr {double($l) / $n}] $n] $a $b $n]
 }
