@@ -1,0 +1,155 @@
+Pixel core layout
+=================
+
+The pixel core (pixel_core: node capacitor and reset switch, comparator, reset driver and
+follower) is drawn in Magic by one script, ``layout/pixel_core.tcl``. It calls the kit's draw
+procedures for every transistor, MIM capacitor and poly resistor, places them in rows and wires
+them by coordinates. Nothing else draws or routes it.
+
+.. image:: pixel_core_layout.png
+   :width: 300
+
+Building and checking
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - What it does
+   * - ``make layout``
+     - draws ``build/layout/pixel_core.gds`` in batch Magic (about 2 s) and prints each row and channel
+   * - ``make layout-png``
+     - renders ``doc/pixel_core_layout.png`` from it with KLayout
+   * - ``signoff extract signoff/pixel_core.toml pixel_core``
+     - matches layout and schematic in seconds and writes ``build/extracted/pixel_core.spice``
+   * - ``signoff run signoff/pixel_core.toml --only drc,lvs``
+     - KLayout's and Magic's rules, and LVS
+   * - ``signoff run signoff/pixel_core.toml``
+     - everything, with the ripple row on the extracted core at three corners
+
+The schematic ``circuits/pixel_core.spice`` includes its four children, so LVS sees the whole
+circuit. The children no longer carry estimated wire loads: the extraction gives the real ones.
+
+Changing a size
+---------------
+
+Every device is one line of the table at the top of the script: kit model, w, l, nf and its
+drain, gate, source and body nets. When you change a size in ``circuits/``, change the same line
+and run ``make layout``; LVS fails until both agree. The script refuses nf other than 1, a body
+that differs from the well the device sits in, and a matched unit under 0.42 um wide.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Row
+     - Contents, left to right
+   * - 0
+     - node capacitor C_NODE (3.5 x 3.5 um, NODE on its top plate) on its own, and C_COMPENSATE
+   * - 1
+     - input pair and timing replica as D A B R R B A D (A input on NODE, B input on VTHR, R replica,
+       D dummies), the follower, then the compensation PMOS and the reset switch in the VRST n-well
+   * - 2
+     - cascodes as D A B R R B A D, the tail switch, the five clamps in the VTHR n-well
+   * - 3
+     - the matched MIMs C_OUT_P and C_OUT_N side by side, and C_TIMER
+   * - 4
+     - PMOS on VDD: precharges, detectors, the StrongARM's reset and cross-coupled PMOS mirrored
+       about one axis, clock and enable gates, low-threshold inverters
+   * - 5
+     - NMOS: the StrongARM's cross-coupled pair, input pair and tail mirrored about the tail, clock
+       and enable gates, low-threshold inverters, set and reset requests
+   * - 6, 7
+     - PMOS and NMOS of the FIRE and restore gates, the SR latch, DEC and READY drivers, the reset
+       driver and the READ inverters; READR's pull-up in its own VRST n-well
+   * - 8
+     - the tail resistors as one snake of 40 straight res_high_po segments, 0.35 x 10 um each: 14 for
+       the upper part (140 um) and 26 for the lower (260 um)
+
+Each transistor's gate runs on metal1 into the channel on one side of its row and its source and
+drain into the channel on the other. Every net has a metal2 track in each channel it reaches, and
+a net on more than one track rises on metal3 beside its terminals. Capacitors reach their channel
+on metal3, and their top plates come out on metal4.
+
+NODE lies on one metal2 track in the channel under the node capacitor, between a VSS track and a
+VRST track. It reaches the capacitor's top plate, both A gates, the reset switch's drain, the
+follower's gate, the compensation gate and C_COMPENSATE. Only VSS stubs cross it, and no riser may
+pass over it.
+
+Ports
+-----
+
+Every port is labelled on its metal2 track in the top cell; RSTB is labelled too, for the benches'
+probe ``v(xdut.xcore.rstb)``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Pin
+     - Net
+   * - NODE
+     - integrating node
+   * - VRST, VTHR
+     - reset level (also the n-well of the reset switch) and comparator threshold (n-well of the clamps)
+   * - CMP, CMPB, ENL, PD, READ
+     - phase and control inputs
+   * - COL
+     - follower output to the column sink
+   * - DEC, READY
+     - decision and comparator-resolved outputs
+   * - VDD, VSS
+     - supply; VSS is the substrate
+
+How devices are drawn
+---------------------
+
+- The pair, the replica and their cascodes are each drawn as two parallel units of half the width,
+  which LVS merges into the schematic's one device (w = 2 and w = 1, nf = 1).
+- Dummies have gate, source, drain and body on VSS; LVS drops them.
+- The tail resistors are straight segments in series, which LVS merges (l = 140 and 260 um).
+- A MIM's top plate comes first in the schematic, as in the extraction.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Command
+   * - Size
+     - 41.3 x 95.9 um (3,966 um2)
+     - ``make layout``, ``signoff run ... --only drc,lvs``
+   * - DRC, KLayout deck (sky130A_mr.drc)
+     - 0
+     - ``signoff run ... --only drc``
+   * - DRC, Magic's full rules
+     - 0
+     - ``signoff run ... --only drc``
+   * - LVS
+     - 99 devices and 13 ports match
+     - ``signoff run ... --only lvs``
+   * - Wiring capacitance, all nets
+     - 461 fF
+     - ``signoff run ... --only pex``
+   * - Wiring on NODE
+     - 8.4 fF (6.3 to VSS, 0.8 to VRST, 0.6 to VTHR, 0.06 to VDD, none to CMP or the clocks)
+     - ``signoff extract ...``
+   * - Wiring on out_p, out_n, timer
+     - 21.9, 18.6, 20.1 fF
+     - ``signoff extract ...``
+   * - Planted fault node_via_missing
+     - caught by lvs
+     - ``signoff run ... --only faults``
+
+The node now carries about 7 fF more than the 1 fF that the schematic estimated, and the
+comparator's outputs and timer carry more wiring than their MIMs. Whoever closes the channel's
+rows on the extraction should weigh both: the out_p and out_n wiring differ by 3.3 fF.

@@ -72,6 +72,8 @@ Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
 |---|---|
 | `make demo` | runs six frames of 80 clocks at the typical corner and prints n, t_last, the sampled residue, the estimate and its bound for each (about 30 minutes) |
 | `make test` | builds the counter's co-simulation library and runs the measurement and logic tests |
+| `make layout` | draws the pixel core from layout/pixel_core.tcl into build/layout/pixel_core.gds (about 2 s); doc/pixel_core_layout.rst tells how it is drawn and checked |
+| `signoff run signoff/pixel_core.toml` | DRC, LVS and the planted node-via fault on the drawn core, and the ripple row on its extraction |
 
 `make signoff` runs `signoff run signoff/ricora.toml`, every bench at every corner and the planted
 faults, which takes about 70 minutes on 8 cores.
@@ -81,8 +83,9 @@ faults, which takes about 70 minutes on 8 cores.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: pixel_node, comparator, reset_driver, follower, phase_gen, bias_cell, and the levels pixel_core and ricora_channel |
+| layout/ | the Magic script that draws the pixel core |
 | rtl/, cosim/ | the counter in SystemVerilog and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench; lib/ holds the testbed, the stimulus and shared control steps; post/ the residue estimate; blocks/ the block benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the logic, and the planted faults |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures and the pixel core's layout |
