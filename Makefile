@@ -5,7 +5,7 @@ SIGNOFF_CONFIG := signoff/ricora.toml
 
 .PHONY: all demo test signoff clean
 
-all: cosim
+all: cosim layout
 
 include mk/logic.mk
 include mk/layout.mk
