@@ -163,6 +163,9 @@ set rows {
 # Track order in the node channel, top first: NODE between VSS and VRST, no logic line crosses it.
 set node_channel_order {tap VSS NODE VRST VTHR}
 
+# Nets whose risers are placed first, nearest their terminals
+set riser_first {out_p out_n timer tap tail source drain_p drain_n drain_r}
+
 # Ports and probed inner nets labelled in the top cell
 set ports {NODE VRST VTHR CMP CMPB ENL PD READ COL DEC READY VDD VSS}
 set probes {RSTB}
@@ -428,7 +431,8 @@ foreach pass {dry draw} {
                     # bottom plate: metal3 straight down
                     set bx [expr {$ox + ([lindex $mc 2] + [lindex $m3 2]) / 2}]
                     term $row_number down $bottom $bx [expr {$oy + [lindex $m3 1]}] metal3 $ref
-                    set x [expr {$x + $x2 - $x1 + 1.5}]
+                    # room for two risers between capacitors, 1.34 um from each (capm.11)
+                    set x [expr {$x + $x2 - $x1 + 5.0}]
                 }
                 res {
                     # segments as one snake: ends joined alternately at the bottom and the top
@@ -553,13 +557,17 @@ foreach pass {dry draw} {
     }
     foreach c $cap_boxes {
         lassign $c r x1 x2
-        lappend keep_out [list [expr {$x1 - 0.8}] [expr {$x2 + 0.8}] [expr {$r - 1}] $r]
+        lappend keep_out [list [expr {$x1 - 1.4}] [expr {$x2 + 1.4}] [expr {$r - 1}] $r]
     }
     set node_xs $part(c0,NODE)
     lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$node_xs] + 0.8}] 0 0]
     array unset riser
     set placed {}
-    foreach net [lsort [array names net_keys]] {
+    set nets [lsort [array names net_keys]]
+    foreach net [lreverse $riser_first] {
+        if {[lsearch -exact $nets $net] >= 0} { set nets [linsert [lsearch -all -inline -not -exact $nets $net] 0 $net] }
+    }
+    foreach net $nets {
         set kns $net_keys($net)
         if {[llength $kns] < 2} continue
         set idx {}
