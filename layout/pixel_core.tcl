@@ -174,8 +174,8 @@ set probes {RSTB}
 set grid 0.005
 set device_gap 0.34
 set row_gap 0.5
-set track_pitch 0.56
-set track_width 0.38
+set track_pitch 0.48
+set track_width 0.26
 set stub_width 0.23
 set riser_pitch 0.8
 set riser_width 0.38
