@@ -164,7 +164,7 @@ set rows {
 set node_channel_order {tap VSS NODE VRST VTHR}
 
 # Nets whose risers are placed first, nearest their terminals
-set riser_first {out_p out_n timer tap tail source drain_p drain_n drain_r}
+set riser_first {out_p out_n timer tap tail source drain_p drain_n drain_r latch_p latch_n RSTB FIRE}
 
 # Ports and probed inner nets labelled in the top cell
 set ports {NODE VRST VTHR CMP CMPB ENL PD READ COL DEC READY VDD VSS}
