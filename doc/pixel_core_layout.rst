@@ -57,7 +57,8 @@ Floorplan
    * - 2
      - cascodes as D A B R R B A D, the tail switch, the five clamps in the VTHR n-well
    * - 3
-     - the matched MIMs C_OUT_P and C_OUT_N side by side, and C_TIMER
+     - the matched MIMs C_OUT_P and C_OUT_N side by side, and C_TIMER, with room for two risers
+       between each pair
    * - 4
      - PMOS on VDD: precharges, detectors, the StrongARM's reset and cross-coupled PMOS mirrored
        about one axis, clock and enable gates, low-threshold inverters
@@ -126,7 +127,7 @@ Results
      - Value
      - Command
    * - Size
-     - 41.3 x 95.9 um (3,966 um2)
+     - 41.3 x 87.7 um (3,626 um2)
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc)
      - 0
@@ -138,18 +139,19 @@ Results
      - 99 devices and 13 ports match
      - ``signoff run ... --only lvs``
    * - Wiring capacitance, all nets
-     - 461 fF
+     - 410 fF
      - ``signoff run ... --only pex``
    * - Wiring on NODE
-     - 8.4 fF (6.3 to VSS, 0.8 to VRST, 0.6 to VTHR, 0.06 to VDD, none to CMP or the clocks)
+     - 8.1 fF: 6.1 to VSS (1.7 of it inside the node MIM's own cell), 0.8 to VRST, 0.6 to VTHR,
+       0.07 to VDD, none to CMP or the clocks
      - ``signoff extract ...``
    * - Wiring on out_p, out_n, timer
-     - 21.9, 18.6, 20.1 fF
+     - 12.2, 11.5, 9.8 fF
      - ``signoff extract ...``
    * - Planted fault node_via_missing
      - caught by lvs
      - ``signoff run ... --only faults``
 
 The node now carries about 7 fF more than the 1 fF that the schematic estimated, and the
-comparator's outputs and timer carry more wiring than their MIMs. Whoever closes the channel's
-rows on the extraction should weigh both: the out_p and out_n wiring differ by 3.3 fF.
+comparator's outputs and timer carry more wiring than their MIMs (about 8 and 3 fF). Whoever
+closes the channel's rows on the extraction should weigh both; out_p and out_n differ by 0.7 fF.
