@@ -373,7 +373,6 @@ foreach pass {dry draw} {
             }
         }
         set row_height($row_number) $height
-        # under a capacitor row the top plate's via3 needs room
         set row_below($row_number) $row_gap
         set y0 [expr {$dry ? 0.0 : $row_y0($row_number)}]
         set x 0.0
@@ -421,12 +420,13 @@ foreach pass {dry draw} {
                     set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
                     place $cell $ox $oy
                     lappend cap_boxes [list $row_number $x [expr {$x + $x2 - $x1}]]
+                    # under a capacitor row the top plate's via3 needs room
                     set row_below($row_number) 2.0
                     # top plate: metal4 down past the bottom plate, then metal3
                     set tx [expr {$ox + ([lindex $cc 0] + [lindex $cc 2]) / 2}]
                     set ty [expr {$oy + [lindex $m3 1] - 1.4}]
                     paintbox metal4 [expr {$tx-0.2}] [expr {$oy + ([lindex $cc 1] + [lindex $cc 3]) / 2}] [expr {$tx+0.2}] $ty
-                    if {!$dry} { via3 $tx $ty }
+                    via3 $tx $ty
                     term $row_number down $top $tx [expr {$ty - 0.1}] metal3 $ref
                     # bottom plate: metal3 straight down
                     set bx [expr {$ox + ([lindex $mc 2] + [lindex $m3 2]) / 2}]
@@ -509,14 +509,13 @@ foreach pass {dry draw} {
         foreach kn [lsort [array names stubx $key,*]] {
             if {[llength [lsort -unique $from($kn)]] == 2} { lappend names [lindex [split $kn ,] 1] }
         }
+        # capacitor stubs come down on metal3 and meet nothing
         set edges {}
-        if {$key ne "c0"} {
-            foreach d $terminals { lassign $d ra sa na xa - la
-                if {$sa ne "down" || $la ne "metal1" || [channel_of $ra $sa] ne $key || [lsearch -exact $names $na] < 0} continue
-                foreach u $terminals { lassign $u rb sb nb xb
-                    if {$sb ne "up" || [channel_of $rb $sb] ne $key || $na eq $nb} continue
-                    if {[lsearch -exact $names $nb] >= 0 && abs($xa - $xb) < 0.5} { lappend edges [list $na $nb] } } }
-        }
+        foreach d $terminals { lassign $d ra sa na xa - la
+            if {$sa ne "down" || $la ne "metal1" || [channel_of $ra $sa] ne $key || [lsearch -exact $names $na] < 0} continue
+            foreach u $terminals { lassign $u rb sb nb xb
+                if {$sb ne "up" || [channel_of $rb $sb] ne $key || $na eq $nb} continue
+                if {[lsearch -exact $names $nb] >= 0 && abs($xa - $xb) < 0.5} { lappend edges [list $na $nb] } } }
         set left $names
         set order {}
         while {[llength $left]} {
