@@ -151,6 +151,9 @@ Results
    * - Planted fault node_via_missing
      - caught by lvs
      - ``signoff run ... --only faults``
+   * - Ripple row on the extracted core, tt (limit 2 mV)
+     - 0.74 mV (rising 0.74, falling 0.56; 0.26 mV on the schematic)
+     - ``signoff sim signoff/pixel_core.toml ripple --corner tt`` (27 min)
 
 The node now carries about 7 fF more than the 1 fF that the schematic estimated, and the
 comparator's outputs and timer carry more wiring than their MIMs (about 8 and 3 fF). Whoever
