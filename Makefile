@@ -5,9 +5,10 @@ SIGNOFF_CONFIG := signoff/ricora.toml
 
 .PHONY: all demo test signoff python-packages crossings clean
 
-all: cosim
+all: cosim layout
 
 include mk/logic.mk
+include mk/layout.mk
 
 # short frame at the typical corner
 demo: cosim
