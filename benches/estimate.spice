@@ -15,11 +15,13 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 set num_threads=1
 save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col) v(node)
 
-* threshold charge and readout calibration, one run
+* readout calibration, then the threshold charge in the same run
 set edge0 = 5
 set qguess = 15.6e-15
-.include lib/threshold_charge.control
 .include lib/readout_calibration.control
+.include lib/threshold_charge.control
+echo "qthr $qthr" >> calibration.txt
+echo "delay $delay" >> calibration.txt
 set simulated = "$calibrated"
 
 * frames at mid-bin currents ending 1, k/2 and k-1 clocks after the last reset, READ before and after

@@ -110,7 +110,7 @@ set devices {
 
 # MIM capacitors: name, w, l (um), top plate, bottom plate
 set capacitors {
-    C_NODE       3.5 3.5 NODE  VSS
+    C_NODE       3   3   NODE  VSS
     C_COMPENSATE 1   1   NODE  tap
     C_TIMER      1   1   timer VSS
     C_OUT_P      1.8 1.8 out_p VSS
