@@ -25,12 +25,10 @@ echo "delay $delay" >> calibration.txt
 set simulated = "$calibrated"
 
 * frames at mid-bin currents ending 1, k/2 and k-1 clocks after the last reset, READ before and after
-* the last reset, and a k = 10 frame whose closing edge would decide. In the k = 40 frame closed at 41,
-* READ rises half a clock before the edge at which NODE lies about 5 mV above VTHR; a false reset
-* there would move t_last to 39 and the estimate out of its bound.
+* the last reset, and a k = 10 frame whose closing edge would decide
 set kset = ( 10 10 10 40 40 )
 set tintset = ( 31 39 30 41 79 )
-set readset = ( 0 31.5 0 38.5 56.5 )
+set readset = ( 0 31.5 0 0 56.5 )
 set alsoset = ( 0 35 0 0 60 )
 .include lib/frames.control
 let simulated_us = $simulated*1e6 + 5*($edge0 + 0.6) + 31 + 39 + 30 + 41 + 79

@@ -98,7 +98,7 @@ def test_lookup_interpolates_and_refuses_outside():
 def write_run(folder, frames_text, step=STEP):
     """The calibration as the deck writes it: four intervals one after another in one column trace."""
     intervals = [(0.4e-9, 6.02e-6, 46.02e-6, 0.6), (0.8e-9, 46.06e-6, 66.06e-6, 0.6),
-                 (5e-9, 66.1e-6, 69.9e-6, 0.4), (0.8e-9, 69.94e-6, 89.94e-6, 0.6)]
+                 (5e-9, 66.1e-6, 69.9e-6, 0.4), (0.4e-9, 69.94e-6, 109.94e-6, 0.6)]
     read_time = 80.44e-6
     lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "read_d": read_time}
     trace = []

@@ -223,9 +223,8 @@ def evaluate(folder):
         for name in ("k", "tint", "n", "tlast", "read", "residue", "lead", "current"):
             if name not in frame:
                 raise MeasurementError(f"a frame lacks {name}")
-    # the step interval d runs at b's current
     runs[3]["read_time"] = calibration["read_d"]
-    step = read_step(table, runs[1], runs[3], calibration["tclk"], frames[0]["lead"])
+    step = read_step(table, runs[0], runs[3], calibration["tclk"], frames[0]["lead"])
     figures, margins = [("read_step_fc", step * 1e15)], []
     for frame in frames:
         n, t_last = round(frame["n"]), round(frame["tlast"])
