@@ -10,8 +10,8 @@ all: cosim layout
 include mk/logic.mk
 include mk/layout.mk
 
-# short frame at the typical corner
-demo: cosim
+# short frames at the typical corner
+demo: cosim layout
 	bash scripts/demo.sh
 
 # measurement and logic tests

@@ -19,6 +19,7 @@ save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(over)
 set edge0 = 5
 set qguess = 15.6e-15
 .include lib/threshold_charge.control
+set simulated = "$calibrated"
 
 * 200 clocks at 3.5 and 39.5 clocks a reset
 alterparam tint = 201
@@ -45,6 +46,8 @@ foreach bin 3.5 39.5
   echo "over_$label = $&overread"
   echo "n_error_$label = $&error"
 end
+let simulated_us = $simulated*1e6 + 2*207
+echo "simulated_us = $&simulated_us"
 rusage time
 .endc
 .end

@@ -6,6 +6,9 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU breaks .noise, so this deck goes back to the Sparse solver that the testbed's options replace.
+.option sparse
+
 * ngspice has no periodic noise, so this is an estimate from .noise at two static states:
 * the reset switch closed (kTC), and the node held by a source with READ high (readout).
 * Holding the node leaves out the photodiode's dark-current shot noise, which the model carries as its own term.

@@ -17,6 +17,7 @@ tran 1n 32u 0 5n
 meas tran supply avg i(vmeasure) from=22u to=32u
 let idd_na = supply*1e9
 echo "idd_na = $&idd_na"
+echo "simulated_us = 32"
 rusage time
 .endc
 .end

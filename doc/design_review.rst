@@ -147,6 +147,32 @@ Cases of the review of the second phase
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - A whole CI run took 98 minutes on 8 cores against a limit of 120, with the drawn core, the model
+       and the flow still to come.
+     - serious
+     - Benches simulate only what their rows need (see T8), and the DEC fault is caught by a short run.
+     - CI wall time and the README's bench cost table, from the whole run named there.
+   * - T2
+     - The node was 31.9 fF at the typical corner, so Qthr was about 80,000 e-, not 100,000.
+     - serious
+     - The node MIM sets 38 to 40 fF at the typical corner on the extracted core, 46 fF or less at the
+       slow one.
+     - Rows node_capacitance and node_capacitance_slow of signoff/ricora.toml, from the noise bench on
+       the extracted core.
+   * - T3
+     - Each compare takes charge from NODE beyond the ramp, and the first compare after a reset more,
+       so Qthr calibrated at one current moves with k.
+     - serious
+     - Budget: the same at every clock of an interval within 0.1 mV, in the dark 1 pA or less.
+     - Not built yet in the sign-off: the compare-charge bench stands in signoff/pending.
+   * - T4
+     - The dark current that the estimate subtracted came from gmin and integration error and differed
+       between benches (1.13 pA in count, 3.3 pA in power at the typical corner).
+     - moderate
+     - The estimate subtracts a measurement that does not depend on the bench.
+     - Still open: every bench that needs it measures the junction current the same way, during forced
+       resets, but the figure still carries gmin; it stands in signoff/pending.
    * - T5
      - The bias cell is a Vgs-over-R reference whose sense, drive and mirror devices close a feedback loop,
        and no row judged its stability.
@@ -154,6 +180,31 @@ Cases of the review of the second phase
      - Locked row bias_stability, at least 45 degrees at every corner.
      - bias_loop bench at every corner: 59.9, 60.3 and 70.0 degrees at tt, slow and fast on the
        schematic; 58.5 to 64.2 degrees at the three crossings (doc/crossings.rst).
+   * - T6
+     - The follower held the column sink, its 300 kOhm filter and a 30 x 30 um MIM, which would have been
+       drawn in every pixel.
+     - moderate
+     - column_sink is its own block, outside the core, and stays schematic.
+     - LVS of the drawn core (signoff/pixel_core.toml), which holds no sink device.
+   * - T7
+     - Once the benches simulate the extracted core, a fault patched into a drawn block's schematic alone
+       changes nothing simulated.
+     - serious
+     - The DEC fault patches the comparator and the layout script alike, and its build redraws the core.
+     - The faults check of signoff/ricora.toml: the fault fails the decision_count row.
+   * - T8
+     - The first cost budget could not hold: count as built cost about 570 us a corner, the ripple row
+       3,708 us in two configurations, threshold 1,920 us.
+     - serious
+     - One adaptive threshold-charge run (about 37 us), one readout calibration run, frames that share a
+       run, a threshold walk from 35 mV above VTHR that stops at the decision, a 30-clock ripple frame,
+       shorter start-up and wake-up runs, a 20-clock decision bench for the DEC fault.
+     - The README's bench cost table and the CI wall time.
+   * - T9
+     - Read noise is judged at the slow corner and 85 C, where a 48 fF node gave 122 e-.
+     - serious
+     - Node 46 fF or less at the slow corner; follower, sink and sample noise 220 uV rms or less.
+     - noise bench at every corner on the extracted core, and the node_capacitance_slow row.
    * - T10
      - The loop's nodes are inside bias_cell, so a deck can't insert a break, and a break anywhere but
        Xdrive's gate leaves the positive loop through the mirror closed.
@@ -164,3 +215,9 @@ Cases of the review of the second phase
        the lesser margin judged; overshoot of the bias current after a 50 mV step (7 to 12 %);
        tests/test_bias_loop.py for a missing cell or line, a loop still closed, positive feedback, no
        crossing, and known two-pole margins.
+   * - T11
+     - A compare charge of 0.1 mV at 40 fF is 4 pA of apparent current, 80 times the leakage budget, and
+       nothing subtracted it.
+     - serious
+     - Clocked dark current of 1 pA or less at every corner, measured and subtracted.
+     - Not built yet in the sign-off: the compare-charge bench stands in signoff/pending.

@@ -136,3 +136,32 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - The crossings run a copy of the bench that walks to 80 us, otherwise the same deck (make crossings
        builds it); the first decisions came at 71 and 50 us. The locked bench is unchanged, but on the
        node of about 39 fF at the typical corner its walk may end before VTHR too.
+   * - pixel core, drawn
+     - On the extracted core the node was about 46 fF at the typical corner, against 38 to 40 fF. The
+       drawn NODE track and the capacitor's own cell add about 8 fF, where the schematic carried a
+       1 fF estimate.
+     - The node MIM is 3 x 3 um instead of 3.5 x 3.5 um. The noise bench on the extracted core gives
+       38.7 fF at the typical corner and 43.8 fF at the slow corner (85 C).
+   * - DEC fault with the drawn core
+     - Once the channel simulates the extracted core, a patch to the comparator's schematic alone no
+       longer reaches what is simulated, and the layout no longer matches it.
+     - The fault adds its clearing device to the schematic and to the layout script's device table and
+       floorplan alike, and its build redraws the core. A decision count bench of 20 clocks at the
+       typical corner catches it (24 counts against 0), where the count rows needed the whole count
+       bench at every corner.
+   * - readout calibration in one run
+     - With READ rising just before the table's first interval, the column read 12 mV low at the top
+       of the table: the sink and its bias filter settle for microseconds after READ. The k = 40 frame
+       one clock after its reset then lay above the table.
+     - READ rises at 0.3 us, tens of microseconds before the first table interval, and the threshold
+       charge stages follow the table in the same run with READ low again.
+   * - readout calibration in one run
+     - A READ-step interval at 20 clocks a reset, read from 1.5 to 7.5 clocks after READ, gave a step of
+       -0.16 fC, mostly the column still settling, and the frames corrected by it read 2 to 4 % high.
+     - The step interval runs at the table's 40 clocks a reset and is read up to its decision, as the
+       separate run was before.
+   * - threshold bench
+     - The walk from a fixed 4 nA approach did not reach VTHR within the run on the 39 fF node, and its
+       start depended on the node capacitance of the corner.
+     - The fast approach is stopped when NODE reaches 35 mV above VTHR, five sigma of the threshold
+       above its mean, and the run stops at the first decision (14 us at the typical corner).

@@ -50,7 +50,7 @@ Floorplan
    * - Row
      - Contents, left to right
    * - 0
-     - node capacitor C_NODE (3.5 x 3.5 um, NODE on its top plate) on its own, and C_COMPENSATE
+     - node capacitor C_NODE (3 x 3 um, NODE on its top plate) on its own, and C_COMPENSATE
    * - 1
      - input pair and timing replica as D A B R R B A D (A input on NODE, B input on VTHR, R replica,
        D dummies), the follower, then the compensation PMOS and the reset switch in the VRST n-well

@@ -4,7 +4,8 @@
 * Logic sources are the complement of the pin, because a kit inverter drives each pin.
 
 * The comparator decides on millivolts: trapezoidal integration and the default reltol give false decisions.
-.option method=gear reltol=1e-4
+* KLU solves the extracted core's matrix, dense with coupling capacitors, about a quarter faster than Sparse.
+.option method=gear reltol=1e-4 klu
 
 * channel supply, measured at its own pin
 VMEASURE VSUPPLY VDD 0
