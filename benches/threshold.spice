@@ -7,8 +7,9 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 8 nA brings the node from VRST to 35 mV above VTHR in about 1.8 us, five sigma of the threshold above
-* its mean; 120 pA then walks it down about 3 mV a clock until the first decision.
+* 8 nA brings the node from VRST to 45 mV above VTHR in about 1.8 us, four to five sigma above the
+* threshold's mean (12 mV above VTHR on the extracted core); 120 pA then walks it down about 3 mV a clock
+* until the first decision.
 .param tclk=1u e0=3 tint=200 readfirst=0 ia=8n ib=8n tswitch=1
 
 .control
@@ -20,10 +21,10 @@ stop when time > 3.6u
 tran 1n 60u 0 5n
 delete all
 let half = v(vdrive)[length(v(vdrive))-1]/2
-let start = v(vthr)[length(v(vthr))-1] + 0.035
+let start = v(vthr)[length(v(vthr))-1] + 0.045
 set half = "$&half"
 
-* fast approach to 35 mV above VTHR, then the walk
+* fast approach to 45 mV above VTHR, then the walk
 stop when v(node) < $&start
 resume
 delete all

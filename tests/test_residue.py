@@ -96,20 +96,21 @@ def test_lookup_interpolates_and_refuses_outside():
 
 
 def write_run(folder, frames_text, step=STEP):
-    """The calibration as the deck writes it: four intervals one after another in one column trace."""
-    intervals = [(0.4e-9, 6.02e-6, 46.02e-6, 0.6), (0.8e-9, 46.06e-6, 66.06e-6, 0.6),
-                 (5e-9, 66.1e-6, 69.9e-6, 0.4), (0.4e-9, 69.94e-6, 109.94e-6, 0.6)]
-    read_time = 80.44e-6
+    """The calibration as the deck writes it: three intervals one after another in one column trace."""
+    intervals = [(0.4e-9, 6.02e-6, 46.02e-6, 0.6), (5e-9, 46.06e-6, 49.86e-6, 0.4),
+                 (0.4e-9, 49.9e-6, 89.9e-6, 0.6)]
+    read_time = 60.4e-6
     lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "read_d": read_time}
     trace = []
-    for tag, (current, release, decision, bottom) in zip("abcd", intervals):
+    for tag, (current, release, decision, bottom) in zip("acd", intervals):
         times = [release + index * 5e-9 for index in range(round((decision - release) / 5e-9) + 1)]
         volts = column(current, release, times)
         if tag == "d":
             volts = [volt - (step / CAPACITANCE if time > read_time + LAG else 0.0) for time, volt in zip(times, volts)]
         trace += zip(times, volts)
         lines |= {f"current_{tag}": current, f"release_{tag}": release, f"settled_{tag}": release + 0.2e-6,
-                  f"decision_{tag}": decision, f"top_{tag}": 0.845, f"bottom_{tag}": bottom}
+                  f"decision_{tag}": decision, f"top_{tag}": min(0.845, column(current, release, [release + 0.2e-6])[0]),
+                  f"bottom_{tag}": bottom}
     (folder / "readout.txt").write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in trace))
     (folder / "calibration.txt").write_text("".join(f"{name} {value}\n" for name, value in lines.items()))
     (folder / "frames.txt").write_text(frames_text)
