@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Charge each compare takes from NODE, and the clocked dark current."""
+
+import bisect
+import math
+import os
+import sys
+from pathlib import Path
+
+# sample phases around each clock edge
+BEFORE = 50e-9
+AFTER = 400e-9
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def to_number(name, number, word):
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name}:{number}: {word!r} is not a number")
+    return value
+
+
+def read_values(path):
+    """Lines of 'name value', as {name: float}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasurementError(f"{path.name}:{number}: expected 'name value', found {line!r}")
+        values[words[0]] = to_number(path.name, number, words[1])
+    if not values:
+        raise MeasurementError(f"{path.name} is empty")
+    return values
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file with vector names and one time scale, as {name: list}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path.name} is empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path.name} has no column {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise MeasurementError(f"{path.name}:{number}: expected {len(header)} columns, found {len(words)}")
+        for name, word in zip(header, words):
+            columns[name].append(to_number(path.name, number, word))
+    times = columns[header[0]]
+    if len(times) < 2:
+        raise MeasurementError(f"{path.name} holds fewer than two points")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError(f"{path.name}: time runs backwards")
+    return columns
+
+
+def sample(times, values, time):
+    """Linear interpolation of a trace at one time inside it."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasurementError(f"{time:.4e} s lies outside the trace")
+    index = bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    earlier, later = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - earlier) / (later - earlier)
+
+
+def reset_edges(times, gate, level, tclk):
+    """Clock edges at which the reset gate falls through level."""
+    edges = []
+    for index in range(1, len(times)):
+        if gate[index - 1] >= level > gate[index]:
+            edge = round(times[index] / tclk)
+            if abs(times[index] - edge * tclk) > 0.2 * tclk:
+                raise MeasurementError(f"a reset at {times[index]:.4e} s is not near a clock edge")
+            if edge not in edges:
+                edges.append(edge)
+    return edges
+
+
+def compares_after(resets, release, last_edge):
+    """Edges of the compares after the reset at edge release, up to the next reset or last_edge."""
+    following = [edge for edge in resets if edge > release]
+    stop = min(following) if following else last_edge + 1
+    return list(range(release + 1, stop)), bool(following)
+
+
+def window_charge(times, volts, edge, tclk):
+    """Node step across the compare at edge, less the ramp over the window, in volts.
+
+    The ramp's slope is the mean of the idle slopes just before and just after the window,
+    each taken between the same two phases of its clock.
+    """
+    idle = tclk - BEFORE - AFTER
+    at = lambda time: sample(times, volts, time)
+    start, end = edge * tclk - BEFORE, edge * tclk + AFTER
+    slope_before = (at(start - idle) - at(start)) / idle
+    slope_after = (at(end) - at(end + idle)) / idle
+    return at(start) - at(end) - (slope_before + slope_after) / 2 * (BEFORE + AFTER)
+
+
+def clock_charge(times, volts, edge, tclk):
+    """Fall of the node over the clock of the compare at edge, same phase to same phase, in volts."""
+    return sample(times, volts, edge * tclk - BEFORE) - sample(times, volts, (edge + 1) * tclk - BEFORE)
+
+
+def average(times, values, start, stop):
+    """Mean of a trace from start to stop, by the trapezoidal rule over its own points."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"{start:.4e} to {stop:.4e} s lies outside the trace")
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    levels = [sample(times, values, time) for time in points]
+    area = sum((later - earlier) * (low + high) / 2
+               for earlier, later, low, high in zip(points, points[1:], levels, levels[1:]))
+    return area / (stop - start)
+
+
+def spread(values):
+    """Largest difference between any two values."""
+    if not values:
+        raise MeasurementError("no compare to compare")
+    return max(values) - min(values)
+
+
+def evaluate(folder):
+    folder = Path(folder)
+    schedule = read_values(folder / "compare_schedule.txt")
+    trace = read_columns(folder / "compare_trace.txt", ["v(node)", "rstb", "photodiode"])
+    times = trace[next(iter(trace))]
+    node, gate, photodiode = trace["v(node)"], trace["rstb"], trace["photodiode"]
+    tclk = schedule["tclk"]
+    first, slow, dark = (int(round(schedule[name])) for name in ("first_edge", "slow_edge", "dark_edge"))
+    last_edge = int((schedule["stop"] - AFTER - (tclk - BEFORE - AFTER)) / tclk + 1e-6)
+    resets = reset_edges(times, gate, schedule["half_supply"], tclk)
+    for edge in (first, slow, dark):
+        if edge not in resets:
+            raise MeasurementError(f"no forced reset at edge {edge}")
+    figures = []
+    spreads = []
+
+    # fast ramp: the interval after the forced reset, then the one after the first self-reset
+    fast_forced, closed = compares_after(resets, first, slow - 1)
+    self_resets = [edge for edge in resets if first < edge < slow]
+    if not closed or not self_resets or len(fast_forced) < 2:
+        raise MeasurementError("the fast ramp made no self-reset with two compares before it")
+    fast_self, closed = compares_after(resets, self_resets[0], slow - 1)
+    if not closed or len(self_resets) < 2 or len(fast_self) < 2:
+        raise MeasurementError("the fast ramp's second interval did not close with a self-reset")
+    figures.append(("clocks_per_reset_fast", self_resets[1] - self_resets[0]))
+    for name, edges in (("frame", fast_forced), ("fast", fast_self)):
+        charges = [1e3 * window_charge(times, node, edge, tclk) for edge in edges]
+        figures += [(f"compare_charge_{name}_mv_{index}", value) for index, value in enumerate(charges, 1)]
+        figures.append((f"compare_spread_{name}_mv", spread(charges)))
+        spreads.append(spread(charges))
+
+    # slow ramp: ten compares after a forced reset
+    slow_edges, _ = compares_after(resets, slow, dark - 1)
+    if len(slow_edges) < 10:
+        raise MeasurementError(f"the slow ramp reset after {len(slow_edges)} compares, not 10 or more")
+    slow_edges = slow_edges[:10]
+    charges = [1e3 * window_charge(times, node, edge, tclk) for edge in slow_edges]
+    figures += [(f"compare_charge_slow_mv_{index}", charges[index - 1]) for index in (1, 2, 10)]
+    figures.append(("compare_spread_slow_mv", spread(charges)))
+    spreads.append(spread(charges))
+
+    # node capacitance from the slow ramp's idle slope near the top of the range
+    idle = tclk - BEFORE - AFTER
+    start = slow_edges[1] * tclk + AFTER
+    slope = (sample(times, node, start) - sample(times, node, start + idle)) / idle
+    current = schedule["slow_current"] + average(times, photodiode, start, start + idle)
+    if slope <= 0:
+        raise MeasurementError("the slow ramp does not fall between compares")
+    capacitance = current / slope
+    figures.append(("node_capacitance_ff", capacitance * 1e15))
+
+    # dark: whole clocks, same phase to same phase
+    dark_edges, closed = compares_after(resets, dark, last_edge)
+    if closed or len(dark_edges) < 4:
+        raise MeasurementError("the dark interval reset, or is shorter than four compares")
+    falls = [clock_charge(times, node, edge, tclk) for edge in dark_edges]
+    # leakage of the photodiode junction at VRST, which the model carries apart
+    leak = average(times, photodiode, dark_edges[1] * tclk - BEFORE, (dark_edges[-1] + 1) * tclk - BEFORE)
+    charges = [1e3 * (fall - leak * tclk / capacitance) for fall in falls]
+    figures += [(f"compare_charge_dark_mv_{index}", charges[index - 1]) for index in (1, 2)]
+    figures.append(("compare_spread_dark_mv", spread(charges)))
+    spreads.append(spread(charges))
+    steady = charges[1:]
+    figures.append(("photodiode_dark_pa", 1e12 * leak))
+    figures.append(("clocked_dark_pa", 1e12 * capacitance * sum(steady) / len(steady) / 1e3 / tclk))
+    # the compares' own part, without the smooth drift between them (leakage, the follower lifting COL)
+    windows = [window_charge(times, node, edge, tclk) for edge in dark_edges[1:]]
+    figures.append(("compare_dark_pa", 1e12 * capacitance * sum(windows) / len(windows) / tclk))
+    figures.append(("compare_spread_mv", max(spreads)))
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"compare charge: reading {folder}")
+    try:
+        figures = evaluate(folder)
+    except MeasurementError as error:
+        print(f"Error: compare charge: {error}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
