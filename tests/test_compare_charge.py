@@ -62,7 +62,8 @@ def test_known_charges(tmp_path):
     assert result["compare_spread_mv"] == pytest.approx(0.3, abs=1e-3)
     assert result["node_capacitance_ff"] == pytest.approx(40, rel=1e-3)
     assert result["clocked_dark_pa"] == pytest.approx(0.5e-3 * CAPACITANCE / TCLK * 1e12, rel=1e-3)
-    assert result["compare_dark_pa"] == pytest.approx(0.5e-3 * CAPACITANCE / TCLK * 1e12, rel=1e-3)
+    assert result["dark_total_pa"] == pytest.approx(0.5e-3 * CAPACITANCE / TCLK * 1e12, rel=1e-3)
+    assert result["dark_drift_pa"] == pytest.approx(0, abs=1e-3)
 
 
 def test_dark_leak_is_taken_out(tmp_path):
@@ -71,7 +72,16 @@ def test_dark_leak_is_taken_out(tmp_path):
     result = figures(tmp_path)
     assert result["photodiode_dark_pa"] == pytest.approx(2, rel=1e-6)
     assert result["clocked_dark_pa"] == pytest.approx(0, abs=1e-3)
-    assert result["compare_dark_pa"] == pytest.approx(0, abs=1e-3)
+    assert result["dark_total_pa"] == pytest.approx(0, abs=1e-3)
+
+
+def test_drift_between_compares_is_not_the_compares(tmp_path):
+    print("compare charge: a node lifted 0.05 mV a clock between compares gives drift, not clocked dark current")
+    write(tmp_path, *node_trace(kick=0.0, first_kick=0.0, leak=-2e-12))
+    result = figures(tmp_path)
+    assert result["dark_total_pa"] == pytest.approx(-2, rel=1e-2)
+    assert result["dark_drift_pa"] == pytest.approx(-2, rel=1e-2)
+    assert result["clocked_dark_pa"] == pytest.approx(0, abs=1e-3)
 
 
 def test_spread_in_both_orders():

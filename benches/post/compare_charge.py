@@ -192,23 +192,25 @@ def evaluate(folder):
     capacitance = current / slope
     figures.append(("node_capacitance_ff", capacitance * 1e15))
 
-    # dark: whole clocks, same phase to same phase
+    # dark: each compare's window as in the ramps, and the whole clocks for the total drift
     dark_edges, closed = compares_after(resets, dark, last_edge)
     if closed or len(dark_edges) < 4:
         raise MeasurementError("the dark interval reset, or is shorter than four compares")
-    falls = [clock_charge(times, node, edge, tclk) for edge in dark_edges]
-    # leakage of the photodiode junction at VRST, which the model carries apart
-    leak = average(times, photodiode, dark_edges[1] * tclk - BEFORE, (dark_edges[-1] + 1) * tclk - BEFORE)
-    charges = [1e3 * (fall - leak * tclk / capacitance) for fall in falls]
+    charges = [1e3 * window_charge(times, node, edge, tclk) for edge in dark_edges]
     figures += [(f"compare_charge_dark_mv_{index}", charges[index - 1]) for index in (1, 2)]
     figures.append(("compare_spread_dark_mv", spread(charges)))
     spreads.append(spread(charges))
-    steady = charges[1:]
+    # leakage of the photodiode junction at VRST, which the model carries apart
+    start, stop = dark_edges[1] * tclk - BEFORE, (dark_edges[-1] + 1) * tclk - BEFORE
+    leak = average(times, photodiode, start, stop)
     figures.append(("photodiode_dark_pa", 1e12 * leak))
-    figures.append(("clocked_dark_pa", 1e12 * capacitance * sum(steady) / len(steady) / 1e3 / tclk))
-    # the compares' own part, without the smooth drift between them (leakage, the follower lifting COL)
-    windows = [window_charge(times, node, edge, tclk) for edge in dark_edges[1:]]
-    figures.append(("compare_dark_pa", 1e12 * capacitance * sum(windows) / len(windows) / tclk))
+    # All the node's drift with the comparator running, from the second compare on, against the
+    # compares' own part. What is left is the smooth drift between compares: the follower lifting
+    # COL after READ, and the IP's leakage.
+    fall = sample(times, node, start) - sample(times, node, stop)
+    total = 1e12 * (capacitance * fall / (stop - start) - leak)
+    compares = 1e12 * capacitance * sum(charges[1:]) / 1e3 / len(charges[1:]) / tclk
+    figures += [("dark_total_pa", total), ("dark_drift_pa", total - compares), ("clocked_dark_pa", compares)]
     figures.append(("compare_spread_mv", max(spreads)))
     return figures
 
