@@ -25,11 +25,14 @@ XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM; the tap
 * Pair clamps
 * After a compare, the pair's common source and drains recover for microseconds through the pair
 * alone, and their coupling into NODE through the input device made the node's first clock after a
-* reset differ from the rest (5.5 mV), and a forced reset start NODE 12 mV above a self-reset. The
-* source is held at INN whenever the tail is off, and the drains as well while the node is in reset.
+* reset differ from the rest (5.5 mV), and a forced reset start NODE 12 mV above a self-reset.
+* Clamping the drains only in a reset left the NODE-side drain, pulled to 0.8 V in each compare, to
+* creep back through the cascode's subthreshold current for longer than a clock; its overlap on NODE
+* then took 0.5 to 1.9 mV a compare, more in the first after a reset. Source and drains are now held
+* at INN whenever the tail is off, so every compare starts from the same state.
 XM_CLAMP_SOURCE source integrate clamp_idle INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ settles the source in about 1 ns; n-well on INN for drive at the slow corner
-XM_CLAMP_DRAIN_P drain_p RSTB clamp_reset INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ as M_CLAMP_SOURCE
-XM_CLAMP_DRAIN_N drain_n RSTB clamp_reset INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matches M_CLAMP_DRAIN_P, so the drains stay balanced
+XM_CLAMP_DRAIN_P drain_p integrate clamp_reset INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ as M_CLAMP_SOURCE; restores the drain within the 30 ns after a compare
+XM_CLAMP_DRAIN_N drain_n integrate clamp_reset INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ matches M_CLAMP_DRAIN_P, so the drains stay balanced
 XM_CLAMP_RESET clamp_reset integrate clamp_idle INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ open while the tail integrates; clamping the tail in a forced reset let the pair take no current and never decide
 XM_CLAMP_PD clamp_idle PD INN INN sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ open in power-down, so the pair draws no current into INN
 

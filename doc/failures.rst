@@ -122,3 +122,25 @@ Each entry is a failure met while designing the channel, with its cause and the 
        frames are not judged. A check in the benches that the counter had counted two decisions was
        tried and taken out again: it also voided the runs of the planted fault that keeps DEC from the
        counter, which must fail the count row instead.
+   * - comparator
+     - Each compare took 0.4 to 0.7 mV from NODE beyond the ramp, and the first after a reset 1.2 to
+       1.9 mV (compare_charge bench: spread 0.81 mV at tt, 1.47 mV at slow, 0.45 mV at fast). The
+       NODE-side drain of the input pair falls to about 0.8 V in each compare and then creeps back
+       through the cascode's subthreshold current for longer than a clock, so its state at the next
+       compare depends on the node level and on how long ago the last compare or reset was. The input
+       device's gate-drain overlap couples that into NODE: in the dark the compares took 9 to 31 pA and
+       the idle part of each clock gave it back.
+     - The drain clamps, which held the drains at INN only during a reset, are gated by the integrate
+       phase like the source clamp, so source and drains return to INN within about 30 ns of every
+       compare. The spread is 0.025 / 0.014 / 0.058 mV (tt / slow / fast) and the compares' own dark
+       current -0.03 to -0.05 pA; the threshold moves by 0.3 mV or less, the decision by 0.3 ns, and
+       the supply current rises by 0.5 %.
+   * - compare_charge bench
+     - The node rose 0.03 to 0.07 mV a clock in the dark (-1.6 to -1.9 pA) with or without the clock
+       running. With READ low, the follower lifts the floating COL in subthreshold, 5 mV/us 25 us after
+       READ falls and slowing as 1/t, and its gate-source capacitance (about 0.5 fF) couples that into
+       NODE. Measured from whole clocks, this drift hid what the compares take.
+     - The clocked dark current is each compare window's step less the idle slope around it, the
+       compares' own part. The whole drift and the part between compares are printed beside it
+       (dark_total_pa, dark_drift_pa). By estimate the follower lifts COL by 0.2 to 0.3 V a frame, about
+       0.15 fC or 5 fA over 30 ms.

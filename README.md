@@ -11,9 +11,10 @@ The node sees the shared supply only through cascodes and long channels: the res
 on the reset reference, the preamplifier's input pair is cascoded from the reset reference, and the
 column sink's gate is referred to ground by the bias cell.
 
-Every reset leaves the node at the same level: the comparator clamps its pair's common source to VTHR
-whenever it is idle, and the drains as well while the node is held, so a forced reset (EN low) and a
-self-reset release the node within about 2 mV of each other. Turning the column sink on at READ would
+Every reset leaves the node at the same level, and every compare takes the same charge from it: the
+comparator clamps its pair's common source and drains to VTHR whenever the tail is off, so each compare
+starts from the same state, whatever the node level and however long ago the last compare or reset
+was. A forced reset (EN low) and a self-reset release the node within about 2 mV of each other. Turning the column sink on at READ would
 take 6 to 9 mV from the node through the follower's channel; a PMOS overlap that READ swings to VRST
 gives that charge back, and the estimate subtracts what remains, measured at each corner.
 
@@ -48,6 +49,8 @@ commit. Rows that are not met stand in signoff/pending with their figures.
 | read_noise | at most 120 e- at 85 C | 84.3 / 93.0 / 76.6 e- (.noise estimate) | met |
 | ripple | at most 2 mV | 0.26 / 0.34 / 0.07 mV | met (schematic; the extracted row comes with the drawn core) |
 | power | at most 1.8 uW, tt | 1.07 uW | met |
+| compare_spread (project) | at most 0.1 mV | 0.025 / 0.014 / 0.058 mV | met |
+| clocked_dark (project) | -1 to 1 pA | -0.03 / -0.03 / -0.05 pA | met |
 | powerdown | at most 50 nA, fast | 11.8 nA | met |
 | startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
@@ -58,6 +61,22 @@ The noise of a clocked circuit can't be simulated in ngspice's transient, so the
 estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
 12.9 fC at tt, 14.9 fC at slow and 11.1 fC at fast; the node is 31.9, 37.0 and 27.3 fF with the
 comparator idle (noise bench).
+
+The compare_charge bench (34 us a corner) measures what each compare takes from NODE beyond the
+photocurrent: the node's step across the compare window (50 ns before the edge to 400 ns after) less
+the ramp's slope, taken from the idle parts of the clock before and after, times the window.
+
+| Figure | What it is |
+|---|---|
+| compare_charge_frame_mv_N, compare_charge_fast_mv_N | compare N after a forced and after a self-reset, 4 nA (about 4 clocks a reset at tt) |
+| compare_charge_slow_mv_1, _2, _10 | compares 1, 2 and 10 after a forced reset, 0.9 nA (about 15 clocks a reset) |
+| compare_spread_mv | largest difference between the compares of one interval, over the fast, slow and dark intervals |
+| clocked_dark_pa | the compares' own charge in the dark as a current, gmin 1e-15 |
+| dark_total_pa, dark_drift_pa | all of the node's drift in the dark, less the photodiode's leakage, and its part between compares |
+
+In the dark the node still rises 1.6 to 1.9 pA in the bench, with or without the clock: after READ the
+follower lifts the floating column in subthreshold and couples that through its gate. It slows as 1/t
+and amounts to a few femtoamps over a frame.
 
 In the estimate bench every frame at k = 10 and every k = 40 frame with a residue of 20 clocks or more
 lies 11 to 48 % inside its bound; only the frame that ends one clock after its last reset at k = 40
