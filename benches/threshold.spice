@@ -7,8 +7,8 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 4 nA brings the node to about 1.10 V in 2.9 us, then 95 pA walks it down about 3 mV a clock
-.param tclk=1u e0=4 tint=200 readfirst=0 ia=4n ib=95p tswitch=6.9u
+* 4.7 nA brings the node of about 39 fF to about 1.10 V in 2.9 us, then 115 pA walks it down about 3 mV a clock
+.param tclk=1u e0=4 tint=200 readfirst=0 ia=4.7n ib=115p tswitch=6.9u
 
 .control
 set num_threads=1

@@ -144,3 +144,9 @@ Each entry is a failure met while designing the channel, with its cause and the 
        compares' own part. The whole drift and the part between compares are printed beside it
        (dark_total_pa, dark_drift_pa). By estimate the follower lifts COL by 0.2 to 0.3 V a frame, about
        0.15 fC or 5 fA over 30 ms.
+   * - threshold bench
+     - Once the node MIM gave about 39 fF, the bench found no decision: 4 nA left the node near 1.15 V
+       at 6.9 us and 95 pA walked it only 2.4 mV a clock, so it was still above VTHR when the run
+       ended at 48 us.
+     - 4.7 nA brings the node to about 1.10 V and 115 pA walks it about 3 mV a clock. At tt the
+       threshold is 1052.8 mV and the decision 20.1 ns.
