@@ -7,12 +7,14 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * One run of 34 clocks, edges at whole microseconds:
-*   forced resets up to edge e0 with READ high, then the fast ramp (about 4 clocks a reset) over two intervals,
-*   one after the forced reset and one after a self-reset;
+*   forced resets up to edge e0 with READ high, then the fast ramp over two intervals, one after
+*   the forced reset and one after a self-reset;
 *   a forced reset at edge eslow, then the slow ramp, whose node stays above VTHR for 10 compares;
 *   a forced reset at edge edark, then no photocurrent for the clocked dark current.
-* The slow ramp takes about 15 clocks a reset, so its 10 compares cover most of the node's range.
-.param tclk=1u e0=3 eslow=14 edark=25 tstop=34u ifast=4n islow=0.9n
+* The fast ramp falls 113 mV/us at the slow corner, as in review finding T3: 4 clocks a reset at slow
+* and tt, 3 at fast. The slow ramp takes about 15 clocks a reset, so its 10 compares cover most of
+* the node's range.
+.param tclk=1u e0=3 eslow=14 edark=25 tstop=34u ifast=5.1n islow=0.9n
 
 * schedule for the post-processing
 .csparam tclk={tclk} e0={e0} eslow={eslow} edark={edark} tstop={tstop} ifast={ifast} islow={islow}

@@ -132,7 +132,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
        the idle part of each clock gave it back.
      - The drain clamps, which held the drains at INN only during a reset, are gated by the integrate
        phase like the source clamp, so source and drains return to INN within about 30 ns of every
-       compare. The spread is 0.025 / 0.014 / 0.058 mV (tt / slow / fast) and the compares' own dark
+       compare. With the 4 nA fast ramp the spread is 0.025 / 0.014 / 0.058 mV (tt / slow / fast) and the compares' own dark
        current -0.03 to -0.05 pA; the threshold moves by 0.3 mV or less, the decision by 0.3 ns, and
        the supply current rises by 0.5 %.
    * - compare_charge bench
@@ -150,3 +150,11 @@ Each entry is a failure met while designing the channel, with its cause and the 
        ended at 48 us.
      - 4.7 nA brings the node to about 1.10 V and 115 pA walks it about 3 mV a clock. At tt the
        threshold is 1052.8 mV and the decision 20.1 ns.
+   * - comparator
+     - At the slow corner and 1 mV overdrive the decision came 31.7 ns after the edge, against 30 ns.
+       About 29 ns of it is the preamplifier integrating until the timer has fallen the 0.85 V that
+       trips its detector at 1.62 V; the latch resolves in 0.3 ns and FIRE and RSTB take 2 ns.
+     - The tail resistor is 0.7 of its length (98 + 182 um, the tap still at 0.65), for 1.4 times the
+       tail current: 25.6 ns at slow and 1 mV. The larger current moved the threshold up by 3 mV, so
+       the compensation MIM is 1.1 um square: the threshold is 1053.6 mV at tt and 1050.0 mV at slow
+       (1054.5 and 1050.9 before), with the node walking 1 mV a clock.

@@ -49,8 +49,8 @@ commit. Rows that are not met stand in signoff/pending with their figures.
 | read_noise | at most 120 e- at 85 C | 84.3 / 93.0 / 76.6 e- (.noise estimate) | met |
 | ripple | at most 2 mV | 0.26 / 0.34 / 0.07 mV | met (schematic; the extracted row comes with the drawn core) |
 | power | at most 1.8 uW, tt | 1.07 uW | met |
-| compare_spread (project) | at most 0.1 mV | 0.025 / 0.014 / 0.058 mV | met |
-| clocked_dark (project) | -1 to 1 pA | -0.03 / -0.03 / -0.05 pA | met |
+| compare_spread (project) | at most 0.1 mV | 0.038 / 0.019 / 0.066 mV | met |
+| clocked_dark (project) | -1 to 1 pA | -0.009 / -0.017 / -0.052 pA | met |
 | powerdown | at most 50 nA, fast | 11.8 nA | met |
 | startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
@@ -68,13 +68,13 @@ the ramp's slope, taken from the idle parts of the clock before and after, times
 
 | Figure | What it is |
 |---|---|
-| compare_charge_frame_mv_N, compare_charge_fast_mv_N | compare N after a forced and after a self-reset, 4 nA (about 4 clocks a reset at tt) |
+| compare_charge_frame_mv_N, compare_charge_fast_mv_N | compare N after a forced and after a self-reset, 5.1 nA (113 mV/us at slow, 4 clocks a reset at slow and tt, 3 at fast) |
 | compare_charge_slow_mv_1, _2, _10 | compares 1, 2 and 10 after a forced reset, 0.9 nA (about 15 clocks a reset) |
 | compare_spread_mv | largest difference between the compares of one interval, over the fast, slow and dark intervals |
 | clocked_dark_pa | the compares' own charge in the dark as a current, gmin 1e-15 |
 | dark_total_pa, dark_drift_pa | all of the node's drift in the dark, less the photodiode's leakage, and its part between compares |
 
-In the dark the node still rises 1.6 to 1.9 pA in the bench, with or without the clock: after READ the
+In the dark the node still rises 1.7 to 2.0 pA in the bench, with or without the clock: after READ the
 follower lifts the floating column in subthreshold and couples that through its gate. It slows as 1/t
 and amounts to a few femtoamps over a frame.
 
