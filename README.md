@@ -36,8 +36,10 @@ gives that charge back, and the estimate subtracts what remains, measured at eac
 ## Results
 
 Every figure below comes from the transistor-level schematics (no layout yet) in ngspice 45 with the
-kit's models, from the whole sign-off run `signoff run signoff/ricora.toml` on the circuits of this
-commit. Rows that are not met stand in signoff/pending with their figures.
+kit's models. The compare rows and the power row come from `signoff sim signoff/ricora.toml BENCH`
+on the circuits of this commit; the others from the last whole sign-off run `signoff run
+signoff/ricora.toml`, before the comparator's drain clamps, tail resistor and compensation MIM
+changed. Rows that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Figure (tt / slow / fast) | Status |
 |---|---|---|---|
@@ -48,7 +50,7 @@ commit. Rows that are not met stand in signoff/pending with their figures.
 | threshold_sigma | at most 8 mV, 40 seeds at tt | 6.0 mV | met |
 | read_noise | at most 120 e- at 85 C | 84.3 / 93.0 / 76.6 e- (.noise estimate) | met |
 | ripple | at most 2 mV | 0.26 / 0.34 / 0.07 mV | met (schematic; the extracted row comes with the drawn core) |
-| power | at most 1.8 uW, tt | 1.07 uW | met |
+| power | at most 1.8 uW, tt | 1.07 uW (1.068) | met |
 | compare_spread (project) | at most 0.1 mV | 0.038 / 0.019 / 0.066 mV | met |
 | clocked_dark (project) | -1 to 1 pA | -0.009 / -0.017 / -0.052 pA | met |
 | powerdown | at most 50 nA, fast | 11.8 nA | met |
