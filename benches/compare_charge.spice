@@ -45,7 +45,7 @@ IPH NODE 0 pwl(0 {ifast} {eslow*tclk-20n} {ifast} {eslow*tclk-20n+1n} {islow}
 
 .control
 set num_threads=1
-* Leakage is part of the dark figure, so gmin must not hide it.
+* The default gmin would put about 1 pA of its own on the node in the dark.
 option gmin=1e-15
 save v(vdrive) v(node) v(xdut.xcore.rstb) i(v.xphotolevel.vdark)
 tran 1n $&tstop 0 5n
