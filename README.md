@@ -37,14 +37,14 @@ gives that charge back, and the estimate subtracts what remains, measured at eac
 
 Every figure below comes from the transistor-level schematics (no layout yet) in ngspice 45 with the
 kit's models. The compare, power, threshold_sigma and count rows come from `signoff sim
-signoff/ricora.toml BENCH` on the circuits of this commit (count at tt and slow); the others from the
+signoff/ricora.toml BENCH` on the circuits of this commit; the others from the
 last whole sign-off run `signoff run signoff/ricora.toml`, before the comparator's drain clamps, tail
 resistor and compensation MIM changed. Rows that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Figure (tt / slow / fast) | Status |
 |---|---|---|---|
-| count_k4 | at most 1 count | 0 / 0 / 0 (tt and slow rerun) | met |
-| count_k40 | at most 1 count | 0 / 0 / 0 (tt and slow rerun) | met |
+| count_k4 | at most 1 count | 0 / 0 / 0 | met |
+| count_k40 | at most 1 count | 0 / 0 / 0 | met |
 | estimate | at least 0 % of bound | -96 / -132 / -100 % | not met: the one-clock residue at k = 40 |
 | frame | at least 0 % of bound, tt | 31 % | met |
 | threshold_sigma | at most 8 mV, 40 seeds at tt | 5.7 mV (mean 1052.7 mV) | met |
