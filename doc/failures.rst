@@ -165,3 +165,39 @@ Each entry is a failure met while designing the channel, with its cause and the 
        start depended on the node capacitance of the corner.
      - The fast approach is stopped when NODE reaches 35 mV above VTHR, five sigma of the threshold
        above its mean, and the run stops at the first decision (14 us at the typical corner).
+   * - comparator
+     - Each compare took 0.4 to 0.7 mV from NODE beyond the ramp, and the first after a reset 1.2 to
+       1.9 mV (compare_charge bench: spread 0.81 mV at tt, 1.47 mV at slow, 0.45 mV at fast). The
+       NODE-side drain of the input pair falls to about 0.8 V in each compare and then creeps back
+       through the cascode's subthreshold current for longer than a clock, so its state at the next
+       compare depends on the node level and on how long ago the last compare or reset was. The input
+       device's gate-drain overlap couples that into NODE: in the dark the compares took 9 to 31 pA and
+       the idle part of each clock gave it back.
+     - The drain clamps, which held the drains at INN only during a reset, are gated by the integrate
+       phase like the source clamp, so source and drains return to INN within about 30 ns of every
+       compare. With the 4 nA fast ramp the spread is 0.025 / 0.014 / 0.058 mV (tt / slow / fast) and the compares' own dark
+       current -0.03 to -0.05 pA; the threshold moves by 0.3 mV or less, the decision by 0.3 ns, and
+       the supply current rises by 0.5 %.
+   * - compare_charge bench
+     - The node rose 0.03 to 0.07 mV a clock in the dark (-1.6 to -1.9 pA) with or without the clock
+       running. With READ low, the follower lifts the floating COL in subthreshold, 5 mV/us 25 us after
+       READ falls and slowing as 1/t, and its gate-source capacitance (about 0.5 fF) couples that into
+       NODE. Measured from whole clocks, this drift hid what the compares take.
+     - The clocked dark current is each compare window's step less the idle slope around it, the
+       compares' own part. The whole drift and the part between compares are printed beside it
+       (dark_total_pa, dark_drift_pa). By estimate the follower lifts COL by 0.2 to 0.3 V a frame, about
+       0.15 fC or 5 fA over 30 ms.
+   * - threshold bench
+     - Once the node MIM gave about 39 fF, the bench found no decision: 4 nA left the node near 1.15 V
+       at 6.9 us and 95 pA walked it only 2.4 mV a clock, so it was still above VTHR when the run
+       ended at 48 us.
+     - 4.7 nA brings the node to about 1.10 V and 115 pA walks it about 3 mV a clock. At tt the
+       threshold is 1052.8 mV and the decision 20.1 ns.
+   * - comparator
+     - At the slow corner and 1 mV overdrive the decision came 31.7 ns after the edge, against 30 ns.
+       About 29 ns of it is the preamplifier integrating until the timer has fallen the 0.85 V that
+       trips its detector at 1.62 V; the latch resolves in 0.3 ns and FIRE and RSTB take 2 ns.
+     - The tail resistor is 0.7 of its length (98 + 182 um, the tap still at 0.65), for 1.4 times the
+       tail current: 25.6 ns at slow and 1 mV. The larger current moved the threshold up by 3 mV, so
+       the compensation MIM is 1.1 um square: the threshold is 1053.6 mV at tt and 1050.0 mV at slow
+       (1054.5 and 1050.9 before), with the node walking 1 mV a clock.

@@ -24,8 +24,8 @@ set devices {
     M_PRECHARGE_R    pfet_01v8     0.42 0.25 1  timer restore_b VDD VDD
     M_TAIL           nfet_01v8     0.42 0.5  1  tail integrate source VSS
     M_CLAMP_SOURCE   pfet_01v8     1    0.25 1  source integrate clamp_idle VTHR
-    M_CLAMP_DRAIN_P  pfet_01v8     1    0.25 1  drain_p RSTB clamp_reset VTHR
-    M_CLAMP_DRAIN_N  pfet_01v8     1    0.25 1  drain_n RSTB clamp_reset VTHR
+    M_CLAMP_DRAIN_P  pfet_01v8     1    0.25 1  drain_p integrate clamp_reset VTHR
+    M_CLAMP_DRAIN_N  pfet_01v8     1    0.25 1  drain_n integrate clamp_reset VTHR
     M_CLAMP_RESET    pfet_01v8     1    0.25 1  clamp_reset integrate clamp_idle VTHR
     M_CLAMP_PD       pfet_01v8     1    0.25 1  clamp_idle PD VTHR VTHR
     M_PRECHARGE_P    pfet_01v8     0.42 0.25 1  out_p restore_b VDD VDD
@@ -111,7 +111,7 @@ set devices {
 # MIM capacitors: name, w, l (um), top plate, bottom plate
 set capacitors {
     C_NODE       3   3   NODE  VSS
-    C_COMPENSATE 1   1   NODE  tap
+    C_COMPENSATE 1.1 1.1 NODE  tap
     C_TIMER      1   1   timer VSS
     C_OUT_P      1.8 1.8 out_p VSS
     C_OUT_N      1.8 1.8 out_n VSS
@@ -119,8 +119,8 @@ set capacitors {
 
 # Tail resistors (res_high_po): name, w, l (um), ends; drawn as straight segments in series
 set resistors {
-    R_TAIL_UPPER 0.35 140 tail tap
-    R_TAIL_LOWER 0.35 260 tap  VSS
+    R_TAIL_UPPER 0.35 98  tail tap
+    R_TAIL_LOWER 0.35 182 tap  VSS
 }
 set segment_target 10.0
 
