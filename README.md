@@ -1,11 +1,11 @@
 # Ricora
 
 Ricora is one pixel channel of a wide-dynamic-range machine-vision sensor, built as a hard SKY130 macro.
-It integrates photocurrent on a node of about 31 fF, and a clocked comparator resets the node whenever it
+It integrates photocurrent on a node of about 39 fF, and a clocked comparator resets the node whenever it
 falls below the threshold at a rising edge of the 1 MHz clock. A counter records how many resets a frame
 took (n) and the clock of the last one (t_last). At the end of the frame the residue on the node is read
-through a source follower. The photocurrent lies between Qthr/(k Tclk) and Qthr/((k-1) Tclk) with
-k = t_last/n, and the residue places it inside that bound.
+through a source follower into the column. The photocurrent lies between Qthr/(k Tclk) and
+Qthr/((k-1) Tclk) with k = t_last/n, and the residue places it inside that bound.
 
 The node sees the shared supply only through cascodes and long channels: the reset switch has its n-well
 on the reset reference, the preamplifier's input pair is cascoded from the reset reference, and the
@@ -13,10 +13,10 @@ column sink's gate is referred to ground by the bias cell.
 
 Every reset leaves the node at the same level, and every compare takes the same charge from it: the
 comparator clamps its pair's common source and drains to VTHR whenever the tail is off, so each compare
-starts from the same state, whatever the node level and however long ago the last compare or reset
-was. A forced reset (EN low) and a self-reset release the node within about 2 mV of each other. Turning the column sink on at READ would
-take 6 to 9 mV from the node through the follower's channel; a PMOS overlap that READ swings to VRST
-gives that charge back, and the estimate subtracts what remains, measured at each corner.
+starts from the same state, whatever the node level and however long ago the last compare or reset was.
+Turning the column sink on at READ would take 6 to 9 mV from the node through the follower's channel; a
+PMOS overlap that READ swings to VRST gives that charge back, and the estimate subtracts what remains,
+measured at each corner.
 
 ```
                  VRST          VTHR
@@ -27,88 +27,54 @@ gives that charge back, and the estimate subtracts what remains, measured at eac
             NODE ----+-----------| preamp +  |--- DEC ----------------------> counter (rtl/)
               |                  | StrongARM |--- READY --+                   n, t_last, over
               |                  +-----------+            |
-              +-- follower --> COL (column line)          v
-                     ^                       CLK, EN, PD -> phase_gen --> CMP, CMPB, ENL
-                     | VBR                                     ^
-                 bias_cell <-- PD  ----------------------------+ VBN
+              +-- follower --> COL ---+                   v
+   pixel_core (drawn)                 |      CLK, EN, PD -> phase_gen --> CMP, CMPB, ENL
+   -----------------------------      |                        ^
+                          column_sink +-- READ                 | VBN
+                                ^ VBR                          |
+                            bias_cell <-- PD  -----------------+
 ```
+
+The pixel core (node, reset switch, comparator, reset driver and follower) is drawn in Magic by
+layout/pixel_core.tcl: 41.3 x 86.8 um, clean in the kit's KLayout rules and Magic's, and matched by
+LVS. The column sink, phase generator and bias cell stay schematic.
 
 ## Results
 
-Every figure below comes from the transistor-level schematics (no layout yet) in ngspice 45 with the
-kit's models. The compare, power, threshold_sigma and count rows come from `signoff sim
-signoff/ricora.toml BENCH` on the circuits of this commit; the others from the
-last whole sign-off run `signoff run signoff/ricora.toml`, before the comparator's drain clamps, tail
-resistor and compensation MIM changed. Rows that are not met stand in signoff/pending with their figures.
+RESULTS_TABLE
 
-| Row | Limit | Figure (tt / slow / fast) | Status |
-|---|---|---|---|
-| count_k4 | at most 1 count | 0 / 0 / 0 | met |
-| count_k40 | at most 1 count | 0 / 0 / 0 | met |
-| estimate | at least 0 % of bound | -96 / -132 / -100 % | not met: the one-clock residue at k = 40 |
-| frame | at least 0 % of bound, tt | 31 % | met |
-| threshold_sigma | at most 8 mV, 40 seeds at tt | 5.7 mV (mean 1052.7 mV) | met |
-| read_noise | at most 120 e- at 85 C | 84.3 / 93.0 / 76.6 e- (.noise estimate) | met |
-| ripple | at most 2 mV | 0.26 / 0.34 / 0.07 mV | met (schematic; the extracted row comes with the drawn core) |
-| power | at most 1.8 uW, tt | 1.07 uW (1.068) | met |
-| compare_spread (project) | at most 0.1 mV | 0.038 / 0.019 / 0.066 mV | met |
-| clocked_dark (project) | -1 to 1 pA | -0.009 / -0.017 / -0.052 pA | met |
-| powerdown | at most 50 nA, fast | 11.8 nA | met |
-| startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
-| bias_stability | at least 45 degrees | 59.9 / 60.3 / 70.0 degrees | met (from `signoff sim signoff/ricora.toml bias_loop --corner CORNER`) |
-| logic_bench, logic_reset | 0 | 0, 0 | met |
-| wakeup (stretch) | at most 5 clocks | 2 / 2 / 2 | met |
-| model rows, flow rows | | not built yet | pending |
+## Cost of the sign-off
 
-The noise of a clocked circuit can't be simulated in ngspice's transient, so the read noise is an
-estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
-12.9 fC at tt, 14.9 fC at slow and 11.1 fC at fast; the node is 31.9, 37.0 and 27.3 fF with the
-comparator idle (noise bench).
-
-The compare_charge bench (34 us a corner) measures what each compare takes from NODE beyond the
-photocurrent: the node's step across the compare window (50 ns before the edge to 400 ns after) less
-the ramp's slope, taken from the idle parts of the clock before and after, times the window.
-
-| Figure | What it is |
-|---|---|
-| compare_charge_frame_mv_N, compare_charge_fast_mv_N | compare N after a forced and after a self-reset, 5.1 nA (113 mV/us at slow, 4 clocks a reset at slow and tt, 3 at fast) |
-| compare_charge_slow_mv_1, _2, _10 | compares 1, 2 and 10 after a forced reset, 0.9 nA (about 15 clocks a reset) |
-| compare_spread_mv | largest difference between the compares of one interval, over the fast, slow and dark intervals |
-| clocked_dark_pa | the compares' own charge in the dark as a current, gmin 1e-15 |
-| dark_total_pa, dark_drift_pa | all of the node's drift in the dark, less the photodiode's leakage, and its part between compares |
-
-In the dark the node still rises 1.7 to 2.0 pA in the bench, with or without the clock: after READ the
-follower lifts the floating column in subthreshold and couples that through its gate. It slows as 1/t
-and amounts to a few femtoamps over a frame.
-
-In the estimate bench every frame at k = 10 and every k = 40 frame with a residue of 20 clocks or more
-lies 11 to 48 % inside its bound; only the frame that ends one clock after its last reset at k = 40
-misses, reading 3.7 to 4.6 % low against half a bin of 1.3 % (0.13 mV of a 10 mV residue).
+COST_TABLE
 
 ## Commands
 
 You need the `signoff` command (only SIGNOFF PASS, its last line, is signed off), ngspice 45, Verilator,
-Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
+Icarus Verilog, Magic, KLayout and the SKY130 kit under `PDK_ROOT`. `make test` installs pytest where it
+is missing.
 
 | Command | What it does |
 |---|---|
-| `make demo` | runs six frames of 80 clocks at the typical corner and prints n, t_last, the sampled residue, the estimate and its bound for each (about 30 minutes) |
+| `make demo` | draws the core, then runs four short runs at the typical corner at once on the extracted core (the threshold charge and frames at about 4, 10 and 40 clocks a reset) and prints n, t_last, the bound and the sampled column level of each (about 4 minutes) |
 | `make test` | builds the counter's co-simulation library and runs the measurement and logic tests |
-| `make crossings` | runs each block's shortest bench once at three crossings of the ranges, outside CI (about 20 CPU-minutes); doc/crossings.rst has the results |
-| `make layout` | draws the pixel core from layout/pixel_core.tcl into build/layout/pixel_core.gds (about 2 s); doc/pixel_core_layout.rst tells how it is drawn and checked |
-| `signoff run signoff/pixel_core.toml` | DRC, LVS and the planted node-via fault on the drawn core, and the ripple row on its extraction |
 
-`make signoff` runs `signoff run signoff/ricora.toml`, every bench at every corner and the planted
-faults, which takes about 70 minutes on 8 cores.
+| Further command | What it does |
+|---|---|
+| `make signoff` | `signoff run` on each configuration in signoff/, every bench at every corner and the planted faults |
+| `make layout` | draws the pixel core into build/layout/pixel_core.gds (about 2 s); doc/pixel_core_layout.rst tells how it is drawn and checked |
+| `make crossings` | runs each block's shortest bench once at three crossings of the ranges, outside CI; doc/crossings.rst has the results |
+| `python3 scripts/cost_table.py build/signoff/ricora build/signoff/pixel_core` | the cost table above, from the last whole run |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block: pixel_node, comparator, reset_driver, follower, phase_gen, bias_cell, and the levels pixel_core and ricora_channel |
+| circuits/ | one SPICE subcircuit a block: pixel_node, comparator, reset_driver, follower, column_sink, phase_gen, bias_cell, and the levels pixel_core and ricora_channel |
 | layout/ | the Magic script that draws the pixel core |
 | rtl/, cosim/ | the counter in SystemVerilog and its d_cosim wrapper |
-| benches/ | one ngspice deck a bench; lib/ holds the testbed, the stimulus and shared control steps; post/ the residue estimate; blocks/ the block benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | one ngspice deck a bench; lib/ holds the testbed, the stimulus and the shared calibration and frame steps; post/ the residue estimate and the compare charge |
+| signoff/ | the sign-off configurations (ricora, the channel; pixel_core, the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, outside CI |
 | tests/ | tests of the measurement code and the logic, and the planted faults |
-| doc/ | the design review, the design failures and the pixel core's layout |
+| scripts/ | the demonstration, the layout picture and the cost table |
+| doc/ | the design review, the design failures, the crossings and the pixel core's layout |
