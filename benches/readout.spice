@@ -1,0 +1,167 @@
+* Readout bench
+
+.include lib/testbed.spice
+.include lib/photodiode.spice
+.include ../circuits/pixel_core.spice
+.include ../circuits/ricora_channel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Two parts. A DC sweep of the node from 0.90 to 1.45 V with READ high and the sample switch closed
+* gives the follower's gain, the column level, the linearity and the sink's saturation. Short
+* transients give the READ step at three node levels: the node is set by an initial condition only,
+* so at the moment READ rises it is held by nothing but its own capacitance, and its difference with
+* and without READ is read 1.5 clocks later. The clock stands still (low, the comparator idle as at
+* the frame's sample); a running clock and a 22 mV/us photocurrent ramp moved the step by under
+* 0.1 mV in design runs at the slow corner.
+.param vhold=1.25 rhold=1 readdc=1 readon=1 tread=0.1u
+VSUPPLYSOURCE VSUPPLY 0 {vdd}
+VCLK CLK_N 0 {vdd}
+VEN EN_N 0 0
+VPD PD_N 0 {vdd}
+VREAD READ_N 0 pwl(0 {(1-readdc)*vdd} {tread} {(1-readdc)*vdd} {tread+1n} {(1-readon)*vdd})
+VSAMPLE SAMPLE_N 0 pwl(0 {(1-readdc)*vdd} {tread} {(1-readdc)*vdd} {tread+1n} {(1-readon)*vdd})
+VRESET RESET_N 0 0
+IPH NODE 0 0
+
+* node hold: 1 Ohm for the sweep, open for the READ step, whose node starts from .ic
+* A 1e12 H hold made the step swing by 3 mV with the time step; the initial condition does not.
+VHOLD HOLDS 0 {vhold}
+RHOLD HOLDS NODE {rhold}
+.ic v(node)={vhold}
+
+* The latch holding DEC has no state of its own in an operating point; start it low, as before a READ.
+.nodeset v(dec)=0
+
+* measurement only: copies of the column sink at its gate, one at its drain and two far above its knee
+BSINKGATE SINKCOPYGATE 0 V = v(xdut.xsink.filter)
+BSINKDRAIN SINKCOPYDRAIN 0 V = v(xdut.xsink.sinkdrain)
+XSINKCOPY SINKCOPYDRAINI SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+VSINKCOPY SINKCOPYDRAIN SINKCOPYDRAINI 0
+VSINKLOWER SINKCOPYLOWER 0 0.5
+XSINKLOWER SINKCOPYLOWER SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+VSINKUPPER SINKCOPYUPPER 0 0.6
+XSINKUPPER SINKCOPYUPPER SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+* copy for the knee, its drain swept alone
+VSINKKNEE SINKCOPYKNEE 0 0.6
+XSINKKNEE SINKCOPYKNEE SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+
+.control
+set num_threads=1
+set failures = 0
+
+* sweep of the node over its range
+echo "readout: DC sweep of the node from 0.90 to 1.45 V, READ high"
+dc vhold 0.9 1.4505 0.01
+let vnode = v(node)
+let vcolumn = v(sampled)
+let points = length(vnode)
+if points < 56
+  echo "Error: the sweep has $&points points, not 56"
+  set failures = 1
+end
+let gain = deriv(vcolumn)
+let readout_gain_min = vecmin(gain)
+let readout_gain_max = vecmax(gain)
+let columnlow = vcolumn[0]
+let columnhigh = vcolumn[55]
+echo "readout_col_low_v = $&columnlow"
+echo "readout_col_high_v = $&columnhigh"
+echo "readout_gain_min = $&readout_gain_min"
+echo "readout_gain_max = $&readout_gain_max"
+
+* least-squares line and worst deviation from it
+let xmean = mean(vnode)
+let ymean = mean(vcolumn)
+let slope = mean((vnode - xmean)*(vcolumn - ymean))/mean((vnode - xmean)^2)
+let deviation = vcolumn - ymean - slope*(vnode - xmean)
+let deviation_mv = 1000*vecmax(abs(deviation))
+let span = vcolumn[55] - vcolumn[0]
+let deviation_pct = 100*vecmax(abs(deviation))/span
+echo "readout_line_gain = $&slope"
+echo "readout_linearity_mv = $&deviation_mv"
+echo "readout_linearity_pct = $&deviation_pct"
+
+* sink current and its loss against the saturated line through 0.5 and 0.6 V of drain
+let drain = v(xdut.xsink.sinkdrain)
+let isink = i(vsinkcopy)
+let iline = -i(vsinklower) + (-i(vsinkupper) + i(vsinklower))*(drain - 0.5)/0.1
+let loss_pct = 100*(1 - isink/iline)
+let readout_sink_ua = 1e6*isink[35]
+let readout_sink_loss_pct = vecmax(loss_pct)
+echo "readout_sink_ua = $&readout_sink_ua"
+let drainlow = drain[0]
+echo "readout_sink_drain_low_v = $&drainlow"
+echo "readout_sink_loss_pct = $&readout_sink_loss_pct"
+set lossworst = "$&readout_sink_loss_pct"
+set drainlow = "$&drainlow"
+
+* knee: the drain voltage under which the sink loses 1% against its saturated line
+dc vsinkknee 0 0.6 0.005
+let kneedrain = v(sinkcopyknee)
+let kneecurrent = -i(vsinkknee)
+let kneelast = length(kneedrain) - 1
+let kneeline = kneecurrent[kneelast - 20] + (kneecurrent[kneelast] - kneecurrent[kneelast - 20])*(kneedrain - kneedrain[kneelast - 20])/(kneedrain[kneelast] - kneedrain[kneelast - 20])
+let kneeloss = 100*(1 - kneecurrent/kneeline)
+let knee = 0
+let kneeindex = 1
+while kneeindex <= kneelast
+  if kneeloss[kneeindex] > 1
+    let knee = kneedrain[kneeindex]
+  end
+  let kneeindex = kneeindex + 1
+end
+let readout_sink_margin_mv = 1000*($drainlow - knee)
+echo "readout_sink_knee_v = $&knee"
+echo "readout_sink_margin_mv = $&readout_sink_margin_mv"
+if $lossworst > 1
+  echo "Error: the sink leaves saturation inside the range, losing $lossworst % of its current"
+  set failures = 1
+end
+
+* READ step at three node levels
+alterparam readdc = 0
+alterparam rhold = 1e15
+set read_step_worst = 0
+set simulated = 0
+set index = 1
+foreach level 1.10 1.25 1.40
+  alterparam vhold = $level
+  alterparam readon = 1
+  reset
+  tran 1n 1.65u 0 5n
+  meas tran nodeatread find v(node) at=0.099u
+  meas tran nodewithread find v(node) at=1.6u
+  meas tran rstblowest min v(xdut.xcore.rstb)
+  meas tran columnread find v(col) at=1.6u
+  meas tran supplyend find v(vdd) at=1.6u
+  set nodeatread = "$&nodeatread"
+  set nodewithread = "$&nodewithread"
+  set columnread = "$&columnread"
+  let rstbfloor = supplyend - 0.1
+  if rstblowest < rstbfloor
+    echo "Error: the reset switch's gate fell to $&rstblowest V in the READ run"
+    set failures = 1
+  end
+  alterparam readon = 0
+  reset
+  tran 1n 1.65u 0 5n
+  meas tran nodewithoutread find v(node) at=1.6u
+  let stepmv = ($nodewithread - nodewithoutread)*1000
+  echo "read_step_level_v_$index = $nodeatread"
+  echo "read_step_column_v_$index = $columnread"
+  echo "read_step_mv_$index = $&stepmv"
+  if abs(stepmv) > abs($read_step_worst)
+    set read_step_worst = "$&stepmv"
+  end
+  let next = $index + 1
+  set index = "$&next"
+  let simulated = $simulated + 3.3
+  set simulated = "$&simulated"
+end
+echo "read_step_mv = $read_step_worst"
+echo "simulated_us = $simulated"
+if $failures > 0
+  echo "Error: the readout bench failed"
+end
+.endc
+.end
