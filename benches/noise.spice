@@ -22,7 +22,7 @@ IPH NODE 0 dc 0 ac 1
 * measurement only: the follower current, from a copy of the column sink at the same gate and drain voltages
 BSINKGATE SINKCOPYGATE 0 V = v(xdut.xsink.filter)
 BCOLUMN COLUMNCOPY 0 V = v(xdut.xsink.sinkdrain)
-XSINKCOPY SINKCOPY SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+XSINKCOPY SINKCOPY SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.58 pd=14.58 nf=1 $ the size of column_sink XM1
 VSINKCOPY COLUMNCOPY SINKCOPY 0
 
 * hold of the node: direct for the readout terms, through a DC-only path for the capacitance, open (1e18 Ohm) for kTC

@@ -32,18 +32,18 @@ RHOLD HOLDS NODE {rhold}
 * The latch holding DEC has no state of its own in an operating point; start it low, as before a READ.
 .nodeset v(dec)=0
 
-* measurement only: copies of the column sink at its gate, one at its drain and two far above its knee
-BSINKGATE SINKCOPYGATE 0 V = v(xdut.xsink.filter)
-BSINKDRAIN SINKCOPYDRAIN 0 V = v(xdut.xsink.sinkdrain)
-XSINKCOPY SINKCOPYDRAINI SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-VSINKCOPY SINKCOPYDRAIN SINKCOPYDRAINI 0
-VSINKLOWER SINKCOPYLOWER 0 0.5
-XSINKLOWER SINKCOPYLOWER SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-VSINKUPPER SINKCOPYUPPER 0 0.6
-XSINKUPPER SINKCOPYUPPER SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-* copy for the knee, its drain swept alone
-VSINKKNEE SINKCOPYKNEE 0 0.6
-XSINKKNEE SINKCOPYKNEE SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+* measurement only: copies of the column sink block, always on, on the channel's VBR: one at the
+* column's level and two far above its knee, and one whose column is swept alone for the knee
+BSINKBIAS SINKBIAS 0 V = v(xdut.vbr)
+BSINKCOLUMN SINKCOLUMN 0 V = v(col)
+XSINKCOPY SINKCOPY VDRIVE SINKBIAS VDRIVE 0 column_sink
+VSINKCOPY SINKCOLUMN SINKCOPY 0
+VSINKLOWER SINKLOWER 0 0.5
+XSINKLOWER SINKLOWER VDRIVE SINKBIAS VDRIVE 0 column_sink
+VSINKUPPER SINKUPPER 0 0.6
+XSINKUPPER SINKUPPER VDRIVE SINKBIAS VDRIVE 0 column_sink
+VSINKKNEE SINKKNEE 0 0.6
+XSINKKNEE SINKKNEE VDRIVE SINKBIAS VDRIVE 0 column_sink
 
 .control
 set num_threads=1
@@ -81,8 +81,8 @@ echo "readout_line_gain = $&slope"
 echo "readout_linearity_mv = $&deviation_mv"
 echo "readout_linearity_pct = $&deviation_pct"
 
-* sink current and its loss against the saturated line through 0.5 and 0.6 V of drain
-let drain = v(xdut.xsink.sinkdrain)
+* sink current and its loss against the saturated line through 0.5 and 0.6 V of column
+let drain = v(col)
 let isink = i(vsinkcopy)
 let iline = -i(vsinklower) + (-i(vsinkupper) + i(vsinklower))*(drain - 0.5)/0.1
 let loss_pct = 100*(1 - isink/iline)
@@ -90,14 +90,14 @@ let readout_sink_ua = 1e6*isink[35]
 let readout_sink_loss_pct = vecmax(loss_pct)
 echo "readout_sink_ua = $&readout_sink_ua"
 let drainlow = drain[0]
-echo "readout_sink_drain_low_v = $&drainlow"
+echo "readout_sink_column_low_v = $&drainlow"
 echo "readout_sink_loss_pct = $&readout_sink_loss_pct"
 set lossworst = "$&readout_sink_loss_pct"
 set drainlow = "$&drainlow"
 
-* knee: the drain voltage under which the sink loses 1% against its saturated line
+* knee: the column level under which the sink loses 1% against its saturated line
 dc vsinkknee 0 0.6 0.005
-let kneedrain = v(sinkcopyknee)
+let kneedrain = v(sinkknee)
 let kneecurrent = -i(vsinkknee)
 let kneelast = length(kneedrain) - 1
 let kneeline = kneecurrent[kneelast - 20] + (kneecurrent[kneelast] - kneecurrent[kneelast - 20])*(kneedrain - kneedrain[kneelast - 20])/(kneedrain[kneelast] - kneedrain[kneelast - 20])
