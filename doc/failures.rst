@@ -136,3 +136,36 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - The crossings run a copy of the bench that walks to 80 us, otherwise the same deck (make crossings
        builds it); the first decisions came at 71 and 50 us. The locked bench is unchanged, but on the
        node of about 39 fF at the typical corner its walk may end before VTHR too.
+   * - column_sink
+     - At the slow corner the column sat only 25 mV above the sink's knee (the column level at which
+       it carries 1% less than its saturated current) with NODE at 0.90 V. The sink, ten times a
+       reference that runs 60% above its nominal at ss and -20 C, carried 1.6 uA there, and the
+       follower's gate-source voltage grew with it.
+     - The sink is seven times the reference: 1.12 uA at slow, 0.99 uA at tt and 0.88 uA at fast. The
+       column now sits 51 mV above the knee at slow (106 and 170 mV at tt and fast), and the readout
+       noise at NODE fell from about 206 to 210 uV to 195 to 197 uV at 85 C.
+   * - column_sink
+     - With the narrower sink, the filter's charge compensation, sized for the old gate, pulled FILTER
+       2 mV down at READ, and FILTER was still 1 mV low at the sample 1.5 clocks later.
+     - The compensation keeps its ratio of 0.29 to the sink's gate area (w=2.03). FILTER then stays
+       within 0.2 mV of its level at READ.
+   * - follower
+     - With the sink at 1 uA, the follower's channel takes less charge at READ and the overlap
+       compensation gave too much back: +1.5 mV at 1.10 V at the fast corner. The follower's share is
+       about 0.2 fC at every corner and level, but the overlap's grows at low node levels at the fast
+       corner (+1.4 mV from 1.40 to 1.10 V there), so width alone can only centre the spread.
+     - The overlap is 0.85 um wide (was 0.95). The step lies between -0.72 and +0.77 mV at 1.10, 1.25
+       and 1.40 V at the three corners. At 1.05 V the fast corner gives +1.15 mV (design run), away
+       from the threshold. An hvt overlap of the same width (design run) narrowed the fast corner's
+       spread from 1.10 to 1.40 V only from 1.3 to 0.9 mV.
+   * - readout bench
+     - A node held through 1e12 H (the noise bench's DC-only path) gave a READ step that moved from
+       -3.0 to +0.3 mV with the maximum time step; the huge inductor spoils the transient's charge
+       balance on NODE.
+     - The node starts from an initial condition (.ic) with no path at all; the step then agrees
+       within 0.02 mV from a 5 ns to a 0.5 ns maximum step.
+   * - readout bench
+     - Design runs of the bench in a plain ngspice gave the column 2.5 mV higher and the sink 2%
+       lower at the slow corner than signoff sim did.
+     - Run design decks with sign-off's start-up file (SPICE_USERINIT_DIR at build/signoff/NAME/spice,
+       which sets ngbehavior=hsa); they then agree with signoff sim to the last digit.
