@@ -62,6 +62,14 @@ end
 let gain = deriv(vcolumn)
 let readout_gain_min = vecmin(gain)
 let readout_gain_max = vecmax(gain)
+let row = 0
+while row < points
+  let rownode = vnode[row]
+  let rowcolumn = vcolumn[row]
+  let rowgain = gain[row]
+  echo "readout: NODE $&rownode V, COL $&rowcolumn V, gain $&rowgain"
+  let row = row + 5
+end
 let columnlow = vcolumn[0]
 let columnhigh = vcolumn[55]
 echo "readout_col_low_v = $&columnlow"
@@ -96,6 +104,7 @@ set lossworst = "$&readout_sink_loss_pct"
 set drainlow = "$&drainlow"
 
 * knee: the column level under which the sink loses 1% against its saturated line
+echo "readout: knee of the column sink, its column swept from 0 to 0.6 V"
 dc vsinkknee 0 0.6 0.005
 let kneedrain = v(sinkknee)
 let kneecurrent = -i(vsinkknee)
@@ -125,6 +134,7 @@ set read_step_worst = 0
 set simulated = 0
 set index = 1
 foreach level 1.10 1.25 1.40
+  echo "readout: READ step at $level V, with READ and without"
   alterparam vhold = $level
   alterparam readon = 1
   reset
