@@ -66,6 +66,10 @@ runs A and B below took 23 CPU-minutes together, 14 minutes on two cores.
      - noise
      - read_noise (mirrors the locked row, at 85 C)
      - at most 120 e- rms
+   * - follower, column_sink
+     - readout
+     - readout_saturation, readout_linearity, read_step (mirror the project's rows)
+     - at least 25 mV; at most 0.5 %; -1 to +1 mV
 
 Three things differ from the lock, and you should know them before you read the results:
 
@@ -100,6 +104,9 @@ models, and names the run that made it.
    * - B
      - ``signoff sim crossings/crossings.toml threshold -j 2 --samples 0 --out build/crossings_threshold``
      - crossings/crossings.toml of commit f8367e0 (threshold walk to 80 us)
+   * - C
+     - ``signoff sim crossings/crossings.toml readout -j 1 --out build/crossings_readout``
+     - crossings/crossings.toml with the readout bench, on the sink of 1 uA (w=7) and the 0.85 um overlap
 
 The column "At the lock's corners" gives the same figure at tt, slow and fast, from the whole sign-off run
 in the README, or for bias_loop from ``signoff sim signoff/ricora.toml bias_loop --corner CORNER``.
@@ -263,8 +270,84 @@ high MIM makes the node 43.4 fF and kTC 85.6 e-; the readout terms are 48 to 51 
      - 94.7 e-, met (run A; node 38.7 fF)
      - 84.3 / 93.0 / 76.6 e-
 
+The readout bench (run C) holds the sink in saturation and the readout linear at every crossing, but at
+the slow, cold crossing with low passives the bias cell's low resistors raise the sink to 1.51 uA, so the
+column sits only 23.8 mV above the sink's knee at NODE 0.90 V, and the small node (about 35 fF) turns the
+follower's larger channel charge into a READ step of -1.24 to -1.39 mV. At the fast, hot crossing with
+1.62 V and high resistors the sink carries only 0.63 uA. The READ step follows the sink current, about
+0.9 mV a microampere at the slow corner, and the overlap width only shifts all levels and corners
+together, so the spread of 2.3 mV over the crossings can't be brought inside 1 mV by width alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figure
+     - Limit
+     - Result
+     - At the lock's corners (tt / slow / fast)
+   * - ss_cold_low_passives
+     - readout
+     - readout_sink_margin_mv
+     - at least 25 mV
+     - 23.8 mV, missed (run C; sink 1.51 uA, loss 0.74 % at NODE 0.90 V)
+     - 106.2 / 50.9 / 169.9 mV
+   * - ff_hot_low_supply
+     - readout
+     - readout_sink_margin_mv
+     - at least 25 mV
+     - 190.1 mV, met (run C; sink 0.63 uA)
+     - 106.2 / 50.9 / 169.9 mV
+   * - tt_cold_high_supply
+     - readout
+     - readout_sink_margin_mv
+     - at least 25 mV
+     - 89.4 mV, met (run C; sink 1.09 uA)
+     - 106.2 / 50.9 / 169.9 mV
+   * - ss_cold_low_passives
+     - readout
+     - readout_linearity_pct
+     - at most 0.5 %
+     - 0.31 %, met (run C)
+     - 0.26 / 0.29 / 0.23 %
+   * - ff_hot_low_supply
+     - readout
+     - readout_linearity_pct
+     - at most 0.5 %
+     - 0.22 %, met (run C)
+     - 0.26 / 0.29 / 0.23 %
+   * - tt_cold_high_supply
+     - readout
+     - readout_linearity_pct
+     - at most 0.5 %
+     - 0.28 %, met (run C)
+     - 0.26 / 0.29 / 0.23 %
+   * - ss_cold_low_passives
+     - readout
+     - read_step_mv
+     - -1 to +1 mV
+     - -1.387 mV, missed (run C; -1.235, -1.321, -1.387 mV at 1.10, 1.25, 1.40 V)
+     - -0.723 / -0.711 / +0.767 mV
+   * - ff_hot_low_supply
+     - readout
+     - read_step_mv
+     - -1 to +1 mV
+     - +0.877 mV, met (run C; +0.877, +0.229, -0.119 mV)
+     - -0.723 / -0.711 / +0.767 mV
+   * - tt_cold_high_supply
+     - readout
+     - read_step_mv
+     - -1 to +1 mV
+     - -0.484 mV, met (run C; -0.329, -0.426, -0.484 mV)
+     - -0.723 / -0.711 / +0.767 mV
+
 What is left
 ------------
+
+- The sink's current follows the bias cell's resistors, from 0.63 to 1.51 uA over the crossings. A VBR
+  share that depends less on the resistor corner would bring back the sink's margin and the READ step at
+  the slow, cold crossing with low passives; both stand in signoff/pending with their figures.
 
 - The threshold sigma (40 seeds) has not been run at any crossing.
 - The locked threshold bench still ends at 48 us. At tt_cold_high_supply, with a 38.7 fF node, its first
