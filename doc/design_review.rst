@@ -37,11 +37,11 @@ part. No limit of the specification was eased.
      - serious
      - The step is measured at each corner and kept under 1 mV.
      - estimate and frame benches, with frames whose last reset falls before and after READ rises. A
-       PMOS overlap on NODE that READ swings to VRST gives back the charge of the follower's channel;
-       design runs at three node levels put the remaining step between -1.1 and +1.3 mV over the
-       corners. The benches measure what remains as charge (read_step_fc, from a calibration run
-       with READ rising inside an interval), and the estimate subtracts it from every residue whose
-       last reset came before READ. The step above 1 mV at two corners stands in the pending list.
+       PMOS overlap on NODE that READ swings to VRST gives back the charge of the follower's channel.
+       The readout bench's read_step row measures what remains at 1.10, 1.25 and 1.40 V with the node
+       held by its capacitance alone: -0.72 to +0.77 mV over the three corners. The benches measure
+       what remains as charge (read_step_fc, from a calibration run with READ rising inside an
+       interval), and the estimate subtracts it from every residue whose last reset came before READ.
    * - R4
      - Cap-high MIM and the preamplifier input in its on state put the node at 45 to 52 fF at the slow
        corner, so the read noise reached 122 to 135 e-.
@@ -69,8 +69,9 @@ part. No limit of the specification was eased.
      - At Qthr/(2.95 Tclk) the node reaches 0.91 V, below the planned 0.95 V floor.
      - moderate
      - Node range 0.90 to 1.45 V, with linear readout at the slow corner.
-     - noise bench holds the node at 0.95 V and checks the follower's gain. A readout sweep down to
-       0.90 V at the slow corner is not run yet.
+     - readout bench at every corner: a DC sweep from 0.90 to 1.45 V gives the gain (0.849 to 0.879 at
+       slow), the linearity (0.29 % of span at slow) and the sink's margin above its knee (51 mV at
+       slow), and fails if the sink leaves saturation; rows readout_saturation and readout_linearity.
    * - R9
      - Kit inverters on VDD leak 3 to 7 nA and the clock driver draws about 10 nA, which broke the
        power-down budget.

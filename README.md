@@ -14,7 +14,7 @@ column sink's gate is referred to ground by the bias cell.
 Every reset leaves the node at the same level: the comparator clamps its pair's common source to VTHR
 whenever it is idle, and the drains as well while the node is held, so a forced reset (EN low) and a
 self-reset release the node within about 2 mV of each other. Turning the column sink on at READ would
-take 6 to 9 mV from the node through the follower's channel; a PMOS overlap that READ swings to VRST
+take 4.5 to 6.3 mV from the node through the follower's channel; a PMOS overlap that READ swings to VRST
 gives that charge back, and the estimate subtracts what remains, measured at each corner.
 
 ```
