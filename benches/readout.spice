@@ -10,10 +10,10 @@
 * gives the follower's gain, the column level, the linearity and the sink's saturation. Short
 * transients give the READ step at three node levels: the node is set by an initial condition only,
 * so at the moment READ rises it is held by nothing but its own capacitance, and its difference with
-* and without READ is read 1.5 clocks later. The clock stands still (low, the comparator idle as at
+* and without READ is read 1.5 clocks later. The column starts where the reset level left it. The clock stands still (low, the comparator idle as at
 * the frame's sample); a running clock and a 22 mV/us photocurrent ramp moved the step by under
 * 0.1 mV in design runs at the slow corner.
-.param vhold=1.25 rhold=1 readdc=1 readon=1 tread=0.1u
+.param vhold=1.25 rhold=1 readdc=1 readon=1 tread=0.1u colstale=1
 VSUPPLYSOURCE VSUPPLY 0 {vdd}
 VCLK CLK_N 0 {vdd}
 VEN EN_N 0 0
@@ -27,7 +27,7 @@ IPH NODE 0 0
 * A 1e12 H hold made the step swing by 3 mV with the time step; the initial condition does not.
 VHOLD HOLDS 0 {vhold}
 RHOLD HOLDS NODE {rhold}
-.ic v(node)={vhold}
+.ic v(node)={vhold} v(col)={colstale}
 
 * The latch holding DEC has no state of its own in an operating point; start it low, as before a READ.
 .nodeset v(dec)=0
@@ -128,7 +128,16 @@ if $lossworst > 1
 end
 
 * READ step at three node levels
+* Between READs the follower can only pull COL up, so it stays where the reset level left it while
+* the node falls; the column starts there, from an operating point at VRST with READ low.
 alterparam readdc = 0
+alterparam vhold = 1.45
+reset
+op
+let colstale = v(col)
+set colstale = "$&colstale"
+echo "read_step_column_start_v = $colstale"
+alterparam colstale = $colstale
 alterparam rhold = 1e15
 set read_step_worst = 0
 set simulated = 0

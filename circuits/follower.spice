@@ -7,9 +7,10 @@ XM1 VDD NODE COL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.121
 * Turning the sink on forms the follower's channel from NODE's charge, about 0.2 fC at every corner and
 * node level with the sink at 1 uA (4.5 mV at slow to 6.3 mV at fast), enough to reset a node that sits
 * a few mV above VTHR. A PMOS overlap on NODE, whose source and drain rise from VSS to VRST with READ,
-* gives the charge back. Its overlap gives more at low node levels at the fast corner, so what is left
-* there runs from +0.8 mV at 1.10 V to -0.5 mV at 1.40 V.
-XM2 READR NODE READR VRST sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 as=0.2465 ad=0.2465 ps=2.28 pd=2.28 nf=1 $ w from the readout bench with the sink at 1 uA: the step stays within -0.72 to +0.77 mV at 1.10, 1.25 and 1.40 V at three corners; n-well on VRST
+* gives the charge back. The column, left high by the reset level, falls further at READ at low node
+* levels and takes more through the follower's overlap; the PMOS overlap gives more there at the fast
+* corner, and less at the slow one.
+XM2 READR NODE READR VRST sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ w from the readout bench with the sink at 1 uA and the column left high by the reset level: 0.85 left -1.37 mV at slow; n-well on VRST
 * invert READ
 XM3 READB READ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
 XM4 READB READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
