@@ -106,7 +106,8 @@ models, and names the run that made it.
      - crossings/crossings.toml of commit f8367e0 (threshold walk to 80 us)
    * - C
      - ``signoff sim crossings/crossings.toml readout -j 1 --out build/crossings_readout``
-     - crossings/crossings.toml with the readout bench, on the sink of 1 uA (w=7) and the 0.85 um overlap
+     - crossings/crossings.toml with the readout bench, on the sink of 1 uA (w=7) and the 1 um overlap, the
+       column starting where the reset level left it
 
 The column "At the lock's corners" gives the same figure at tt, slow and fast, from the whole sign-off run
 in the README, or for bias_loop from ``signoff sim signoff/ricora.toml bias_loop --corner CORNER``.
@@ -273,10 +274,11 @@ high MIM makes the node 43.4 fF and kTC 85.6 e-; the readout terms are 48 to 51 
 The readout bench (run C) holds the sink in saturation and the readout linear at every crossing, but at
 the slow, cold crossing with low passives the bias cell's low resistors raise the sink to 1.51 uA, so the
 column sits only 23.8 mV above the sink's knee at NODE 0.90 V, and the small node (about 35 fF) turns the
-follower's larger channel charge into a READ step of -1.24 to -1.39 mV. At the fast, hot crossing with
-1.62 V and high resistors the sink carries only 0.63 uA. The READ step follows the sink current, about
-0.9 mV a microampere at the slow corner, and the overlap width only shifts all levels and corners
-together, so the spread of 2.3 mV over the crossings can't be brought inside 1 mV by width alone.
+follower's larger channel charge into a READ step of -0.73 to -1.36 mV. At the fast, hot crossing with
+1.62 V and high resistors the sink carries only 0.63 uA and the step reaches +0.95 mV. The READ step
+follows the sink current, about 0.9 mV a microampere at the slow corner, and the overlap width only
+shifts all levels and corners together, so the spread of 2.3 mV over the crossings can't be brought
+inside 1 mV by width alone.
 
 .. list-table::
    :header-rows: 1
@@ -327,20 +329,20 @@ together, so the spread of 2.3 mV over the crossings can't be brought inside 1 m
      - readout
      - read_step_mv
      - -1 to +1 mV
-     - -1.387 mV, missed (run C; -1.235, -1.321, -1.387 mV at 1.10, 1.25, 1.40 V)
-     - -0.723 / -0.711 / +0.767 mV
+     - -1.355 mV, missed (run C; -1.355, -1.111, -0.727 mV at 1.10, 1.25, 1.40 V)
+     - -0.478 / -0.703 / +0.647 mV
    * - ff_hot_low_supply
      - readout
      - read_step_mv
      - -1 to +1 mV
-     - +0.877 mV, met (run C; +0.877, +0.229, -0.119 mV)
-     - -0.723 / -0.711 / +0.767 mV
+     - +0.947 mV, met (run C; +0.947, +0.409, +0.431 mV)
+     - -0.478 / -0.703 / +0.647 mV
    * - tt_cold_high_supply
      - readout
      - read_step_mv
      - -1 to +1 mV
-     - -0.484 mV, met (run C; -0.329, -0.426, -0.484 mV)
-     - -0.723 / -0.711 / +0.767 mV
+     - -0.419 mV, met (run C; -0.419, -0.216, +0.126 mV)
+     - -0.478 / -0.703 / +0.647 mV
 
 What is left
 ------------

@@ -39,7 +39,8 @@ part. No limit of the specification was eased.
      - estimate and frame benches, with frames whose last reset falls before and after READ rises. A
        PMOS overlap on NODE that READ swings to VRST gives back the charge of the follower's channel.
        The readout bench's read_step row measures what remains at 1.10, 1.25 and 1.40 V with the node
-       held by its capacitance alone: -0.72 to +0.77 mV over the three corners. The benches measure
+       held by its capacitance alone and the column where the reset level left it: -0.70 to +0.65 mV
+       over the three corners. The benches measure
        what remains as charge (read_step_fc, from a calibration run with READ rising inside an
        interval), and the estimate subtracts it from every residue whose last reset came before READ.
    * - R4

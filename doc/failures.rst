@@ -151,13 +151,21 @@ Each entry is a failure met while designing the channel, with its cause and the 
        within 0.2 mV of its level at READ.
    * - follower
      - With the sink at 1 uA, the follower's channel takes less charge at READ and the overlap
-       compensation gave too much back: +1.5 mV at 1.10 V at the fast corner. The follower's share is
-       about 0.2 fC at every corner and level, but the overlap's grows at low node levels at the fast
-       corner (+1.4 mV from 1.40 to 1.10 V there), so width alone can only centre the spread.
-     - The overlap is 0.85 um wide (was 0.95). The step lies between -0.72 and +0.77 mV at 1.10, 1.25
-       and 1.40 V at the three corners. At 1.05 V the fast corner gives +1.15 mV (design run), away
-       from the threshold. An hvt overlap of the same width (design run) narrowed the fast corner's
-       spread from 1.10 to 1.40 V only from 1.3 to 0.9 mV.
+       compensation gave too much back: +1.5 mV at 1.10 V at the fast corner, with the column starting
+       from its operating point at the node's level. The follower's share is about 0.2 fC at every
+       corner and level, but the overlap's grows at low node levels at the fast corner (+1.4 mV from
+       1.40 to 1.10 V there).
+     - A 0.85 um overlap (was 0.95) centred that case, but see the next entry.
+   * - readout bench
+     - A READ step taken with the column at its operating point for the node's level read -0.60 to
+       -0.71 mV at slow, where the estimate bench's frames read -0.25 to -0.98 mV, more negative at low
+       levels. Between READs the follower can only pull the column up, so it stays where the reset
+       level left it while the node falls, and at READ it falls further, through the follower's
+       overlap: -1.37 mV at 1.10 V at slow with the 0.85 um overlap.
+     - The bench starts the column from an operating point at VRST with READ low, the level that a long
+       frame leaves. The overlap is 1 um wide, and the step lies between -0.70 and +0.65 mV at 1.10,
+       1.25 and 1.40 V at the three corners. The estimate bench's frames of about 24 us leave the column
+       lower and read 0.4 to 0.6 mV less negative at slow (design run with the 0.85 um overlap).
    * - readout bench
      - A node held through 1e12 H (the noise bench's DC-only path) gave a READ step that moved from
        -3.0 to +0.3 mV with the maximum time step; the huge inductor spoils the transient's charge
