@@ -201,3 +201,44 @@ Each entry is a failure met while designing the channel, with its cause and the 
        tail current: 25.6 ns at slow and 1 mV. The larger current moved the threshold up by 3 mV, so
        the compensation MIM is 1.1 um square: the threshold is 1053.6 mV at tt and 1050.0 mV at slow
        (1054.5 and 1050.9 before), with the node walking 1 mV a clock.
+   * - column_sink
+     - At the slow corner the column sat only 25 mV above the sink's knee (the column level at which
+       it carries 1% less than its saturated current) with NODE at 0.90 V. The sink, ten times a
+       reference that runs 60% above its nominal at ss and -20 C, carried 1.6 uA there, and the
+       follower's gate-source voltage grew with it.
+     - The sink is seven times the reference: 1.12 uA at slow, 0.99 uA at tt and 0.88 uA at fast. The
+       column now sits 51 mV above the knee at slow (106 and 170 mV at tt and fast), and the readout
+       noise at NODE fell from about 206 to 210 uV to 195 to 197 uV at 85 C.
+   * - column_sink
+     - With the narrower sink, the filter's charge compensation, sized for the old gate, pulled FILTER
+       2 mV down at READ, and FILTER was still 1 mV low at the sample 1.5 clocks later.
+     - The compensation keeps its ratio of 0.29 to the sink's gate area (w=2.03). FILTER then stays
+       within 0.2 mV of its level at READ.
+   * - follower
+     - With the sink at 1 uA, the follower's channel takes less charge at READ and the overlap
+       compensation gave too much back: +1.5 mV at 1.10 V at the fast corner, with the column starting
+       from its operating point at the node's level. The follower's share is about 0.2 fC at every
+       corner and level, but the overlap's grows at low node levels at the fast corner (+1.4 mV from
+       1.40 to 1.10 V there).
+     - A 0.85 um overlap (was 0.95) centred that case, but see the next entry.
+   * - readout bench
+     - A READ step taken with the column at its operating point for the node's level read -0.60 to
+       -0.71 mV at slow, where the estimate bench's frames read -0.25 to -0.98 mV, more negative at low
+       levels. Between READs the follower can only pull the column up, so it stays where the reset
+       level left it while the node falls, and at READ it falls further, through the follower's
+       overlap: -1.37 mV at 1.10 V at slow with the 0.85 um overlap.
+     - The bench starts the column from an operating point at VRST with READ low, the level that a long
+       frame leaves. The overlap is 1 um wide, and the step lies between -0.70 and +0.65 mV at 1.10,
+       1.25 and 1.40 V at the three corners. The estimate bench's frames of about 24 us leave the column
+       lower and read 0.4 to 0.6 mV less negative at slow (design run with the 0.85 um overlap).
+   * - readout bench
+     - A node held through 1e12 H (the noise bench's DC-only path) gave a READ step that moved from
+       -3.0 to +0.3 mV with the maximum time step; the huge inductor spoils the transient's charge
+       balance on NODE.
+     - The node starts from an initial condition (.ic) with no path at all; the step then agrees
+       within 0.02 mV from a 5 ns to a 0.5 ns maximum step.
+   * - readout bench
+     - Design runs of the bench in a plain ngspice gave the column 2.5 mV higher and the sink 2%
+       lower at the slow corner than signoff sim did.
+     - Run design decks with sign-off's start-up file (SPICE_USERINIT_DIR at build/signoff/NAME/spice,
+       which sets ngbehavior=hsa); they then agree with signoff sim to the last digit.
