@@ -242,3 +242,17 @@ Each entry is a failure met while designing the channel, with its cause and the 
        lower at the slow corner than signoff sim did.
      - Run design decks with sign-off's start-up file (SPICE_USERINIT_DIR at build/signoff/NAME/spice,
        which sets ngbehavior=hsa); they then agree with signoff sim to the last digit.
+   * - follower, drawn
+     - On the extracted core the READ step was +1.6 to +3.0 mV at the three corners, where the schematic
+       gave -0.70 to +0.65 mV: the drawn READ, READB and READR wiring couples into NODE, about 2 mV more
+       than the overlap was sized for.
+     - The compensation overlap is 0.75 um wide instead of 1 um, sized on the extracted core, where the
+       readout bench gives -0.36 to +0.69 mV.
+   * - comparator, drawn
+     - On the extracted core the threshold sigma over 40 seeds was 8.88 mV against 8, and the decision
+       took 37 to 48 ns at the typical corner (18 to 23 ns on the schematic): the drawn wiring puts 12 to
+       21 fF on the preamplifier outputs, the timer and the latch nodes, where the schematic carried 1 to
+       2 fF.
+     - With the drain clamps following the integrate phase and the shorter tail resistors, the extracted
+       core gives 7.67 mV and 28 to 40 ns. The margin is thin, and the layout's wiring on those nodes
+       is the next thing to shrink.

@@ -101,7 +101,7 @@ set devices {
     M_DRIVE_9        pfet_01v8     0.84 0.35 1  PULLB CMP VDD VDD
     M_DRIVE_10       pfet_01v8     0.84 0.35 1  PULLB ENLB VDD VDD
     M_FOLLOW         nfet_01v8_lvt 0.42 0.5  1  VDD NODE COL VSS
-    M_COMPENSATE     pfet_01v8     1    0.15 1  READR NODE READR VRST
+    M_COMPENSATE     pfet_01v8     0.75 0.15 1  READR NODE READR VRST
     M_READ_INV_N     nfet_01v8     0.42 0.15 1  READB READ VSS VSS
     M_READ_INV_P     pfet_01v8     0.42 0.35 1  READB READ VDD VDD
     M_READR_N        nfet_01v8     0.42 0.15 1  READR READB VSS VSS
