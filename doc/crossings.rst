@@ -78,10 +78,10 @@ Three things differ from the lock, and you should know them before you read the 
   bench runs once without mismatch. Its decision time is judged against the plan's 30 ns budget. The walk
   moves the node by one step of 2.3 to 2.8 mV a clock, so the overdrive at the decision is up to one step,
   more than the budget's 1 mV: the row shows that the comparator decides, not its time at 1 mV.
-- The threshold bench's slow walk was set for a node near 31 fF and ends at 48 us. On the larger nodes of
-  two crossings it had not reached VTHR by then and gave no figure (run A). The crossings therefore run a
-  copy of the bench that walks to 80 us and is otherwise the same deck; ``make`` builds it as
-  build/crossing_decks/threshold.spice.
+- The threshold bench's slow walk was then set for a node near 31 fF and ended at 48 us. On the larger
+  nodes of two crossings it had not reached VTHR by then and gave no figure (run A), so run B used a copy
+  of the bench that walked to 80 us. The threshold bench now stops its fast approach 45 mV above VTHR
+  and ends at the first decision, and ``make crossings`` runs it as it stands.
 - The read-noise row states 85 C, so the noise bench runs at 85 C at every crossing, with the crossing's
   process, supply and passives.
 
@@ -89,7 +89,9 @@ Runs
 ----
 
 Every figure below is from the schematic (transistor level, no layout), in ngspice 45 with the kit's
-models, and names the run that made it.
+models, and names the run that made it. The runs came before the node capacitor, the comparator's clamps
+and tail resistors, the column sink and the follower's compensation took their present sizes and before
+the channel simulated the drawn core, so they must be run again; signoff/pending says so.
 
 .. list-table::
    :header-rows: 1

@@ -125,17 +125,16 @@ Cases of a second review
      - serious
      - A configuration of kind analog for the drawn pixel core carries the ripple row on the extracted
        netlist.
-     - Not built yet: the drawn core and its configuration stand in the pending list.
+     - signoff/pixel_core.toml: DRC, LVS and the ripple row on the extracted core at every corner; the
+       channel configuration simulates the same extraction.
    * - S3
      - The READ step can push a node just above VTHR below it, which causes a false reset that no
        correction of the residue can undo.
      - serious
      - The step must stay under 1 mV at every corner, with no correction.
-     - Still open: the step is compensated, from 6 to 9 mV down to between -1.1 and +1.3 mV over
-       the corners in design runs, which is still above 1 mV at the slow and fast corners, and a frame
-       with the node just above VTHR at READ is not yet in the estimate bench. Both stand in the
-       pending list. The frame bench's k = 40 frame, whose node lies about 5 mV above VTHR at the
-       clock after READ, no longer resets early.
+     - readout bench on the extracted core, row read_step: -0.36 to +0.69 mV at 1.10, 1.25 and 1.40 V
+       over the three corners (design run). A frame with the node just above VTHR when READ rises is
+       not yet in the estimate bench and stands in the pending list.
 
 Cases of the review of the second phase
 ---------------------------------------
@@ -167,7 +166,8 @@ Cases of the review of the second phase
        so Qthr calibrated at one current moves with k.
      - serious
      - Budget: the same at every clock of an interval within 0.1 mV, in the dark 1 pA or less.
-     - Not built yet in the sign-off: the compare-charge bench stands in signoff/pending.
+     - compare_charge bench at every corner, rows compare_spread (0.1 mV) and clocked_dark (1 pA) of
+       signoff/ricora.toml; the clamps now follow the integrate phase.
    * - T4
      - The dark current that the estimate subtracted came from gmin and integration error and differed
        between benches (1.13 pA in count, 3.3 pA in power at the typical corner).
@@ -222,4 +222,5 @@ Cases of the review of the second phase
        nothing subtracted it.
      - serious
      - Clocked dark current of 1 pA or less at every corner, measured and subtracted.
-     - Not built yet in the sign-off: the compare-charge bench stands in signoff/pending.
+     - compare_charge bench, row clocked_dark, with gmin at 1e-15. The estimate does not subtract it
+       yet; that stands in the pending list with T4.

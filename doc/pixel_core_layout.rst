@@ -69,8 +69,8 @@ Floorplan
      - PMOS and NMOS of the FIRE and restore gates, the SR latch, DEC and READY drivers, the reset
        driver and the READ inverters; READR's pull-up in its own VRST n-well
    * - 8
-     - the tail resistors as one snake of 40 straight res_high_po segments, 0.35 x 10 um each: 14 for
-       the upper part (140 um) and 26 for the lower (260 um)
+     - the tail resistors as one snake of 28 straight res_high_po segments, 0.35 um wide: 10 of 9.8 um
+       for the upper part (98 um) and 18 of 10.1 um for the lower (182 um)
 
 Each transistor's gate runs on metal1 into the channel on one side of its row and its source and
 drain into the channel on the other. Every net has a metal2 track in each channel it reaches, and
@@ -113,7 +113,7 @@ How devices are drawn
 - The pair, the replica and their cascodes are each drawn as two parallel units of half the width,
   which LVS merges into the schematic's one device (w = 2 and w = 1, nf = 1).
 - Dummies have gate, source, drain and body on VSS; LVS drops them.
-- The tail resistors are straight segments in series, which LVS merges (l = 140 and 260 um).
+- The tail resistors are straight segments in series, which LVS merges (l = 98 and 182 um).
 - A MIM's top plate comes first in the schematic, as in the extraction.
 
 Results
