@@ -127,7 +127,7 @@ Results
      - Value
      - Command
    * - Size
-     - 41.3 x 87.7 um (3,626 um2)
+     - 41.3 x 86.8 um (3,583 um2)
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc)
      - 0
@@ -139,7 +139,7 @@ Results
      - 99 devices and 13 ports match
      - ``signoff run ... --only lvs``
    * - Wiring capacitance, all nets
-     - 410 fF
+     - 401 fF
      - ``signoff run ... --only pex``
    * - Wiring on NODE
      - 8.1 fF: 6.1 to VSS (1.7 of it inside the node MIM's own cell), 0.8 to VRST, 0.6 to VTHR,
@@ -151,10 +151,13 @@ Results
    * - Planted fault node_via_missing
      - caught by lvs
      - ``signoff run ... --only faults``
-   * - Ripple row on the extracted core, tt (limit 2 mV)
-     - 0.74 mV (rising 0.74, falling 0.56; 0.26 mV on the schematic)
-     - ``signoff sim signoff/pixel_core.toml ripple --corner tt`` (27 min)
+   * - Ripple row on the extracted core (limit 2 mV)
+     - 0.75 / 0.88 / 1.10 mV at tt / slow / fast
+     - ``signoff run signoff/pixel_core.toml`` in the clean-clone CI run of commit 8f7b6ba
 
-The node now carries about 7 fF more than the 1 fF that the schematic estimated, and the
-comparator's outputs and timer carry more wiring than their MIMs (about 8 and 3 fF). Whoever
-closes the channel's rows on the extraction should weigh both; out_p and out_n differ by 0.7 fF.
+Size, wiring and the ripple row come from the clean-clone CI run of commit 8f7b6ba; the per-net wiring
+figures come from the first drawing, before the node capacitor shrank to 3 um. The node carries about
+7 fF more than the 1 fF that the schematic estimated, so the node MIM is 3 x 3 um. The comparator's
+outputs and timer carry more wiring than their MIMs (about 8 and 3 fF), and out_p and out_n differ by
+0.7 fF; on the extracted core the decision takes 31.5 to 40 ns at the typical corner, against 18 to 23
+ns on the schematic, so that wiring is the next thing to shrink.
