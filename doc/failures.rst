@@ -256,3 +256,15 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - With the drain clamps following the integrate phase and the shorter tail resistors, the extracted
        core gives 7.67 mV and 28 to 40 ns. The margin is thin, and the layout's wiring on those nodes
        is the next thing to shrink.
+   * - calibration
+     - The dark current that the benches subtract read -10 to +11 pA at the three corners, where gmin
+       and the junction give about 1.5 to 5 pA: it is averaged over three forced resets, and with the
+       fast calibration current already on, the node's droop between those resets left a displacement
+       current in the average.
+     - The photocurrent starts 0.2 us before the last forced reset. The average now reads -4.3 to
+       +10.3 pA, still carrying the node's drift while the bias settles; the dark current stays in the
+       pending list.
+   * - threshold bench, drawn core
+     - One of 40 seeds decided during the fast approach: on the extracted core the threshold's mean
+       sits 12 mV above VTHR, so a walk starting 35 mV above VTHR started only about 3 sigma above it.
+     - The walk starts 45 mV above VTHR.

@@ -127,7 +127,7 @@ Results
      - Value
      - Command
    * - Size
-     - 41.3 x 86.8 um (3,583 um2)
+     - 41.3 x 86.6 um (3,583 um2 as sign-off measures it)
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc)
      - 0

@@ -36,7 +36,7 @@ measured at each corner.
 ```
 
 The pixel core (node, reset switch, comparator, reset driver and follower) is drawn in Magic by
-layout/pixel_core.tcl: 41.3 x 86.8 um, clean in the kit's KLayout rules and Magic's, and matched by
+layout/pixel_core.tcl: 41.3 x 86.6 um (3,583 um2 as sign-off measures it), clean in the kit's KLayout rules and Magic's, and matched by
 LVS. The column sink, phase generator and bias cell stay schematic.
 
 ## Results
