@@ -194,11 +194,9 @@ def evaluate(folder):
         raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
     # one column trace holds the three calibration intervals, one after another
     times, volts = read_trace(folder / "readout.txt")
-    runs = []
-    for tag in ("a", "c", "d"):
-        runs.append({"times": times, "volts": volts, "current": calibration[f"current_{tag}"],
-                     "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
-                     "decision": calibration[f"decision_{tag}"]})
+    runs = {tag: {"times": times, "volts": volts, "current": calibration[f"current_{tag}"],
+                  "release": calibration[f"release_{tag}"], "settled": calibration[f"settled_{tag}"],
+                  "decision": calibration[f"decision_{tag}"]} for tag in "acd"}
     count = int(calibration["levels"])
     if count < 2:
         raise MeasurementError("the calibration needs at least two levels")
@@ -212,12 +210,12 @@ def evaluate(folder):
     # The lag comes from a and the bright run c, twelve times faster: between a and a run at twice its
     # current the compare kicks in the crossings gave a lag with a spread of 90 ns, against 8 ns here.
     bottom = max(calibration["bottom_a"], calibration["bottom_c"])
-    lag = column_lag(runs[0], runs[1], span(min(calibration["top_a"], calibration["top_c"]), bottom))
+    lag = column_lag(runs["a"], runs["c"], span(min(calibration["top_a"], calibration["top_c"]), bottom))
 
     # The slow run covers the levels above the threshold; the bright run continues below it.
-    table = readout_table(runs[0], lag, span(calibration["top_a"], calibration["bottom_a"]))
+    table = readout_table(runs["a"], lag, span(calibration["top_a"], calibration["bottom_a"]))
     below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
-    table += readout_table(runs[1], lag, below)
+    table += readout_table(runs["c"], lag, below)
 
     # READ step, taken from the residue of frames whose last reset came before READ
     frames = read_frames(folder / "frames.txt")
@@ -225,8 +223,8 @@ def evaluate(folder):
         for name in ("k", "tint", "n", "tlast", "read", "residue", "lead", "current"):
             if name not in frame:
                 raise MeasurementError(f"a frame lacks {name}")
-    runs[2]["read_time"] = calibration["read_d"]
-    step = read_step(table, runs[0], runs[2], calibration["tclk"], frames[0]["lead"])
+    runs["d"]["read_time"] = calibration["read_d"]
+    step = read_step(table, runs["a"], runs["d"], calibration["tclk"], frames[0]["lead"])
     figures, margins = [("read_step_fc", step * 1e15)], []
     for frame in frames:
         n, t_last = round(frame["n"]), round(frame["tlast"])
