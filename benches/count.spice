@@ -13,7 +13,7 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 
 .control
 set num_threads=1
-save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(over)
+save v(vdrive) v(xdut.xcore.rstb) i(v.xdark.vdark) v(n_value) v(over)
 
 * threshold charge at this corner
 set edge0 = 5

@@ -13,7 +13,7 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 
 .control
 set num_threads=1
-save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col) v(node)
+save v(vdrive) v(xdut.xcore.rstb) i(v.xdark.vdark) v(n_value) v(t_value) v(col) v(node)
 
 * readout calibration, then the threshold charge in the same run
 set edge0 = 5
@@ -21,17 +21,18 @@ set qguess = 15.6e-15
 .include lib/readout_calibration.control
 .include lib/threshold_charge.control
 echo "qthr $qthr" >> calibration.txt
-echo "delay $delay" >> calibration.txt
 set simulated = "$calibrated"
 
 * frames at mid-bin currents ending 1, k/2 and k-1 clocks after the last reset, READ before and after
-* the last reset, and a k = 10 frame whose closing edge would decide
-set kset = ( 10 10 10 40 40 )
-set tintset = ( 31 39 30 41 79 )
-set readset = ( 0 31.5 0 0 56.5 )
-set alsoset = ( 0 35 0 0 60 )
+* the last reset, a k = 10 frame whose closing edge would decide, and a k = 40 frame whose READ rises
+* half a clock before an edge at which NODE lies about 5 mV above the threshold, with the reset at the
+* edge after it
+set kset = ( 10 10 10 40 40 40 )
+set tintset = ( 31 39 30 41 79 42 )
+set readset = ( 0 31.5 0 0 56.5 0 )
+set alsoset = ( 0 35 0 0 60 0 )
 .include lib/frames.control
-let simulated_us = $simulated*1e6 + 5*($edge0 + 0.6) + 31 + 39 + 30 + 41 + 79
+let simulated_us = $simulated*1e6 + 6*($edge0 + 0.6) + 31 + 39 + 30 + 41 + 79 + 42
 echo "simulated_us = $&simulated_us"
 rusage time
 .endc

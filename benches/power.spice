@@ -11,7 +11,7 @@
 
 .control
 set num_threads=1
-save v(vdrive) v(xdut.xcore.rstb) i(vmeasure) i(v.xphoto.vdark)
+save v(vdrive) v(xdut.xcore.rstb) i(vmeasure) i(v.xdark.vdark)
 
 * threshold charge at this corner
 set edge0 = 5

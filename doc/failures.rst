@@ -268,3 +268,36 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - One of 40 seeds decided during the fast approach: on the extracted core the threshold's mean
        sits 12 mV above VTHR, so a walk starting 35 mV above VTHR started only about 3 sigma above it.
      - The walk starts 45 mV above VTHR.
+   * - calibration, dark current
+     - Even after the photocurrent was held off during the forced resets, the subtracted dark current
+       read -4.3, +3.5 and +10.3 pA at slow, tt and fast, where the photodiode's junction leaks
+       femtoamps at 27 C: ngspice's gmin of 1e-12 S across every junction and the node's drift while
+       the bias settles.
+     - Every channel bench runs with gmin at 1e-15 (the testbed), and a copy of the photodiode's
+       junction held at mid-range, 1.25 V, gives the dark current that every bench subtracts, the same
+       in each. It reads 1.3 fA at slow and 15 fA at tt (design run of the estimate bench).
+   * - estimate, k = 40
+     - The frame that ends one clock after its last reset at k = 40 read 8.9 % low at the slow corner.
+       The readout table took each level's time from the column's crossing of it, and at 40 clocks a
+       reset the column falls only 8 to 10 mV a clock: a level crossed inside a compare's kick, in the
+       tens of nanoseconds after an edge, moved its time by up to 50 ns, a twentieth of a one-clock
+       residue. The release delay d' came from the threshold charge's fast first interval, 3 to 7 ns
+       earlier than the release of a k = 40 interval, whose overdrive is smaller.
+     - The table reads the slow calibration interval only at quiet phases, from a quarter clock after
+       each edge to the frames' sample phase, every twentieth of a clock, and d' is the release delay of
+       that same interval, so that the table's charges and the frames' times share one origin. On the
+       data of the clean-clone run of commit 8f7b6ba the least margins become 11.1, 27.5 and 44.7 % at
+       tt, slow and fast (were 38.1, -301 and 38.0 %), and the frame bench's 44.0 % (was 43.3 %).
+   * - benches with the counter, simulator
+     - ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device, so the benches with the
+       co-simulated counter take about a third more time points than the others. Keeping trtol at 7
+       (`set xtrtol=7`) saved about 40 % of the time but moved the reset level after a release by
+       0.9 mV at the typical corner against reltol 1e-5, nine times half a bin of the one-clock k = 40
+       frame. A 20 ns maximum step saved 7 % and moved a release by 1.4 ns.
+     - The benches keep trtol at 1 and the 5 ns maximum step. The frame bench's frames end a few clocks
+       after their last reset (14 to 50 clocks, were 50 each).
+   * - column creep bench
+     - At the fast corner the photodiode's own dark current, 5.7 pA at 85 C, emptied the node within
+       the 30 ms frame, so the two runs' difference measured nothing.
+     - A copy of the photodiode's junction at 1.25 V feeds its current back to the node through a
+       current-controlled source of the bench, which keeps NODE in its range.

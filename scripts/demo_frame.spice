@@ -19,4 +19,4 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 
 .control
 set num_threads=1
-save v(vdrive) v(xdut.xcore.rstb) i(v.xphoto.vdark) v(n_value) v(t_value) v(col) v(node)
+save v(vdrive) v(xdut.xcore.rstb) i(v.xdark.vdark) v(n_value) v(t_value) v(col) v(node)

@@ -73,11 +73,20 @@ def test_estimate_refuses_a_negative_time():
 
 
 def test_bound_known_values():
-    low, high = residue.bound(16e-15, n=5, t_last=200, tint=201, tclk=TCLK)
+    low, high = residue.bound(16e-15, n=5, t_last=200, tint=201, tclk=TCLK, delay=0.0)
     assert low == pytest.approx(16e-15 / 40e-6)
     assert high == pytest.approx(16e-15 / 39e-6)
-    low, high = residue.bound(16e-15, n=0, t_last=0, tint=201, tclk=TCLK)
+    low, high = residue.bound(16e-15, n=0, t_last=0, tint=201, tclk=TCLK, delay=0.0)
     assert (low, high) == (0.0, pytest.approx(16e-15 / 200e-6))
+
+
+def test_bound_carries_the_release_delay():
+    # a release 0.06 clocks after the edge leaves 39.94 and 38.94 clocks of integration at k = 40
+    low, high = residue.bound(16e-15, n=5, t_last=200, tint=201, tclk=TCLK, delay=0.06)
+    assert low == pytest.approx(16e-15 / 39.94e-6)
+    assert high == pytest.approx(16e-15 / 38.94e-6)
+    with pytest.raises(residue.MeasurementError):
+        residue.bound(16e-15, n=5, t_last=200, tint=201, tclk=TCLK, delay=-0.06)
 
 
 def test_margin_in_both_orders():
@@ -97,10 +106,10 @@ def test_lookup_interpolates_and_refuses_outside():
 
 def write_run(folder, frames_text, step=STEP):
     """The calibration as the deck writes it: three intervals one after another in one column trace."""
-    intervals = [(0.4e-9, 6.02e-6, 46.02e-6, 0.6), (5e-9, 46.06e-6, 49.86e-6, 0.4),
+    intervals = [(0.4e-9, 6.03e-6, 46.02e-6, 0.6), (5e-9, 46.06e-6, 49.86e-6, 0.4),
                  (0.4e-9, 49.9e-6, 89.9e-6, 0.6)]
     read_time = 60.4e-6
-    lines = {"qthr": 0.4 * CAPACITANCE, "delay": 0.03, "tclk": TCLK, "levels": 30, "read_d": read_time}
+    lines = {"qthr": 0.4 * CAPACITANCE, "tclk": TCLK, "levels": 30, "read_d": read_time}
     trace = []
     for tag, (current, release, decision, bottom) in zip("acd", intervals):
         times = [release + index * 5e-9 for index in range(round((decision - release) / 5e-9) + 1)]
@@ -169,7 +178,8 @@ def test_evaluate_whole_run(tmp_path):
     current = qthr / (9.5 * TCLK)
     write_run(tmp_path, frame_line(current, 10, 3, 35))
     figures = dict(residue.evaluate(tmp_path))
-    expected = 100 * (1 / 9.5 - 1 / 10) / (1 / 9 - 1 / 10)
+    # the release 0.03 clocks after the edge moves the bin to 9.97 and 8.97 clocks
+    expected = 100 * (1 / 9.5 - 1 / 9.97) / (1 / 8.97 - 1 / 9.97)
     assert figures["bound_margin_pct"] == pytest.approx(expected, abs=0.05)
     assert figures["estimate_error_pct_k10_t35"] == pytest.approx(0, abs=0.05)
 
@@ -211,3 +221,35 @@ def test_evaluate_reads_a_residue_below_the_threshold(tmp_path):
     figures = dict(residue.evaluate(tmp_path))
     assert figures["residue_v_k4_t11"] < 0.6
     assert figures["estimate_error_pct_k4_t11"] == pytest.approx(0, abs=0.05)
+
+
+def kicked(run_data, depth=5e-3, width=40e-9):
+    """The run with a compare's kick: the column dips by depth for width after each clock edge."""
+    volts = [volt - (depth if (time % TCLK) < width else 0.0) for time, volt in zip(run_data["times"], run_data["volts"])]
+    return run_data | {"volts": volts}
+
+
+def test_quiet_table_reads_around_the_kicks():
+    steady = kicked(run(0.4e-9, 6.02e-6))
+    table = residue.quiet_table(steady, LAG, TCLK, 20e-9)
+    assert len(table) > 100
+    for level, charge, _ in table:
+        assert charge == pytest.approx((TOP - level) * CAPACITANCE, rel=1e-3)
+    # a level that the kick at 20 us crosses early: its crossing comes 0.2 us before the column's own
+    level = residue.volt_at(steady["times"], steady["volts"], 20e-6 - 1e-9) - 2e-3
+    crossed = residue.readout_table(steady, LAG, [level])[0][1]
+    assert abs(crossed - (TOP - level) * CAPACITANCE) > 0.01 * (TOP - level) * CAPACITANCE
+
+
+def test_quiet_table_refuses_a_rising_column():
+    rising = run(0.4e-9, 6.02e-6)
+    rising["volts"] = [2 * TOP - volt for volt in rising["volts"]]
+    with pytest.raises(residue.MeasurementError, match="rises"):
+        residue.quiet_table(rising, LAG, TCLK, 20e-9)
+
+
+def test_release_delay_known_value_and_a_stray_release():
+    assert residue.release_delay(6.03e-6, TCLK) == pytest.approx(0.03, abs=1e-9)
+    assert residue.release_delay(46.08e-6, TCLK) == pytest.approx(0.08, abs=1e-9)
+    with pytest.raises(residue.MeasurementError):
+        residue.release_delay(6.7e-6, TCLK)

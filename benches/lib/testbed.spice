@@ -5,7 +5,8 @@
 
 * The comparator decides on millivolts: trapezoidal integration and the default reltol give false decisions.
 * KLU solves the extracted core's matrix, dense with coupling capacitors, about a quarter faster than Sparse.
-.option method=gear reltol=1e-4 klu
+* gmin 1e-15: the default 1e-12 S across every junction would put about 1 pA of its own on the node.
+.option method=gear reltol=1e-4 klu gmin=1e-15
 
 * channel supply, measured at its own pin
 VMEASURE VSUPPLY VDD 0
@@ -30,6 +31,10 @@ XDRIVERESET RESET_N 0 0 VDRIVE VDRIVE RST_N sky130_fd_sc_hd__inv_1
 
 * photodiode junction beside the bench current IPH
 XPHOTO NODE 0 photodiode
+
+* replica junction at mid-range: its current is the dark current that every bench subtracts
+VDARKBIAS DARKBIAS 0 {(vrst + vthr)/2}
+XDARK DARKBIAS 0 photodiode
 
 * channel under test
 XDUT CLK EN PD READ NODE COL DEC VRST VTHR VDD 0 ricora_channel

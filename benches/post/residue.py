@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Residue estimate of the Ricora channel, and its margin inside the reset bound."""
 
+import bisect
 import math
 import os
 import sys
@@ -104,11 +105,36 @@ def column_lag(first, second, levels):
 
 
 def readout_table(run, lag, levels):
-    """Charge taken from the node at each column level, from one run at a known current and lag."""
+    """Charge taken from the node at each column level, from the crossings of one run at a known current and lag."""
     table = []
     for level in levels:
         time = falling_crossing(run["times"], run["volts"], level, run["settled"], run["decision"])
         table.append((level, run["current"] * (time - run["release"] - lag), lag))
+    return table
+
+
+def quiet_table(run, lag, tclk, lead):
+    """Charge taken from the node at the column levels of one run at a known current and lag, read where quiet.
+
+    The column is read only where it is quiet, as the frames read it: from a quarter clock after each
+    edge to lead before the next, every twentieth of a clock. A compare kicks the column for tens of
+    nanoseconds after its edge, and at 40 clocks a reset a level crossed inside a kick moved its time by
+    up to 50 ns, a twentieth of a one-clock residue. The levels must fall from point to point.
+    """
+    start, stop = run["settled"], run["decision"]
+    offsets = [lead + index * tclk / 20 for index in range(20) if lead + index * tclk / 20 <= 0.75 * tclk]
+    table = []
+    for edge in range(math.ceil(start / tclk), math.floor(stop / tclk) + 2):
+        for offset in sorted(offsets, reverse=True):
+            time = edge * tclk - offset
+            if start <= time <= stop:
+                level = volt_at(run["times"], run["volts"], time)
+                if table and not level < table[-1][0]:
+                    raise MeasurementError(f"the column rises from {table[-1][0]:.5f} to {level:.5f} V at {time:.4e} s, "
+                                           "where the calibration needs a falling column")
+                table.append((level, run["current"] * (time - run["release"] - lag), lag))
+    if len(table) < 2:
+        raise MeasurementError(f"the calibration run holds {len(table)} quiet column readings, fewer than two")
     return table
 
 
@@ -148,12 +174,19 @@ def volt_at(times, volts, time):
     """The trace at a time, interpolated; a time outside the trace is an error."""
     if not times[0] <= time <= times[-1]:
         raise MeasurementError(f"time {time:.4e} s lies outside the trace, {times[0]:.4e} to {times[-1]:.4e} s")
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            span = times[index] - times[index - 1]
-            share = 0 if span == 0 else (time - times[index - 1]) / span
-            return volts[index - 1] + share * (volts[index] - volts[index - 1])
-    return volts[-1]
+    index = max(1, bisect.bisect_left(times, time))
+    span = times[index] - times[index - 1]
+    share = 0 if span == 0 else (time - times[index - 1]) / span
+    return volts[index - 1] + share * (volts[index] - volts[index - 1])
+
+
+def release_delay(release, tclk):
+    """Release after the clock edge before it, in clocks; clock edges rise at whole clocks."""
+    clocks = release / tclk
+    delay = clocks - math.floor(clocks)
+    if not 0 < delay < 0.5:
+        raise MeasurementError(f"a release {delay:.3f} clocks after its edge is no self-reset's release")
+    return delay
 
 
 def estimate(charge, lag, tint, t_last, delay, sample_lead, tclk):
@@ -165,16 +198,23 @@ def estimate(charge, lag, tint, t_last, delay, sample_lead, tclk):
     return charge / (clocks * tclk)
 
 
-def bound(qthr, n, t_last, tint, tclk):
-    """Photocurrent bound from the counts: Qthr/(k Tclk) to Qthr/((k-1) Tclk) with k = t_last/n."""
+def bound(qthr, n, t_last, tint, tclk, delay):
+    """Photocurrent bound from the counts, k = t_last/n clocks a reset, each integrating from its release.
+
+    The node integrates from the release, delay clocks after the edge, and trips between k-1 and k clocks
+    after that edge: Qthr/((k - delay) Tclk) to Qthr/((k - 1 - delay) Tclk). With no reset the node
+    held Qthr for the frame's last tint - 1 - delay clocks.
+    """
     if qthr <= 0:
         raise MeasurementError("the threshold charge must be positive")
+    if not 0 <= delay < 0.5:
+        raise MeasurementError(f"a release delay of {delay:.3f} clocks is no self-reset's")
     if n == 0:
-        return 0.0, qthr / ((tint - 1) * tclk)
+        return 0.0, qthr / ((tint - 1 - delay) * tclk)
     k = t_last / n
     if k <= 1:
         raise MeasurementError(f"k = {k:.3f} clocks a reset leaves no bound")
-    return qthr / (k * tclk), qthr / ((k - 1) * tclk)
+    return qthr / ((k - delay) * tclk), qthr / ((k - 1 - delay) * tclk)
 
 
 def margin_pct(value, low, high):
@@ -188,7 +228,7 @@ def evaluate(folder):
     """Figures of one run, as (name, value) pairs, the least margin last."""
     folder = Path(folder)
     calibration = read_values(folder / "calibration.txt")
-    needed = ["qthr", "delay", "tclk", "levels", "read_d"] + [f"{name}_{tag}" for tag in "acd"
+    needed = ["qthr", "tclk", "levels", "read_d"] + [f"{name}_{tag}" for tag in "acd"
                                                            for name in ("current", "release", "settled", "decision", "top", "bottom")]
     if missing := [name for name in needed if name not in calibration]:
         raise MeasurementError(f"calibration.txt lacks {', '.join(missing)}")
@@ -212,27 +252,35 @@ def evaluate(folder):
     bottom = max(calibration["bottom_a"], calibration["bottom_c"])
     lag = column_lag(runs["a"], runs["c"], span(min(calibration["top_a"], calibration["top_c"]), bottom))
 
-    # The slow run covers the levels above the threshold; the bright run continues below it.
-    table = readout_table(runs["a"], lag, span(calibration["top_a"], calibration["bottom_a"]))
-    below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
-    table += readout_table(runs["c"], lag, below)
-
-    # READ step, taken from the residue of frames whose last reset came before READ
+    # The slow run covers the levels above the threshold, read at quiet phases of the clock; the bright run
+    # continues below it, where its slope of about 130 mV a clock makes a compare's kick move a crossing
+    # by little, and where only the crossings reach down to the level at the deciding edge.
     frames = read_frames(folder / "frames.txt")
     for frame in frames:
         for name in ("k", "tint", "n", "tlast", "read", "residue", "lead", "current"):
             if name not in frame:
                 raise MeasurementError(f"a frame lacks {name}")
+    tclk, lead = calibration["tclk"], frames[0]["lead"]
+    table = quiet_table(runs["a"], lag, tclk, lead)
+    below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
+    table += readout_table(runs["c"], lag, below)
+
+    # d', the release delay after the clock edge, is that of the table's own interval, so that the table's
+    # charges and the frames' times share one origin. The release comes later at a smaller overdrive, and
+    # the delay of the fast first interval of the threshold charge lay 3 to 7 ns early against it.
+    delay = release_delay(runs["a"]["release"], tclk)
+
+    # READ step, taken from the residue of frames whose last reset came before READ
     runs["d"]["read_time"] = calibration["read_d"]
-    step = read_step(table, runs["a"], runs["d"], calibration["tclk"], frames[0]["lead"])
-    figures, margins = [("read_step_fc", step * 1e15)], []
+    step = read_step(table, runs["a"], runs["d"], tclk, lead)
+    figures, margins = [("read_step_fc", step * 1e15), ("release_delay_clocks", delay)], []
     for frame in frames:
         n, t_last = round(frame["n"]), round(frame["tlast"])
         charge, lag = lookup(table, frame["residue"])
         if frame["read"] > t_last:
             charge -= step
-        value = estimate(charge, lag, frame["tint"], t_last, calibration["delay"], frame["lead"], calibration["tclk"])
-        low, high = bound(calibration["qthr"], n, t_last, frame["tint"], calibration["tclk"])
+        value = estimate(charge, lag, frame["tint"], t_last, delay, frame["lead"], tclk)
+        low, high = bound(calibration["qthr"], n, t_last, frame["tint"], tclk, delay)
         margin = margin_pct(value, low, high)
         margins.append(margin)
         tag = f"k{frame['k']:g}_t{frame['tint']:g}"
@@ -240,6 +288,9 @@ def evaluate(folder):
                     (f"estimate_pa_{tag}", value * 1e12), (f"bound_low_pa_{tag}", low * 1e12),
                     (f"bound_high_pa_{tag}", high * 1e12),
                     (f"estimate_error_pct_{tag}", 100 * (value / frame["current"] - 1)), (f"margin_pct_{tag}", margin)]
+        if "release" in frame:
+            # the frame's own release delay, beside the d' that the estimate assumes
+            figures.append((f"release_delay_clocks_{tag}", frame["release"]))
     figures.append(("bound_margin_pct", min(margins)))
     return figures
 
