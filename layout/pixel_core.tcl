@@ -131,40 +131,51 @@ set units {M_INPUT_P 2 M_INPUT_N 2 M_REPLICA 2 M_CASCODE_P 2 M_CASCODE_N 2 M_CAS
 # dev NAME[.UNIT] [down] (gate toward the channel below), dummy LIKE, ptap, ntap NET,
 # well NET ... endwell (n-well group), gap UM, cap NAME, res
 set rows {
-    {cap C_NODE cap C_COMPENSATE}
-    {ptap up dummy M_INPUT_P dev M_INPUT_P.1 dev M_INPUT_N.1 dev M_REPLICA.1 dev M_REPLICA.2
+    {gap 10.6 cap C_NODE cap C_COMPENSATE}
+    {gap 10.6 ptap up dummy M_INPUT_P dev M_INPUT_P.1 dev M_INPUT_N.1 dev M_REPLICA.1 dev M_REPLICA.2
      dev M_INPUT_N.2 dev M_INPUT_P.2 dummy M_INPUT_P dev M_FOLLOW gap 1.6
      well VRST dev M_COMPENSATE dev M_RESET down ntap up endwell}
-    {ptap down dummy M_CASCODE_P dev M_CASCODE_P.1 dev M_CASCODE_N.1 dev M_CASCODE_R.1
-     dev M_CASCODE_R.2 dev M_CASCODE_N.2 dev M_CASCODE_P.2 dummy M_CASCODE_P dev M_TAIL gap 1.6
-     well VTHR dev M_CLAMP_DRAIN_P dev M_CLAMP_SOURCE dev M_CLAMP_RESET dev M_CLAMP_PD
-     dev M_CLAMP_DRAIN_N ntap down endwell}
-    {cap C_OUT_P cap C_OUT_N cap C_TIMER}
-    {well VDD ntap down dev M_PRECHARGE_P dev M_PRECHARGE_N dev M_PRECHARGE_R dev M_DETECT_P
-     dev M_DETECT_N dev M_DETECT_R dev M_DETECT_ENABLE dev M_LATCH_RESET_SP dev M_LATCH_RESET_P
-     dev M_LATCH_PMOS_P dev M_LATCH_PMOS_N dev M_LATCH_RESET_N dev M_LATCH_RESET_SN ntap down
-     dev M_CLOCK_NAND_P1 dev M_CLOCK_NAND_P2 dev M_CLOCK_INV_P dev M_ENABLE_NOR_P1
-     dev M_ENABLE_NOR_P2 dev M_LOW_P_P dev M_LOW_N_P ntap down endwell}
-    {ptap up dev M_DETECT_RESET dev M_LATCH_NMOS_P dev M_LATCH_INPUT_P dev M_LATCH_TAIL
-     dev M_LATCH_INPUT_N dev M_LATCH_NMOS_N dev M_CLOCK_NAND_N1 dev M_CLOCK_NAND_N2
-     dev M_CLOCK_INV_N dev M_ENABLE_NOR_N1 dev M_ENABLE_NOR_N2 dev M_LOW_P_N dev M_LOW_N_N
-     dev M_SET_N1 dev M_SET_N2 dev M_RESET_N1 dev M_RESET_N2 ptap up}
-    {well VDD ntap down dev M_SET_P1 dev M_SET_P2 dev M_RESET_P1 dev M_RESET_P2 dev M_FIRE_P
-     dev M_FIRE_SENSE_P dev M_RESTORE_P1 dev M_RESTORE_P2 ntap down dev M_SR_Q_P1 dev M_SR_Q_P2
-     dev M_SR_QB_P1 dev M_SR_QB_P2 dev M_DEC_P dev M_READY_P1 dev M_READY_P2 dev M_DRIVE_2
-     dev M_DRIVE_8 dev M_DRIVE_9 dev M_DRIVE_10 dev M_READ_INV_P dev M_DRIVE_7 ntap down endwell}
-    {ptap up dev M_FIRE_N dev M_FIRE_SENSE_N dev M_RESTORE_N1 dev M_RESTORE_N2 dev M_SR_Q_N1
-     dev M_SR_Q_N2 dev M_SR_QB_N1 dev M_SR_QB_N2 ptap up dev M_DEC_N dev M_READY_N1 dev M_READY_N2
-     dev M_DRIVE_1 dev M_DRIVE_3 dev M_DRIVE_4 dev M_DRIVE_5 dev M_DRIVE_6 dev M_READ_INV_N
-     dev M_READR_N ptap up gap 1.6 well VRST dev M_READR_P ntap up endwell}
-    {ptap up gap 1.0 res ptap up}
+    {well VTHR ntap up dev M_CLAMP_DRAIN_N down dev M_CLAMP_RESET down dev M_CLAMP_PD down
+     dev M_CLAMP_DRAIN_P down dev M_CLAMP_SOURCE down endwell gap 0.6 dev M_TAIL down
+     ptap down dummy M_CASCODE_P dev M_CASCODE_P.1 dev M_CASCODE_N.1 dev M_CASCODE_R.1
+     dev M_CASCODE_R.2 dev M_CASCODE_N.2 dev M_CASCODE_P.2 dummy M_CASCODE_P gap 0.6
+     cap C_TIMER close cap C_OUT_P close cap C_OUT_N close}
+    {well VDD ntap down dev M_DETECT_ENABLE dev M_ENABLE_NOR_P1 down dev M_ENABLE_NOR_P2 down ntap down endwell
+     gap 0.6 dev M_DETECT_RESET dev M_ENABLE_NOR_N1 down dev M_ENABLE_NOR_N2 down ptap down gap 0.6
+     well VDD ntap down dev M_DETECT_P dev M_PRECHARGE_P down dev M_PRECHARGE_R down dev M_DETECT_R
+     dev M_PRECHARGE_N down dev M_DETECT_N ntap down endwell gap 0.6 ptap down dev M_LATCH_INPUT_P
+     dev M_LATCH_INPUT_N ptap down}
+    {gap 23.2 ptap up dev M_LATCH_NMOS_P down dev M_LATCH_TAIL down dev M_LATCH_NMOS_N down
+     dev M_CLOCK_INV_N dev M_CLOCK_NAND_N1 down dev M_CLOCK_NAND_N2 down ptap up gap 0.6
+     well VDD ntap down dev M_LATCH_RESET_SP down dev M_LATCH_RESET_SN down dev M_CLOCK_INV_P
+     dev M_CLOCK_NAND_P1 down dev M_CLOCK_NAND_P2 down ntap down endwell}
+    {gap 21.2 ptap up dev M_LOW_P_N gap 0.6 well VDD ntap down dev M_LOW_P_P dev M_LATCH_RESET_P
+     dev M_LATCH_PMOS_P dev M_LATCH_PMOS_N dev M_LATCH_RESET_N dev M_LOW_N_P ntap down endwell gap 0.6
+     dev M_LOW_N_N ptap up}
+    {gap 19.2 ptap up dev M_SET_N1 dev M_SET_N2 gap 0.6 well VDD ntap down dev M_SET_P1 dev M_SET_P2
+     dev M_RESET_P2 dev M_RESET_P1 ntap down endwell gap 0.6 dev M_RESET_N2 dev M_RESET_N1 ptap up}
+    {gap 14.6 ptap up dev M_FIRE_N dev M_SR_Q_N1 dev M_SR_Q_N2 dev M_SR_QB_N2 down dev M_SR_QB_N1 dev M_DEC_N
+     dev M_READY_N1 dev M_READY_N2 ptap up gap 0.6
+     well VDD ntap down dev M_FIRE_P dev M_SR_Q_P1 dev M_SR_Q_P2 dev M_SR_QB_P2 down dev M_SR_QB_P1
+     dev M_DEC_P dev M_READY_P1 dev M_READY_P2 ntap down endwell}
+    {gap 10.0 ptap up dev M_FIRE_SENSE_N dev M_DRIVE_4 dev M_DRIVE_3 dev M_DRIVE_5 dev M_DRIVE_6 dev M_DRIVE_1
+     dev M_READ_INV_N dev M_READR_N ptap up gap 0.6
+     well VDD ntap down dev M_FIRE_SENSE_P dev M_DRIVE_7 dev M_DRIVE_8 dev M_DRIVE_9 dev M_DRIVE_10
+     dev M_DRIVE_2 dev M_READ_INV_P ntap down endwell gap 1.6 well VRST dev M_READR_P ntap up endwell}
+    {gap 14.6 ptap up dev M_RESTORE_N1 dev M_RESTORE_N2 ptap up gap 0.6
+     well VDD ntap down dev M_RESTORE_P1 dev M_RESTORE_P2 ntap down endwell}
+    {gap 14.6 ptap up gap 1.0 res ptap up}
 }
 
 # Track order in the node channel, top first: NODE between VSS and VRST, no logic line crosses it.
 set node_channel_order {tap VSS NODE VRST VTHR}
 
 # Nets whose risers are placed first, nearest their terminals
-set riser_first {out_p out_n timer tap tail source drain_p drain_n drain_r latch_p latch_n RSTB FIRE}
+set riser_first {out_p out_n timer VRST tap tail source drain_p drain_n drain_r latch_p latch_n RSTB FIRE}
+
+# Nets whose risers are wanted at a given x (um): VRST's beside the reset switch, so that its track in
+# the node channel stays short and NODE carries no more than its own wiring
+set riser_at {VRST 30.4}
 
 # Ports and probed inner nets labelled in the top cell
 set ports {NODE VRST VTHR CMP CMPB ENL PD READ COL DEC READY VDD VSS}
@@ -179,6 +190,7 @@ set track_width 0.26
 set stub_width 0.23
 set riser_pitch 0.8
 set riser_width 0.38
+set cap_spacing 1.2
 
 set root [pwd]
 set out $root/build/layout
@@ -318,7 +330,9 @@ foreach row $rows {
                 set ref [lindex $row $k]; incr k
                 set c [lsearch -exact $capacitors $ref]
                 lassign [lrange $capacitors [expr {$c+1}] [expr {$c+4}]] w l top bottom
-                lappend items [list cap [cap_cell $w $l] $top $bottom $ref]
+                set close 0
+                if {[lindex $row $k] eq "close"} { set close 1; incr k }
+                lappend items [list cap [cap_cell $w $l] $top $bottom $ref $close]
             }
             res { lappend items [list res] }
         }
@@ -414,7 +428,7 @@ foreach pass {dry draw} {
                 }
                 gap { set x [expr {$x + [lindex $it 1]}] }
                 cap {
-                    lassign $it - cell top bottom ref
+                    lassign $it - cell top bottom ref close
                     lassign $cellinfo($cell) cb m3 cc mc
                     lassign $cb x1 y1 x2 y2
                     set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
@@ -431,8 +445,9 @@ foreach pass {dry draw} {
                     # bottom plate: metal3 straight down
                     set bx [expr {$ox + ([lindex $mc 2] + [lindex $m3 2]) / 2}]
                     term $row_number down $bottom $bx [expr {$oy + [lindex $m3 1]}] metal3 $ref
-                    # room for two risers between capacitors, 1.34 um from each (capm.11)
-                    set x [expr {$x + $x2 - $x1 + 5.0}]
+                    # room for two risers between capacitors, 1.34 um from each (capm.11); matched
+                    # capacitors side by side leave none
+                    set x [expr {$x + $x2 - $x1 + ($close ? $cap_spacing : 5.0)}]
                 }
                 res {
                     # segments as one snake: ends joined alternately at the bottom and the top
@@ -559,7 +574,7 @@ foreach pass {dry draw} {
         lappend keep_out [list [expr {$x1 - 1.4}] [expr {$x2 + 1.4}] [expr {$r - 1}] $r]
     }
     set node_xs $part(c0,NODE)
-    lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$node_xs] + 0.8}] 0 0]
+    lappend keep_out [list [expr {[tcl::mathfunc::min {*}$node_xs] - 1.6}] [expr {[tcl::mathfunc::max {*}$node_xs] + 1.6}] 0 0]
     array unset riser
     set placed {}
     set nets [lsort [array names net_keys]]
@@ -575,6 +590,7 @@ foreach pass {dry draw} {
         set lo [tcl::mathfunc::min {*}$idx]; set hi [tcl::mathfunc::max {*}$idx]
         set xs [lsort -real $xs]
         set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch)}]
+        if {[dict exists $riser_at $net]} { set want [expr {round([dict get $riser_at $net] / $riser_pitch)}] }
         for {set k 0} {1} {incr k} {
             set slot [expr {($want + (($k % 2) ? ($k + 1) / 2 : -$k / 2)) * $riser_pitch}]
             if {$slot < 0} continue
