@@ -129,7 +129,8 @@ set units {M_INPUT_P 2 M_INPUT_N 2 M_REPLICA 2 M_CASCODE_P 2 M_CASCODE_N 2 M_CAS
 
 # Floorplan, top row first
 # dev NAME[.UNIT] [down] (gate toward the channel below), dummy LIKE, ptap, ntap NET,
-# well NET ... endwell (n-well group), gap UM, cap NAME, res
+# well NET ... endwell (n-well group), gap UM, cap NAME [close] (top plate out to the left, 1.9 um
+# clear of metal3 needed there), res
 set rows {
     {gap 10.6 cap C_NODE cap C_COMPENSATE}
     {gap 10.6 ptap up dummy M_INPUT_P dev M_INPUT_P.1 dev M_INPUT_N.1 dev M_REPLICA.1 dev M_REPLICA.2
@@ -138,17 +139,17 @@ set rows {
     {well VTHR ntap up dev M_CLAMP_DRAIN_N down dev M_CLAMP_RESET down dev M_CLAMP_PD down
      dev M_CLAMP_DRAIN_P down dev M_CLAMP_SOURCE down endwell gap 0.6 dev M_TAIL down
      ptap down dummy M_CASCODE_P dev M_CASCODE_P.1 dev M_CASCODE_N.1 dev M_CASCODE_R.1
-     dev M_CASCODE_R.2 dev M_CASCODE_N.2 dev M_CASCODE_P.2 dummy M_CASCODE_P gap 0.6
+     dev M_CASCODE_R.2 dev M_CASCODE_N.2 dev M_CASCODE_P.2 dummy M_CASCODE_P gap 1.8
      cap C_TIMER close cap C_OUT_P close cap C_OUT_N close}
     {well VDD ntap down dev M_DETECT_ENABLE dev M_ENABLE_NOR_P1 down dev M_ENABLE_NOR_P2 down ntap down endwell
      gap 0.6 dev M_DETECT_RESET dev M_ENABLE_NOR_N1 down dev M_ENABLE_NOR_N2 down ptap down gap 0.6
      well VDD ntap down dev M_DETECT_P dev M_PRECHARGE_P down dev M_PRECHARGE_R down dev M_DETECT_R
      dev M_PRECHARGE_N down dev M_DETECT_N ntap down endwell gap 0.6 ptap down dev M_LATCH_INPUT_P
      dev M_LATCH_INPUT_N ptap down}
-    {gap 23.2 ptap up dev M_LATCH_NMOS_P down dev M_LATCH_TAIL down dev M_LATCH_NMOS_N down
-     dev M_CLOCK_INV_N dev M_CLOCK_NAND_N1 down dev M_CLOCK_NAND_N2 down ptap up gap 0.6
-     well VDD ntap down dev M_LATCH_RESET_SP down dev M_LATCH_RESET_SN down dev M_CLOCK_INV_P
-     dev M_CLOCK_NAND_P1 down dev M_CLOCK_NAND_P2 down ntap down endwell}
+    {gap 12.8 well VDD ntap down dev M_CLOCK_NAND_P1 down dev M_CLOCK_NAND_P2 down dev M_CLOCK_INV_P
+     ntap down endwell gap 0.6 dev M_CLOCK_NAND_N1 down dev M_CLOCK_NAND_N2 down dev M_CLOCK_INV_N
+     ptap up dev M_LATCH_NMOS_P down dev M_LATCH_TAIL down dev M_LATCH_NMOS_N down ptap up gap 0.6
+     well VDD ntap down dev M_LATCH_RESET_SP down dev M_LATCH_RESET_SN down ntap down endwell}
     {gap 21.2 ptap up dev M_LOW_P_N gap 0.6 well VDD ntap down dev M_LOW_P_P dev M_LATCH_RESET_P
      dev M_LATCH_PMOS_P dev M_LATCH_PMOS_N dev M_LATCH_RESET_N dev M_LOW_N_P ntap down endwell gap 0.6
      dev M_LOW_N_N ptap up}
@@ -190,7 +191,7 @@ set track_width 0.26
 set stub_width 0.23
 set riser_pitch 0.8
 set riser_width 0.38
-set cap_spacing 1.2
+set cap_spacing 2.0
 
 set root [pwd]
 set out $root/build/layout
@@ -434,19 +435,29 @@ foreach pass {dry draw} {
                     set ox [expr {$x - $x1}]; set oy [expr {$y0 - $y1}]
                     place $cell $ox $oy
                     lappend cap_boxes [list $row_number $x [expr {$x + $x2 - $x1}]]
-                    # under a capacitor row the top plate's via3 needs room
-                    set row_below($row_number) 2.0
-                    # top plate: metal4 down past the bottom plate, then metal3
-                    set tx [expr {$ox + ([lindex $cc 0] + [lindex $cc 2]) / 2}]
-                    set ty [expr {$oy + [lindex $m3 1] - 1.4}]
-                    paintbox metal4 [expr {$tx-0.2}] [expr {$oy + ([lindex $cc 1] + [lindex $cc 3]) / 2}] [expr {$tx+0.2}] $ty
-                    via3 $tx $ty
-                    term $row_number down $top $tx [expr {$ty - 0.1}] metal3 $ref
+                    set cx [expr {$ox + ([lindex $cc 0] + [lindex $cc 2]) / 2}]
+                    set cy [expr {$oy + ([lindex $cc 1] + [lindex $cc 3]) / 2}]
+                    if {$close} {
+                        # top plate: metal4 left past the bottom plate, then metal3 down beside it, so the
+                        # row keeps its own channel close below
+                        set tx [expr {$ox + [lindex $m3 0] - 1.4}]
+                        paintbox metal4 $tx [expr {$cy-0.2}] $cx [expr {$cy+0.2}]
+                        via3 $tx $cy
+                        term $row_number down $top $tx [expr {$cy - 0.1}] metal3 $ref
+                    } else {
+                        # under a capacitor row the top plate's via3 needs room
+                        set row_below($row_number) 2.0
+                        # top plate: metal4 down past the bottom plate, then metal3
+                        set ty [expr {$oy + [lindex $m3 1] - 1.4}]
+                        paintbox metal4 [expr {$cx-0.2}] $cy [expr {$cx+0.2}] $ty
+                        via3 $cx $ty
+                        term $row_number down $top $cx [expr {$ty - 0.1}] metal3 $ref
+                    }
                     # bottom plate: metal3 straight down
                     set bx [expr {$ox + ([lindex $mc 2] + [lindex $m3 2]) / 2}]
                     term $row_number down $bottom $bx [expr {$oy + [lindex $m3 1]}] metal3 $ref
-                    # room for two risers between capacitors, 1.34 um from each (capm.11); matched
-                    # capacitors side by side leave none
+                    # room for two risers between capacitors, 1.34 um from each (capm.11); a close one
+                    # leaves room only for the next one's top-plate via
                     set x [expr {$x + $x2 - $x1 + ($close ? $cap_spacing : 5.0)}]
                 }
                 res {
