@@ -166,10 +166,10 @@ if failed = 0
       echo "decision_ns = $&decision_ns"
       echo "release_ns = $&release_ns"
       echo "dead_fraction = $&dead_fraction"
+      echo "simulated_us = $&simulated_us"
     end
   end
 end
-echo "simulated_us = $&simulated_us"
 rusage time
 .endc
 .end

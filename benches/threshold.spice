@@ -7,8 +7,8 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 8 nA brings the node from VRST to 45 mV above VTHR in about 1.8 us, about eight sigma above the
-* threshold's mean (2 mV below VTHR on the extracted core); 120 pA then walks it down about 3 mV a clock
+* 8 nA brings the node from VRST to 45 mV above VTHR in about 1.8 us, about ten sigma above the
+* threshold's mean (4 mV below VTHR on the extracted core); 120 pA then walks it down about 3 mV a clock
 * until the first decision.
 .param tclk=1u e0=3 tint=200 readfirst=0 ia=8n ib=8n tswitch=1
 

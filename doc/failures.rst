@@ -268,3 +268,29 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - One of 40 seeds decided during the fast approach: on the extracted core the threshold's mean
        sits 12 mV above VTHR, so a walk starting 35 mV above VTHR started only about 3 sigma above it.
      - The walk starts 45 mV above VTHR.
+   * - comparator, drawn
+     - On the extracted core the decision took 36.6 ns at tt and 58.9 ns at slow with under 1 mV of
+       overdrive (decision_time bench), against the plan's 30 ns at slow, and the release came 101 ns
+       after the edge at slow. The rows of the layout were 35 to 41 um long, so each comparator net ran
+       on metal2 tracks across most of a row and rose through three or four channels: 10 to 21 fF a
+       net.
+     - The comparator is placed again by connection: the output capacitors beside the cascodes, the
+       detectors and precharges under them, the StrongARM's rows under its input pair, the clock and
+       enable gates next to what they drive, and the clamps and tail switch beside the pair. Its nets
+       now carry 3 to 13 fF (tap, which runs the core's height to the tail resistors, 17 fF) and the
+       decision takes 29.2 / 51.2 / 18.4 ns at tt / slow / fast. The slow
+       corner stays out of reach by wiring alone: with a third of an earlier placement's wiring on every
+       comparator net it still took 33 ns.
+   * - layout, node channel
+     - Placing the comparator's capacitors beside the cascodes barred VRST's riser from the middle of
+       the core, and the riser search put it at the left edge. VRST's track in the node channel then
+       ran along all of NODE and added 1.6 fF to the node.
+     - VRST rises at a fixed place beside the reset switch, and no riser comes within 1.6 um of NODE's
+       terminals. NODE carries 7.4 fF of wiring again.
+   * - decision_time bench
+     - At the fast corner the fine walk started 6 mV above the coarse decision's level, which was less
+       than one coarse step there (6.1 mV over the node's 29 fF), so the first fine compare decided
+       with the node coming straight from the fast approach. At 30 pA the fine walk also stepped
+       1.04 mV a clock at fast.
+     - The fine walk starts 3 mV above the node's level one clock before the coarse decision, and walks
+       at 26 pA (0.55 to 0.9 mV a clock). The bench fails when the deciding clock is the walk's first.

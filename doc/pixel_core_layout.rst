@@ -43,6 +43,11 @@ that differs from the well the device sits in, and a matched unit under 0.42 um 
 Floorplan
 ---------
 
+The comparator is placed so that each of its nets reaches one channel, or two neighbouring ones, and
+its terminals sit close together along that channel. A device marked ``down`` in the script turns its
+gate to the channel below and its source and drain to the channel above, which lets the gates of one
+row share a channel with the outputs of the row above.
+
 .. list-table::
    :header-rows: 1
    :widths: 10 90
@@ -50,37 +55,49 @@ Floorplan
    * - Row
      - Contents, left to right
    * - 0
-     - node capacitor C_NODE (3 x 3 um, NODE on its top plate) on its own, and C_COMPENSATE
+     - node capacitor C_NODE (3 x 3 um, NODE on its top plate) on its own, and C_COMPENSATE, both over
+       the input pair
    * - 1
      - input pair and timing replica as D A B R R B A D (A input on NODE, B input on VTHR, R replica,
        D dummies), the follower, then the compensation PMOS and the reset switch in the VRST n-well
    * - 2
-     - cascodes as D A B R R B A D, the tail switch, the five clamps in the VTHR n-well
+     - the five clamps in the VTHR n-well and the tail switch, beside the pair's sources and drains;
+       the cascodes as D A B R R B A D under the pair; then C_TIMER and the matched C_OUT_P and C_OUT_N
+       side by side, whose outputs meet the cascodes' drains in the channel below
    * - 3
-     - the matched MIMs C_OUT_P and C_OUT_N side by side, and C_TIMER, with room for two risers
-       between each pair
+     - enable NOR, detector enable and detector reset; the output precharges and detectors under the
+       cascodes (P, R, N); the StrongARM's input pair
    * - 4
-     - PMOS on VDD: precharges, detectors, the StrongARM's reset and cross-coupled PMOS mirrored
-       about one axis, clock and enable gates, low-threshold inverters
+     - latch clock NAND and inverter; the StrongARM's cross-coupled NMOS pair mirrored about its tail,
+       under its input pair; the stack precharges
    * - 5
-     - NMOS: the StrongARM's cross-coupled pair, input pair and tail mirrored about the tail, clock
-       and enable gates, low-threshold inverters, set and reset requests
-   * - 6, 7
-     - PMOS and NMOS of the FIRE and restore gates, the SR latch, DEC and READY drivers, the reset
-       driver and the READ inverters; READR's pull-up in its own VRST n-well
+     - the cross-coupled PMOS pair mirrored, with its precharges, and a low-threshold inverter at each
+       end
+   * - 6
+     - set and reset requests, mirrored
+   * - 7
+     - FIRE driver, SR latch, DEC and READY drivers
    * - 8
+     - FIRE sense, the reset driver and the READ inverters; READR's pull-up in its own VRST n-well
+   * - 9
+     - restore gate
+   * - 10
      - the tail resistors as one snake of 28 straight res_high_po segments, 0.35 um wide: 10 of 9.8 um
        for the upper part (98 um) and 18 of 10.1 um for the lower (182 um)
 
 Each transistor's gate runs on metal1 into the channel on one side of its row and its source and
 drain into the channel on the other. Every net has a metal2 track in each channel it reaches, and
 a net on more than one track rises on metal3 beside its terminals. Capacitors reach their channel
-on metal3, and their top plates come out on metal4.
+on metal3. A capacitor row's top plates come out on metal4 below the capacitors; the three
+comparator capacitors in row 2 are marked ``close`` and take theirs out to the left instead, so that
+the cascodes' channel stays 0.5 um below the row.
 
-NODE lies on one metal2 track in the channel under the node capacitor, between a VSS track and a
-VRST track. It reaches the capacitor's top plate, both A gates, the reset switch's drain, the
-follower's gate, the compensation gate and C_COMPENSATE. Only VSS stubs cross it, and no riser may
-pass over it.
+NODE lies on one metal2 track in the channel under the node capacitor, with a VSS track above it and,
+near the reset switch, the VRST track below it. It reaches the capacitor's top plate, both A gates, the
+reset switch's drain, the follower's gate, the compensation gate and C_COMPENSATE. Only VSS stubs
+cross it, and no riser comes within 1.6 um of it. VRST rises at a fixed place beside the reset switch
+(``riser_at`` in the script): where the capacitors of row 2 pushed its riser to the core's left edge,
+its track ran along the whole of NODE and added 1.6 fF to the node.
 
 Ports
 -----
@@ -119,45 +136,112 @@ How devices are drawn
 Results
 -------
 
+Every figure below comes from the extracted core (Magic, capacitance only) of the layout of commit
+8cd6c98, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
+--corner C``), with the pixel core's schematic figures of earlier runs given where they compare. The
+ripple row comes from ``signoff sim signoff/pixel_core.toml ripple --corner tt``. None of them is yet
+from a whole sign-off run.
+
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 36 34 30
 
    * - Figure
      - Value
      - Command
    * - Size
-     - 41.3 x 86.6 um (3,583 um2 as sign-off measures it)
+     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it)
      - ``make layout``, ``signoff run ... --only drc,lvs``
-   * - DRC, KLayout deck (sky130A_mr.drc)
-     - 0
-     - ``signoff run ... --only drc``
-   * - DRC, Magic's full rules
-     - 0
-     - ``signoff run ... --only drc``
+   * - DRC, KLayout deck (sky130A_mr.drc) and Magic's full rules
+     - 0 and 0
+     - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - LVS
-     - 99 devices and 13 ports match
-     - ``signoff run ... --only lvs``
+     - match
+     - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 401 fF
-     - ``signoff run ... --only pex``
+     - 340 fF (401 fF before the comparator was placed again)
+     - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
-     - 8.1 fF: 6.1 to VSS (1.7 of it inside the node MIM's own cell), 0.8 to VRST, 0.6 to VTHR,
-       0.07 to VDD, none to CMP or the clocks
-     - ``signoff extract ...``
-   * - Wiring on out_p, out_n, timer
-     - 12.2, 11.5, 9.8 fF
-     - ``signoff extract ...``
+     - 7.4 fF
+     - ``signoff extract``
+   * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
+     - 29.2 / 51.2 / 18.4 ns at 0.69 / 0.61 / 0.94 mV of overdrive at most (36.6 and 58.9 ns at tt
+       and slow before)
+     - ``decision_time``
+   * - Release after CLK, tt / slow / fast
+     - 56.3 / 86.5 / 44.9 ns, a dead fraction of 0.056 / 0.087 / 0.045 (67.8 and 101.1 ns at tt and
+       slow before)
+     - ``decision_time``
+   * - Node capacitance at 85 C, tt / slow
+     - 38.8 / 44.0 fF
+     - ``noise``
+   * - READ step, tt / slow / fast (limit 1 mV)
+     - -0.10 to +0.46 / -0.29 to +0.35 / +0.52 to +0.78 mV
+     - ``readout``
+   * - Supply power while integrating, tt (limit 1.8 uW)
+     - 1.439 uW (1.742 uW before)
+     - ``power``
+   * - Threshold sigma, 8 seeds at tt (limit 8 mV)
+     - 4.38 mV, mean 1046.0 mV
+     - ``threshold --samples 8``
+   * - Ripple on the residue, tt (limit 2 mV)
+     - 0.57 mV
+     - ``ripple`` in signoff/pixel_core.toml
+   * - Compare charge, tt / slow / fast (limits 0.1 mV and 1 pA)
+     - spread 0.040 / 0.021 / 0.065 mV, clocked dark -0.034 / -0.020 / -0.018 pA
+     - ``compare_charge``
+   * - Decision count, tt (limit 0)
+     - 0 counts
+     - ``decision``
    * - Planted fault node_via_missing
-     - caught by lvs
-     - ``signoff run ... --only faults``
-   * - Ripple row on the extracted core (limit 2 mV)
-     - 0.75 / 0.88 / 1.10 mV at tt / slow / fast
-     - ``signoff run signoff/pixel_core.toml`` in the clean-clone CI run of commit 8f7b6ba
+     - LVS fails (NODE lacks the switch's drain)
+     - ``git apply`` on a copy, ``make layout``, ``signoff extract``
+   * - Planted fault dec_cleared_by_precharge
+     - decision_count 24 counts
+     - ``git apply`` on a copy, ``make layout``, ``decision``
 
-Size, wiring and the ripple row come from the clean-clone CI run of commit 8f7b6ba; the per-net wiring
-figures come from the first drawing, before the node capacitor shrank to 3 um. The node carries about
-7 fF more than the 1 fF that the schematic estimated, so the node MIM is 3 x 3 um. The comparator's
-outputs and timer carry more wiring than their MIMs (about 8 and 3 fF), and out_p and out_n differ by
-0.7 fF; on the extracted core the decision takes 31.5 to 40 ns at the typical corner, against 18 to 23
-ns on the schematic, so that wiring is the next thing to shrink.
+Wiring capacitance of the comparator's nets, summed over the extraction's C lines of each net (fF),
+before and after the comparator was placed again:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Before
+     - After
+   * - out_p, out_n, timer
+     - 12.2, 11.5, 9.8
+     - 7.9, 8.4, 5.7
+   * - source, drain_p, drain_n, drain_r
+     - 8.8, 9.0, 10.1, 5.8
+     - 9.7, 10.0, 9.2, 5.0
+   * - tail, tap, integrate
+     - 12.7, 17.4, 15.0
+     - 11.5, 17.3, 6.1
+   * - detect, latch_clock_b, latch_clock
+     - 17.1, 16.7, 15.8
+     - 11.2, 4.4, 7.3
+   * - latch_p, latch_n, low_p, low_n
+     - 20.9, 19.7, 11.4, 11.3
+     - 9.5, 11.0, 3.1, 2.9
+   * - set_b, reset_b, hold, hold_b
+     - 14.1, 12.5, 11.4, 12.6
+     - 9.6, 7.6, 5.0, 10.8
+   * - restore_b, fire, rstb
+     - 11.3, 18.3, 21.4
+     - 12.8, 10.1, 15.0
+   * - CMP, CMPB
+     - 15.3, 17.6
+     - 12.8, 13.8
+
+The decision time is met at tt and fast but not at slow, where the plan's budget is set. At slow the
+integration takes most of it: the pair's common source needs about 12 ns to fall from VTHR to its
+working level, and the timer then falls for about 30 ns before the detector trips. A design run with
+the wiring of every comparator net, FIRE, RSTB, CMP, CMPB, DEC and READY scaled to 0.3 of an earlier
+placement's, 3 to 5 fF a net, still gave 33 ns at slow, so shorter wiring alone does not bring the
+slow corner to 30 ns.
+The figure also moves by a few ns from run to run with where the walk lands against the threshold,
+because the overdrive lies anywhere between zero and one step.
+
+The threshold's mean moved with the wiring, from 12 mV above VTHR to about 4 mV below it at tt.
