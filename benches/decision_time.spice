@@ -7,13 +7,12 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The threshold lies from about 10 mV below VTHR to 30 mV above it, by corner and drawn wiring, so it is
-* found first:
-* 8 nA brings the node from VRST to 45 mV above VTHR in about 1.8 us, and 200 pA walks it down about
-* 5 mV a clock to a first decision. After that reset the node comes down fast to 3 mV above its level
-* one clock before that decision, which leaves room for the fast approach's overshoot (up to 2 mV), and
-* 26 pA walks it by 0.55 to 0.9 mV a clock over the node's 29 to 46 fF, so the deciding clock of that walk
-* has at most that much overdrive.
+* The threshold lies from about 10 mV below VTHR to 30 mV above it, by corner and drawn wiring, so the
+* bench finds it first. 8 nA brings the node from VRST to 45 mV above VTHR in about 1.8 us, and 200 pA
+* walks it down about 5 mV a clock to a first decision. After that reset the node comes down fast to
+* 3 mV above its level one clock before that decision, which leaves room for the fast approach's
+* overshoot (up to 2 mV), and 26 pA walks it by 0.55 to 0.9 mV a clock over the node's 29 to 46 fF, so
+* the deciding clock of that walk has at most that much overdrive.
 .param tclk=1u e0=3 tint=200 readfirst=0 ia=8n ib=8n tswitch=1
 
 .control
