@@ -139,7 +139,7 @@ Results
 Every figure below comes from the extracted core (Magic, capacitance only) of the layout of commit
 8cd6c98, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
 --corner C``), with the pixel core's schematic figures of earlier runs given where they compare. The
-ripple row comes from ``signoff sim signoff/pixel_core.toml ripple --corner tt``. None of them is yet
+ripple row comes from ``signoff sim signoff/pixel_core.toml ripple``. None of them is yet
 from a whole sign-off run.
 
 .. list-table::
@@ -184,8 +184,8 @@ from a whole sign-off run.
    * - Threshold sigma, 8 seeds at tt (limit 8 mV)
      - 4.38 mV, mean 1046.0 mV
      - ``threshold --samples 8``
-   * - Ripple on the residue, tt (limit 2 mV)
-     - 0.57 mV
+   * - Ripple on the residue, tt / slow / fast (limit 2 mV)
+     - 0.57 / 0.54 / 0.65 mV
      - ``ripple`` in signoff/pixel_core.toml
    * - Compare charge, tt / slow / fast (limits 0.1 mV and 1 pA)
      - spread 0.040 / 0.021 / 0.065 mV, clocked dark -0.034 / -0.020 / -0.018 pA
