@@ -285,8 +285,8 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - Placing the comparator's capacitors beside the cascodes barred VRST's riser from the middle of
        the core, and the riser search put it at the left edge. VRST's track in the node channel then
        ran along all of NODE and added 1.6 fF to the node.
-     - VRST rises at a fixed place beside the reset switch, and no riser comes within 1.6 um of NODE's
-       terminals. NODE carries 7.4 fF of wiring again.
+     - VRST's riser is sought from a set place right of the reset switch, and no riser comes within
+       1.6 um of NODE's terminals. NODE carries 7.4 fF of wiring again.
    * - decision_time bench
      - At the fast corner the fine walk started 6 mV above the coarse decision's level, which was less
        than one coarse step there (6.1 mV over the node's 29 fF), so the first fine compare decided

@@ -95,9 +95,10 @@ the cascodes' channel stays 0.5 um below the row.
 NODE lies on one metal2 track in the channel under the node capacitor, with a VSS track above it and,
 near the reset switch, the VRST track below it. It reaches the capacitor's top plate, both A gates, the
 reset switch's drain, the follower's gate, the compensation gate and C_COMPENSATE. Only VSS stubs
-cross it, and no riser comes within 1.6 um of it. VRST rises at a fixed place beside the reset switch
-(``riser_at`` in the script): where the capacitors of row 2 pushed its riser to the core's left edge,
-its track ran along the whole of NODE and added 1.6 fF to the node.
+cross it, and no riser comes within 1.6 um of it. VRST's riser is sought from a set place right of the
+reset switch (``riser_at`` in the script), so its track in that channel stays off NODE: where the
+capacitors of row 2 pushed the riser to the core's left edge, the track ran along the whole of NODE
+and added 1.6 fF to the node.
 
 Ports
 -----

@@ -174,8 +174,8 @@ set node_channel_order {tap VSS NODE VRST VTHR}
 # Nets whose risers are placed first, nearest their terminals
 set riser_first {out_p out_n timer VRST tap tail source drain_p drain_n drain_r latch_p latch_n RSTB FIRE}
 
-# Nets whose risers are wanted at a given x (um): VRST's beside the reset switch, so that its track in
-# the node channel stays short and NODE carries no more than its own wiring
+# Nets whose risers are sought from a given x (um): VRST's right of the reset switch, so that its track
+# in the node channel stays off NODE
 set riser_at {VRST 30.4}
 
 # Ports and probed inner nets labelled in the top cell
