@@ -7,12 +7,13 @@
 BIN_EDGES_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 BIN_EDGES_CONFIG := crossings/bin_edges.toml
 BIN_EDGES_OUT := build/bin_edges
-BIN_EDGES_SIM := signoff sim $(BIN_EDGES_CONFIG) bin_edges
+BIN_EDGES_POSITIONS := python3 scripts/bin_edges.py positions $(BIN_EDGES_OUT)/scan
 
 # centres of the two searches, each 0.2 of the bin wide
 BIN_EDGES_CENTRES := 0.06,1.1
 
-.PHONY: bin-edges bin-edges-scan bin-edges-frames bin-edges-table
+.PHONY: bin-edges bin-edges-scan bin-edges-frames bin-edges-frames-tt bin-edges-frames-slow \
+	bin-edges-frames-fast bin-edges-table
 
 # one step after the other, since the frames' positions come from the searches
 bin-edges:
@@ -28,22 +29,24 @@ bin-edges-scan: cosim layout
 		--out $(BIN_EDGES_OUT)/scan >$(BIN_EDGES_OUT)/scan.log 2>&1; status=$$?; \
 		cat $(BIN_EDGES_OUT)/scan.log; exit $$status
 
-# 200-clock frames on the grid point just inside each corner's lower edge, and at tt the one just outside;
-# tt runs first with its two frames, then slow and fast together
+# 200-clock frames: at tt on the grid points either side of the lower edge, at slow and fast just inside it
 bin-edges-frames:
-	@cd $(BIN_EDGES_ROOT) && \
-	tt=$$(python3 scripts/bin_edges.py positions $(BIN_EDGES_OUT)/scan tt) && \
-	slow=$$(python3 scripts/bin_edges.py positions $(BIN_EDGES_OUT)/scan slow inside) && \
-	fast=$$(python3 scripts/bin_edges.py positions $(BIN_EDGES_OUT)/scan fast inside) || exit 1; \
-	echo "bin-edges: frames at $$tt (tt), $$slow (slow), $$fast (fast)"; \
-	$(BIN_EDGES_SIM) --corner tt --at position=$$tt -j 2 --out $(BIN_EDGES_OUT)/frames_tt \
-		>$(BIN_EDGES_OUT)/frames_tt.log 2>&1; status=$$?; cat $(BIN_EDGES_OUT)/frames_tt.log; \
-	$(BIN_EDGES_SIM) --corner slow --at position=$$slow --out $(BIN_EDGES_OUT)/frames_slow \
-		>$(BIN_EDGES_OUT)/frames_slow.log 2>&1 & slow_job=$$!; \
-	$(BIN_EDGES_SIM) --corner fast --at position=$$fast --out $(BIN_EDGES_OUT)/frames_fast \
-		>$(BIN_EDGES_OUT)/frames_fast.log 2>&1 & fast_job=$$!; \
-	wait $$slow_job || status=1; wait $$fast_job || status=1; \
-	cat $(BIN_EDGES_OUT)/frames_slow.log $(BIN_EDGES_OUT)/frames_fast.log; exit $$status
+	$(MAKE) --no-print-directory -C $(BIN_EDGES_ROOT) bin-edges-frames-tt
+	$(MAKE) --no-print-directory -C $(BIN_EDGES_ROOT) -j 2 bin-edges-frames-slow bin-edges-frames-fast
+
+bin-edges-frames-tt:
+	cd $(BIN_EDGES_ROOT) && positions=$$($(BIN_EDGES_POSITIONS) tt) || exit 1; \
+	echo "bin-edges: tt frames at $$positions"; \
+	signoff sim $(BIN_EDGES_CONFIG) bin_edges --corner tt --at position=$$positions -j 2 \
+		--out $(BIN_EDGES_OUT)/frames_tt >$(BIN_EDGES_OUT)/frames_tt.log 2>&1; status=$$?; \
+		cat $(BIN_EDGES_OUT)/frames_tt.log; exit $$status
+
+bin-edges-frames-slow bin-edges-frames-fast: bin-edges-frames-%:
+	cd $(BIN_EDGES_ROOT) && positions=$$($(BIN_EDGES_POSITIONS) $* inside) || exit 1; \
+	echo "bin-edges: $* frame at $$positions"; \
+	signoff sim $(BIN_EDGES_CONFIG) bin_edges --corner $* --at position=$$positions \
+		--out $(BIN_EDGES_OUT)/frames_$* >$(BIN_EDGES_OUT)/frames_$*.log 2>&1; status=$$?; \
+		cat $(BIN_EDGES_OUT)/frames_$*.log; exit $$status
 
 bin-edges-table:
 	cd $(BIN_EDGES_ROOT) && python3 scripts/bin_edges.py table $(BIN_EDGES_OUT)/scan \

@@ -108,10 +108,31 @@ def edges(out, corner):
     return lower, upper
 
 
+def state(probe):
+    """Inside the k = 4 bin (every interval of 4 clocks), outside it (none), or alternating."""
+    inside = [clocks == 4 for clocks in probe["clocks"]]
+    return "inside" if all(inside) else "outside" if not any(inside) else "alternating"
+
+
+def band(result):
+    """The last steady probe below the edge and the first steady one above it.
+
+    A probe between them may alternate, since a decision at a small overdrive delays the next release.
+    """
+    probes = result["probes"]
+    below, above = state(probes[0]), state(probes[1])
+    if "alternating" in (below, above) or below == above:
+        raise BinEdgeError(f"{result['folder']}: the range's ends read {below} and {above}")
+    last = max(probe["position"] for probe in probes if state(probe) == below)
+    first = min(probe["position"] for probe in probes if state(probe) == above)
+    if last >= first:
+        raise BinEdgeError(f"{result['folder']}: steady probes overlap at {last} and {first}")
+    return last, first
+
+
 def confirm_positions(lower):
-    """Grid positions just outside and just inside the lower edge, for 200-clock frames."""
-    low = lower["edge_position"] - lower["edge_step"] / 2
-    high = lower["edge_position"] + lower["edge_step"] / 2
+    """Grid positions at or beyond the steady probes on either side of the lower edge, for 200-clock frames."""
+    low, high = band(lower)
     outside = math.floor(round(low / GRID, 6)) * GRID
     inside = math.ceil(round(high / GRID, 6)) * GRID
     return round(outside, 6), round(inside, 6)
@@ -123,24 +144,26 @@ def report(scan_out, frame_outs):
     for corner in CORNERS:
         lower, upper = edges(scan_out, corner)
         lines.append(f"{corner}: Qthr {lower['qthr_fc']:.3f} fC (lower search), {upper['qthr_fc']:.3f} fC (upper)")
-        lines.append("| Edge | Position | Step | Dead time from the edge (clocks) | Release delay, mean (clocks) |"
-                     " Release delay, longest (clocks) |")
-        lines.append("|---|---|---|---|---|---|")
+        lines.append("| Edge | Position | Step | Last steady below | First steady above |"
+                     " Dead time from the edge (clocks) | Release delay, mean (clocks) | Release delay, longest (clocks) |")
+        lines.append("|---|---|---|---|---|---|---|---|")
+        bands = {}
         for name, result in (("lower", lower), ("upper", upper)):
+            bands[name] = band(result)
             lines.append(f"| {name} | {result['edge_position']:.4f} | {result['edge_step']:.4f} |"
+                         f" {bands[name][0]:.4f} | {bands[name][1]:.4f} |"
                          f" {result['edge_dead_clocks']:.4f} | {result['release_delay_mean_clocks']:.4f} |"
                          f" {result['release_delay_longest_clocks']:.4f} |")
-        lines.append("| Probe position | Formula clocks | Clocks of two intervals | Release delays (clocks) |")
-        lines.append("|---|---|---|---|")
+        lines.append("| Probe position | Formula clocks | Clocks of two intervals | Release delays (clocks) | Steady |")
+        lines.append("|---|---|---|---|---|")
         probes = sorted(lower["probes"] + upper["probes"], key=lambda probe: probe["position"])
         for probe in probes:
             clocks = " ".join(str(value) for value in probe["clocks"])
             delays = " ".join(f"{value:.4f}" for value in probe["delay"])
-            lines.append(f"| {probe['position']:.4f} | {probe['formula']} | {clocks} | {delays} |")
+            lines.append(f"| {probe['position']:.4f} | {probe['formula']} | {clocks} | {delays} | {state(probe)} |")
         frames = []
         for frame_out in frame_outs:
-            if (Path(frame_out) / "spec" / "bin_edges").is_dir():
-                frames += [frame_result(folder) for folder in runs(frame_out, "bin_edges", corner)]
+            frames += [frame_result(folder) for folder in runs(frame_out, "bin_edges", corner)]
         if frames:
             lines.append("| Frame position | Clocks | n | Formula's n | Error | Clocks per reset |")
             lines.append("|---|---|---|---|---|---|")
@@ -148,9 +171,8 @@ def report(scan_out, frame_outs):
                 lines.append(f"| {frame['position']:.4f} | {frame['clocks']:.0f} | {frame['n']:.0f} |"
                              f" {frame['n_formula']:.0f} | {frame['n_error']:.0f} |"
                              f" {frame['clocks_per_reset']:.3f} |")
-        lines.append(f"{corner}: the count holds from {lower['edge_position']:.4f} of the bin"
-                     f" (the formula's edge at 0) up to {upper['edge_position']:.4f}"
-                     f" (the formula's edge at 1)")
+        lines.append(f"{corner}: every interval takes 4 clocks from {bands['lower'][1]:.4f} of the bin"
+                     f" up to {bands['upper'][0]:.4f} (the formula's edges at 0 and 1)")
         lines.append("")
     return lines
 

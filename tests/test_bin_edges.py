@@ -32,9 +32,10 @@ def write(folder, text):
     (folder / "run.log").write_text(text)
 
 
-LOWER = [(-0.02, (5, 5)), (0.14, (4, 4)), (0.06, (5, 4)), (0.02, (5, 5)), (0.04, (5, 5)), (0.05, (5, 5)),
-         (0.055, (5, 4))]
-UPPER = [(0.98, (4, 4)), (1.22, (4, 3)), (1.1, (4, 4)), (1.16, (4, 3))]
+LOWER = [(-0.04, (5, 5)), (0.16, (4, 4)), (0.06, (4, 4)), (0.01, (5, 5)), (0.035, (4, 4)), (0.0225, (5, 5)),
+         (0.02875, (4, 5))]
+UPPER = [(1.0, (4, 4)), (1.2, (3, 3)), (1.1, (3, 3)), (1.05, (4, 3)), (1.025, (4, 4)), (1.0375, (4, 4)),
+         (1.04375, (4, 4))]
 
 
 def make_corner(out, corner, lower_edge=0.0525, upper_edge=1.13):
@@ -49,8 +50,8 @@ def test_known_scan_gives_its_edges_and_probes(tmp_path):
     assert upper["edge_position"] == pytest.approx(1.13)
     assert lower["edge_dead_clocks"] == pytest.approx(0.0555)
     assert [probe["position"] for probe in lower["probes"]] == [position for position, _ in LOWER]
-    assert lower["probes"][2]["clocks"] == (5, 4)
-    assert lower["probes"][2]["delay"] == (0.061, 0.062)
+    assert lower["probes"][6]["clocks"] == (4, 5)
+    assert lower["probes"][6]["delay"] == (0.061, 0.062)
 
 
 def test_searches_are_told_apart_by_their_side_in_either_order(tmp_path):
@@ -68,11 +69,13 @@ def test_corner_names_do_not_mix(tmp_path):
     assert lower["edge_position"] == pytest.approx(0.0425)
 
 
-def test_confirming_positions_straddle_the_lower_edge():
-    outside, inside = bin_edges.confirm_positions({"edge_position": 0.0525, "edge_step": 0.005})
-    assert (outside, inside) == (0.05, 0.06)
-    outside, inside = bin_edges.confirm_positions({"edge_position": 0.0725, "edge_step": 0.005})
-    assert (outside, inside) == (0.07, 0.08)
+def test_confirming_positions_lie_beyond_the_steady_probes():
+    probes = [{"position": p, "clocks": c} for p, c in LOWER]
+    assert bin_edges.confirm_positions({"folder": "tt", "probes": probes}) == (0.02, 0.04)
+    probes = [{"position": -0.04, "clocks": (5, 5)}, {"position": 0.16, "clocks": (4, 4)},
+              {"position": 0.06, "clocks": (4, 4)}, {"position": 0.03, "clocks": (5, 5)},
+              {"position": 0.045, "clocks": (4, 5)}]
+    assert bin_edges.confirm_positions({"folder": "slow", "probes": probes}) == (0.03, 0.06)
 
 
 def test_table_lists_edges_probes_and_frames(tmp_path):
@@ -81,12 +84,13 @@ def test_table_lists_edges_probes_and_frames(tmp_path):
     write(tmp_path / "frames_tt/spec/bin_edges/tt_position_0.06", frame_log(0.06, 50, 50))
     write(tmp_path / "frames_tt/spec/bin_edges/tt_position_0.05", frame_log(0.05, 40, 50))
     lines = bin_edges.report(tmp_path / "scan", [tmp_path / "frames_tt"])
-    assert "| lower | 0.0525 | 0.0050 | 0.0555 | 0.0620 | 0.0700 |" in lines
+    assert "| lower | 0.0525 | 0.0050 | 0.0225 | 0.0350 | 0.0555 | 0.0620 | 0.0700 |" in lines
+    assert "| 0.0288 | 4 | 4 5 | 0.0610 0.0620 | alternating |" in lines
     assert "| 0.0500 | 200 | 40 | 50 | 10 | 5.000 |" in lines
     assert "| 0.0600 | 200 | 50 | 50 | 0 | 4.000 |" in lines
     assert lines.index("| 0.0500 | 200 | 40 | 50 | 10 | 5.000 |") < lines.index("| 0.0600 | 200 | 50 | 50 | 0 | 4.000 |")
-    assert "tt: the count holds from 0.0525 of the bin (the formula's edge at 0) up to 1.1300" \
-           " (the formula's edge at 1)" in lines
+    assert "tt: every interval takes 4 clocks from 0.0350 of the bin up to 1.0437 (the formula's edges at 0 and 1)" \
+        in lines
 
 
 def test_missing_log_fails(tmp_path):
@@ -128,8 +132,38 @@ def test_command_line_fails_on_a_missing_folder(tmp_path, capsys):
 
 
 def test_command_line_prints_the_confirming_positions(tmp_path, capsys):
-    make_corner(tmp_path, "slow", lower_edge=0.0725)
+    make_corner(tmp_path, "slow")
     assert bin_edges.main(["positions", str(tmp_path), "slow"]) == 0
-    assert capsys.readouterr().out == "0.07,0.08\n"
+    assert capsys.readouterr().out == "0.02,0.04\n"
     assert bin_edges.main(["positions", str(tmp_path), "slow", "inside"]) == 0
-    assert capsys.readouterr().out == "0.08\n"
+    assert capsys.readouterr().out == "0.04\n"
+
+
+def test_band_holds_the_steady_probes_nearest_the_edge():
+    lower = {"folder": "tt_centre_0.06", "probes": [{"position": p, "clocks": c} for p, c in LOWER]}
+    upper = {"folder": "tt_centre_1.1", "probes": [{"position": p, "clocks": c} for p, c in UPPER]}
+    assert bin_edges.band(lower) == (0.0225, 0.035)
+    assert bin_edges.band(upper) == (1.04375, 1.1)
+
+
+def test_band_with_alternating_or_equal_ends_fails():
+    probes = [{"position": -0.04, "clocks": (5, 4)}, {"position": 0.16, "clocks": (4, 4)}]
+    with pytest.raises(bin_edges.BinEdgeError, match="alternating"):
+        bin_edges.band({"folder": "tt", "probes": probes})
+    probes = [{"position": -0.04, "clocks": (4, 4)}, {"position": 0.16, "clocks": (4, 4)}]
+    with pytest.raises(bin_edges.BinEdgeError, match="inside and inside"):
+        bin_edges.band({"folder": "tt", "probes": probes})
+
+
+def test_band_with_overlapping_steady_probes_fails():
+    probes = [{"position": -0.04, "clocks": (5, 5)}, {"position": 0.16, "clocks": (4, 4)},
+              {"position": 0.06, "clocks": (5, 5)}, {"position": 0.01, "clocks": (4, 4)}]
+    with pytest.raises(bin_edges.BinEdgeError, match="overlap"):
+        bin_edges.band({"folder": "tt", "probes": probes})
+
+
+def test_table_with_a_missing_frame_folder_fails(tmp_path):
+    for corner in bin_edges.CORNERS:
+        make_corner(tmp_path / "scan", corner)
+    with pytest.raises(bin_edges.BinEdgeError, match="missing"):
+        bin_edges.report(tmp_path / "scan", [tmp_path / "frames_slow"])
