@@ -48,7 +48,8 @@ bin-edges-frames-slow bin-edges-frames-fast: bin-edges-frames-%:
 		--out $(BIN_EDGES_OUT)/frames_$* >$(BIN_EDGES_OUT)/frames_$*.log 2>&1; status=$$?; \
 		cat $(BIN_EDGES_OUT)/frames_$*.log; exit $$status
 
+# every frame folder, those of further frames run by hand (frames_slow_0.08) too; each corner needs one
 bin-edges-table:
-	cd $(BIN_EDGES_ROOT) && python3 scripts/bin_edges.py table $(BIN_EDGES_OUT)/scan \
-		$(BIN_EDGES_OUT)/frames_tt $(BIN_EDGES_OUT)/frames_slow $(BIN_EDGES_OUT)/frames_fast \
-		>$(BIN_EDGES_OUT)/table.md; status=$$?; cat $(BIN_EDGES_OUT)/table.md; exit $$status
+	cd $(BIN_EDGES_ROOT) && frames=$$(ls -d $(BIN_EDGES_OUT)/frames_*/) || exit 1; \
+	python3 scripts/bin_edges.py table $(BIN_EDGES_OUT)/scan $$frames >$(BIN_EDGES_OUT)/table.md; status=$$?; \
+		cat $(BIN_EDGES_OUT)/table.md; exit $$status

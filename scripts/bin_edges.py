@@ -154,7 +154,7 @@ def report(scan_out, frame_outs):
                          f" {bands[name][0]:.4f} | {bands[name][1]:.4f} |"
                          f" {result['edge_dead_clocks']:.4f} | {result['release_delay_mean_clocks']:.4f} |"
                          f" {result['release_delay_longest_clocks']:.4f} |")
-        lines.append("| Probe position | Formula clocks | Clocks of two intervals | Release delays (clocks) | Steady |")
+        lines.append("| Probe position | Formula clocks | Clocks of two intervals | Release delays (clocks) | Side |")
         lines.append("|---|---|---|---|---|")
         probes = sorted(lower["probes"] + upper["probes"], key=lambda probe: probe["position"])
         for probe in probes:
@@ -164,6 +164,8 @@ def report(scan_out, frame_outs):
         frames = []
         for frame_out in frame_outs:
             frames += [frame_result(folder) for folder in runs(frame_out, "bin_edges", corner)]
+        if frame_outs and not frames:
+            raise BinEdgeError(f"{corner}: no 200-clock frame under {', '.join(str(out) for out in frame_outs)}")
         if frames:
             lines.append("| Frame position | Clocks | n | Formula's n | Error | Clocks per reset |")
             lines.append("|---|---|---|---|---|---|")
@@ -171,8 +173,12 @@ def report(scan_out, frame_outs):
                 lines.append(f"| {frame['position']:.4f} | {frame['clocks']:.0f} | {frame['n']:.0f} |"
                              f" {frame['n_formula']:.0f} | {frame['n_error']:.0f} |"
                              f" {frame['clocks_per_reset']:.3f} |")
-        lines.append(f"{corner}: every interval takes 4 clocks from {bands['lower'][1]:.4f} of the bin"
+        lines.append(f"{corner}: probes take 4 clocks twice from {bands['lower'][1]:.4f} of the bin"
                      f" up to {bands['upper'][0]:.4f} (the formula's edges at 0 and 1)")
+        held = [f"{frame['position']:g}" for frame in frames if frame["n_error"] <= 1]
+        missed = [f"{frame['position']:g}" for frame in frames if frame["n_error"] > 1]
+        lines.append(f"{corner}: frames within 1 count at {', '.join(held) or 'none'};"
+                     f" missed at {', '.join(missed) or 'none'}")
         lines.append("")
     return lines
 

@@ -83,14 +83,23 @@ def test_table_lists_edges_probes_and_frames(tmp_path):
         make_corner(tmp_path / "scan", corner)
     write(tmp_path / "frames_tt/spec/bin_edges/tt_position_0.06", frame_log(0.06, 50, 50))
     write(tmp_path / "frames_tt/spec/bin_edges/tt_position_0.05", frame_log(0.05, 40, 50))
-    lines = bin_edges.report(tmp_path / "scan", [tmp_path / "frames_tt"])
+    write(tmp_path / "frames_slow/spec/bin_edges/slow_position_0.06", frame_log(0.06, 46, 50))
+    write(tmp_path / "frames_slow_0.08/spec/bin_edges/slow_position_0.08", frame_log(0.08, 50, 50))
+    write(tmp_path / "frames_fast/spec/bin_edges/fast_position_0.04", frame_log(0.04, 50, 50))
+    lines = bin_edges.report(tmp_path / "scan", [tmp_path / "frames_tt", tmp_path / "frames_slow",
+                                                 tmp_path / "frames_slow_0.08", tmp_path / "frames_fast"])
     assert "| lower | 0.0525 | 0.0050 | 0.0225 | 0.0350 | 0.0555 | 0.0620 | 0.0700 |" in lines
     assert "| 0.0288 | 4 | 4 5 | 0.0610 0.0620 | alternating |" in lines
     assert "| 0.0500 | 200 | 40 | 50 | 10 | 5.000 |" in lines
     assert "| 0.0600 | 200 | 50 | 50 | 0 | 4.000 |" in lines
     assert lines.index("| 0.0500 | 200 | 40 | 50 | 10 | 5.000 |") < lines.index("| 0.0600 | 200 | 50 | 50 | 0 | 4.000 |")
-    assert "tt: every interval takes 4 clocks from 0.0350 of the bin up to 1.0437 (the formula's edges at 0 and 1)" \
+    slow = lines.index("| 0.0600 | 200 | 46 | 50 | 4 | 4.348 |")
+    assert lines[slow + 1] == "| 0.0800 | 200 | 50 | 50 | 0 | 4.000 |"
+    assert "tt: probes take 4 clocks twice from 0.0350 of the bin up to 1.0437 (the formula's edges at 0 and 1)" \
         in lines
+    assert "tt: frames within 1 count at 0.06; missed at 0.05" in lines
+    assert "slow: frames within 1 count at 0.08; missed at 0.06" in lines
+    assert "fast: frames within 1 count at 0.04; missed at none" in lines
 
 
 def test_missing_log_fails(tmp_path):
@@ -160,6 +169,14 @@ def test_band_with_overlapping_steady_probes_fails():
               {"position": 0.06, "clocks": (5, 5)}, {"position": 0.01, "clocks": (4, 4)}]
     with pytest.raises(bin_edges.BinEdgeError, match="overlap"):
         bin_edges.band({"folder": "tt", "probes": probes})
+
+
+def test_table_with_a_corner_lacking_frames_fails(tmp_path):
+    for corner in bin_edges.CORNERS:
+        make_corner(tmp_path / "scan", corner)
+    write(tmp_path / "frames_tt/spec/bin_edges/tt_position_0.06", frame_log(0.06, 50, 50))
+    with pytest.raises(bin_edges.BinEdgeError, match="slow: no 200-clock frame"):
+        bin_edges.report(tmp_path / "scan", [tmp_path / "frames_tt"])
 
 
 def test_table_with_a_missing_frame_folder_fails(tmp_path):
