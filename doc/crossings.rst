@@ -359,3 +359,475 @@ What is left
   VTHR too. The bench belongs to the comparator; its owner should lengthen the walk or steepen it.
 - The README's node and noise figures at the lock's corners come from an earlier node capacitor; the
   comparison column uses them as printed there.
+
+Bin edges at k = 4
+------------------
+
+The count rows expect n = floor(200/ceil(Qthr/(I Tclk))) resets in 200 clocks. Each interval integrates
+only from the release of the reset switch, which comes a dead time d' after the deciding edge, so the
+channel needs one clock more than the formula wherever I (k - d') Tclk falls short of Qthr. At the lower
+edge of the k = 4 bin that is 5 clocks a reset in place of 4, and n = 40 in place of 50. The same shift
+moves the upper edge past the formula's: just above Qthr/(3 Tclk), where the formula gives 3 clocks, the
+channel still takes 4. This section tells you how far into the bin the count holds within 1 count at the
+lock's three corners.
+
+A position p in the bin places the photocurrent (photodiode and junction together) at
+I = (Qthr/Tclk) (1/4 + p/12), so p = 0 is Qthr/(4 Tclk) and p = 1 is Qthr/(3 Tclk). Every run measures Qthr
+at its corner first, with benches/lib/threshold_charge.control as the count bench does. The count row
+count_k4 runs at 3.5 clocks a reset, p = 0.43.
+
+Running the sweep
+~~~~~~~~~~~~~~~~~
+
+``make bin-edges`` runs crossings/bin_edges.toml, which holds the lock's three corners and simulates the
+extracted pixel core as signoff/ricora.toml does. CI does not run it. It has two benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures
+   * - bin_scan (benches/bin_scan.spice)
+     - After Qthr, halves a range of 0.2 of the bin five times around ``centre``. Each probe holds its
+       current for two intervals that start at a self-reset, without a new frame, and judges the second,
+       because the first follows a release set by the previous probe's decision.
+     - edge_position (within half of edge_step, 0.00625), the dead time that the edge implies, the release
+       delay of each interval, and a line for each probe
+   * - bin_edges (benches/bin_edges.spice)
+     - After Qthr, one frame of ``clocks`` clocks (200) at ``position``, as count.spice runs it.
+     - n, n_formula, n_error, t_last and clocks_per_reset (t_last/n)
+
+The target first runs bin_scan with centre 0.06 and 1.1 at each corner. It then runs 200-clock frames on
+the 0.01 grid just beyond the last probe on either side of the lower edge whose two intervals agree (both
+at tt, the inside one at slow and fast), and prints the table with scripts/bin_edges.py into
+build/bin_edges/table.md, from every frames_* folder there. Two simulations run at once. You can run a
+step alone with ``make bin-edges-scan``, ``make bin-edges-frames-tt`` (or ``-slow``, ``-fast``) and
+``make bin-edges-table``, and a further frame with, for example,
+``signoff sim crossings/bin_edges.toml bin_edges --corner slow --at position=0.08 --out
+build/bin_edges/frames_slow_0.08``.
+
+Two intervals that agree do not prove that a current is steady. At slow, the probe at 0.06 took 4 clocks
+twice, but the 200-clock frame there alternated and missed (run U), so a further frame at 0.08 was run
+(run V). Only the frames show where the count holds.
+
+Runs
+~~~~
+
+Every figure below is from the extracted core (pixel_core with parasitics = "c", the other blocks
+schematic), in build/bin_edges. The CPU times are those of scripts/cost_table.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+     - CPU time
+   * - S
+     - ``make bin-edges``, its searches, into build/bin_edges/scan
+     - 139a2a2
+     - 26 minutes, six runs of 3.5 to 5.4 minutes (84 to 103 us simulated)
+   * - T
+     - the tt frames of the same ``make bin-edges``, into build/bin_edges/frames_tt
+     - 139a2a2
+     - 20 minutes, two runs of 243 us
+   * - U
+     - ``make -j 2 bin-edges-frames-slow bin-edges-frames-fast``, into build/bin_edges/frames_slow and
+       frames_fast
+     - 3ccb395
+     - 27 minutes, two runs of 246 and 242 us
+   * - V
+     - ``signoff sim crossings/bin_edges.toml bin_edges --corner slow --at position=0.08 --out
+       build/bin_edges/frames_slow_0.08``
+     - 3ccb395
+     - 13 minutes, one run of 246 us
+   * - table
+     - ``make bin-edges-table``
+     - 48131d5
+     - under a second
+
+The benches and the configuration are the same in the three commits. Commit 3ccb395 places the frames
+beyond the last probe whose intervals agree instead of beyond the bisection's bracket, which gives the
+same positions at tt and moves the fast frame from 0.03 to 0.04. The whole sweep took 86 CPU-minutes. The
+frame runs took 10 to 14 minutes each, over the plan's 12 minutes a run at slow and fast, because each
+simulates 200 clocks after the threshold charge, as the count bench does.
+
+Results
+~~~~~~~
+
+The tables below give, for each corner, the probes of both searches and the 200-clock frames in order of
+position. A probe gives the clocks of its two intervals against the formula's clocks a reset; a frame
+gives n against the formula's n. Between the probes that take 5 (or 3) clocks twice and those that take
+4 twice, the intervals can alternate: a decision with little overdrive is slower, so its release comes
+later (at tt 0.066 to 0.069 clocks against 0.061 to 0.062 after a large overdrive) and the next interval
+takes the longer count.
+
+.. list-table:: tt, runs S and T
+   :header-rows: 1
+
+   * - Position
+     - Clocks a reset
+     - Formula's clocks
+     - n
+     - Formula's n
+     - Error
+   * - -0.04
+     - 5, 5 (probe)
+     - 5
+     -
+     -
+     -
+   * - 0.01
+     - 5, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.02
+     - 4.975 (frame, t_last/n)
+     - 4
+     - 40
+     - 50
+     - 10, missed
+   * - 0.0225
+     - 5, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.02875
+     - 4, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.035
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.04
+     - 4.000 (frame, t_last/n)
+     - 4
+     - 50
+     - 50
+     - 0, met
+   * - 0.06
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.16
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 1
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.025
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.0375
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.04375
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.05
+     - 4, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.1
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.2
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+
+.. list-table:: slow, runs S, U and V
+   :header-rows: 1
+
+   * - Position
+     - Clocks a reset
+     - Formula's clocks
+     - n
+     - Formula's n
+     - Error
+   * - -0.04
+     - 5, 5 (probe)
+     - 5
+     -
+     -
+     -
+   * - 0.01
+     - 5, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.035
+     - 5, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.0475
+     - 4, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.05375
+     - 4, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.06
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.06
+     - 4.304 (frame, t_last/n)
+     - 4
+     - 46
+     - 50
+     - 4, missed
+   * - 0.08
+     - 4.000 (frame, t_last/n)
+     - 4
+     - 50
+     - 50
+     - 0, met
+   * - 0.16
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 1
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.1
+     - 3, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.10625
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.1125
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.125
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.15
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.2
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+
+.. list-table:: fast, runs S and U
+   :header-rows: 1
+
+   * - Position
+     - Clocks a reset
+     - Formula's clocks
+     - n
+     - Formula's n
+     - Error
+   * - -0.04
+     - 5, 5 (probe)
+     - 5
+     -
+     -
+     -
+   * - 0.01
+     - 5, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.01625
+     - 5, 5 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.0225
+     - 5, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.035
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.04
+     - 4.000 (frame, t_last/n)
+     - 4
+     - 50
+     - 50
+     - 0, met
+   * - 0.06
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 0.16
+     - 4, 4 (probe)
+     - 4
+     -
+     -
+     -
+   * - 1
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.025
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.0375
+     - 4, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.04375
+     - 3, 4 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.05
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.1
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+   * - 1.2
+     - 3, 3 (probe)
+     - 3
+     -
+     -
+     -
+
+The edges and the dead time that puts each where it was found, 4 - 1/(1/4 + p/12) at the lower edge and
+3 - 1/(1/4 + p/12) at the upper, are summed up below. The bisection's edge is the mid-point of its last
+bracket, within 0.003 of the bin. The column "Count within 1 count from" is the lowest frame that held,
+with the frame below it that missed.
+
+.. list-table:: Edges of the k = 4 bin (runs S, T, U and V)
+   :header-rows: 1
+
+   * - Corner
+     - Qthr
+     - Lower edge, bisection
+     - d' there
+     - Count within 1 count from
+     - Upper edge, bisection
+     - d' there
+     - Release delay of the probes
+   * - tt
+     - 15.21 fC
+     - 0.032
+     - 0.042 clocks
+     - 0.04 (0.02 missed by 10)
+     - 1.047
+     - 0.035 clocks
+     - 0.061 to 0.069 clocks
+   * - slow
+     - 17.28 fC
+     - 0.057
+     - 0.074 clocks
+     - 0.08 (0.06 missed by 4)
+     - 1.103
+     - 0.075 clocks
+     - 0.089 to 0.109 clocks
+   * - fast
+     - 13.31 fC
+     - 0.019
+     - 0.026 clocks
+     - 0.04 (no frame below it; the probe at 0.016 took 5 clocks twice)
+     - 1.047
+     - 0.035 clocks
+     - 0.048 to 0.052 clocks
+
+Within the k = 4 bin the count therefore holds within 1 count from 0.04 of the bin at tt and fast and
+from 0.08 at slow, up to the formula's upper edge at 1, where every corner still takes 4 clocks a reset.
+Below those positions it misses by up to 10 counts. At slow the frames place the edge of a whole frame
+between 0.06 and 0.08, a d' of 0.078 to 0.104 clocks, above the bisection's 0.074: over 200 clocks some
+releases come later than in the probes' few intervals. The upper edge moves the other way, into the
+k = 3 bin, whose lowest 2.3 % (tt and fast) and 5.2 % (slow) take 4 clocks where the formula gives 3. No
+frame was run there.
+
+The dead time that moves the edges is 0.015 to 0.03 clocks less than the release delay measured in the
+same probes. The difference is most likely the time the preamplifier still integrates NODE after the
+edge: the frame's full current charges the node during that aperture, while the threshold charge, found
+with a slow current at the crossing, hardly includes it. This was not measured separately. The lag of
+COL, the other part of the estimate's d', does not move the count's edges and was not measured here. The
+release delay itself, 61 to 69 ns at tt and 89 to 109 ns at slow, is longer than the plan's 60 ns (d of
+0.06 or less); doc/failures.rst lists it.

@@ -268,3 +268,24 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - One of 40 seeds decided during the fast approach: on the extracted core the threshold's mean
        sits 12 mV above VTHR, so a walk starting 35 mV above VTHR started only about 3 sigma above it.
      - The walk starts 45 mV above VTHR.
+   * - bin_scan bench
+     - The search settings, read into vectors before the threshold charge's analysis, were gone after it:
+       each analysis makes a new plot, and the names then read the settings' node voltages over the
+       whole run. The probe's current became a vector, and alter failed with "too many args".
+     - The settings are kept as variables (set), their source nodes are named SETTING_*, and each frame
+       setting that a later analysis needs is kept the same way.
+   * - comparator and reset_driver, drawn
+     - The bin_edges sweep measured the release 61 to 69 ns after the deciding edge at tt, 89 to 109 ns
+       at slow and 48 to 52 ns at fast, against the plan's 60 ns (d of 0.06 or less). The longer
+       releases follow decisions with little overdrive. With it, every interval takes 5 clocks up to
+       0.0225 of the k = 4 bin at tt (0.035 at slow, 0.016 at fast), where the formula gives 4, and a
+       200-clock frame at 0.02 counted 40 against 50.
+     - Not mended here. The count holds within 1 count from 0.04 of the bin at tt and fast and from 0.08
+       at slow (doc/crossings.rst, Bin edges at k = 4); the count rows run at 0.43. A shorter release
+       at slow belongs to the comparator and reset driver.
+   * - bin_scan bench
+     - At slow, the probe at 0.06 of the k = 4 bin took 4 clocks in both of its intervals, but a 200-clock
+       frame there counted 46 against 50: over a whole frame some releases come later than in a probe's
+       two intervals, and the intervals alternate between 4 and 5 clocks.
+     - The probes only place the frames, and only the frames show where the count holds. A further
+       frame at 0.08 counted 50.
