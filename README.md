@@ -146,7 +146,7 @@ is missing.
 | `make signoff` | `signoff run` on each configuration in signoff/, every bench at every corner and the planted faults |
 | `make layout` | draws the pixel core into build/layout/pixel_core.gds (about 2 s); doc/pixel_core_layout.rst tells how it is drawn and checked |
 | `make crossings` | runs each block's shortest bench once at three crossings of the ranges, outside CI; doc/crossings.rst has the results |
-| `make bin-edges` | searches both edges of the k = 4 bin at tt, slow and fast and confirms the lower edge with 200-clock frames, outside CI (about 90 CPU-minutes, 50 minutes on two cores); doc/crossings.rst has the results |
+| `make bin-edges` | searches both edges of the k = 4 bin at tt, slow and fast and confirms the lower edge with 200-clock frames, outside CI (about 75 CPU-minutes, 40 minutes on two cores); doc/crossings.rst has the results |
 | `python3 scripts/cost_table.py build/signoff/ricora build/signoff/pixel_core` | the cost table above, from the last whole run |
 
 ## Layout of the project
