@@ -132,9 +132,10 @@ Cases of a second review
        correction of the residue can undo.
      - serious
      - The step must stay under 1 mV at every corner, with no correction.
-     - readout bench on the extracted core, row read_step: -0.36 to +0.69 mV at 1.10, 1.25 and 1.40 V
-       over the three corners (design run). A frame with the node just above VTHR when READ rises is
-       not yet in the estimate bench and stands in the pending list.
+     - readout bench on the extracted core, row read_step, at 1.10, 1.25 and 1.40 V over the three
+       corners. The estimate bench's k = 40 frame closed at 42 has READ rise half a clock before edge
+       39, at which NODE lies about 5 mV above its trip point; its last reset must come at 40, not 39
+       (t_last_k40_t42 in the estimate's figures), and its estimate is judged with the others.
 
 Cases of the review of the second phase
 ---------------------------------------
@@ -173,8 +174,11 @@ Cases of the review of the second phase
        between benches (1.13 pA in count, 3.3 pA in power at the typical corner).
      - moderate
      - The estimate subtracts a measurement that does not depend on the bench.
-     - Still open: every bench that needs it measures the junction current the same way, during forced
-       resets, but the figure still carries gmin; it stands in signoff/pending.
+     - Every channel bench runs with gmin at 1e-15 (benches/lib/testbed.spice), and a copy of the
+       photodiode's junction held at 1.25 V gives the dark current that each bench subtracts, the same
+       in every bench at a corner (1.3 fA at slow and 15 fA at tt in design runs of the estimate
+       bench). The column_creep bench measures the rest of what reaches NODE in the dark (rows
+       column_creep and node_leakage).
    * - T5
      - The bias cell is a Vgs-over-R reference whose sense, drive and mirror devices close a feedback loop,
        and no row judged its stability.
@@ -222,5 +226,7 @@ Cases of the review of the second phase
        nothing subtracted it.
      - serious
      - Clocked dark current of 1 pA or less at every corner, measured and subtracted.
-     - compare_charge bench, row clocked_dark, with gmin at 1e-15. The estimate does not subtract it
-       yet; that stands in the pending list with T4.
+     - compare_charge bench, row clocked_dark, with gmin at 1e-15. The estimate's readout table is
+       taken with the comparator running, one compare a clock as in a frame, so each compare's charge is
+       inside the table's charge at a level; what a frame at another current keeps of it is the clocked
+       dark current times the share of its rate, under 0.07 pA.

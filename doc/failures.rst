@@ -348,3 +348,11 @@ Each entry is a failure met while designing the channel, with its cause and the 
        two intervals, and the intervals alternate between 4 and 5 clocks.
      - The probes only place the frames, and only the frames show where the count holds. A further
        frame at 0.08 counted 50.
+   * - estimate, drawn comparator
+     - With the faster decision of the redrawn comparator the bright calibration interval's last reading
+       came before its deciding edge, 0.4973 V at the fast corner, and the frame whose closing edge
+       decides, read 18 mV below the threshold at k = 10, lay below the table (0.4827 V): the post
+       script stopped.
+     - The table goes on 60 mV below its lowest reading on the slope of its last 10 mV, and skips the
+       bright interval where the slow one already reaches lower. The fast corner's least margin is
+       then 29.5 % (design run of the estimate bench).

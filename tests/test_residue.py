@@ -89,6 +89,19 @@ def test_bound_carries_the_release_delay():
         residue.bound(16e-15, n=5, t_last=200, tint=201, tclk=TCLK, delay=-0.06)
 
 
+def test_extended_row_continues_the_slope():
+    table = [(0.80 - 0.001 * index, (0.001 * index) * CAPACITANCE, LAG) for index in range(30)]
+    level, charge, lag = residue.extended(table, 0.06, 0.01)
+    assert level == pytest.approx(0.771 - 0.06)
+    assert charge == pytest.approx((0.80 - level) * CAPACITANCE, rel=1e-9)
+    table.append((level, charge, lag))
+    assert residue.lookup(table, 0.75)[0] == pytest.approx(0.05 * CAPACITANCE, rel=1e-9)
+    with pytest.raises(residue.MeasurementError):
+        residue.lookup(table, level - 1e-3)
+    with pytest.raises(residue.MeasurementError):
+        residue.extended(table[:1], 0.06, 0.01)
+
+
 def test_margin_in_both_orders():
     assert residue.margin_pct(0.25, 0.0, 1.0) == pytest.approx(25)
     assert residue.margin_pct(0.75, 0.0, 1.0) == pytest.approx(25)

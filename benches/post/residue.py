@@ -138,6 +138,22 @@ def quiet_table(run, lag, tclk, lead):
     return table
 
 
+# A frame whose closing edge decides is read below the threshold, by up to a clock of its own ramp
+# (18 mV at k = 10); the calibration's last reading comes anywhere from 0 to a clock of its ramp below it.
+REACH = 0.06
+
+
+def extended(table, reach, span):
+    """A row reach below the table's lowest level, on the slope of the table's last span of levels."""
+    bottom = table[-1]
+    rows = [row for row in table if row[0] <= bottom[0] + span]
+    if len(rows) < 2 or rows[0][0] == bottom[0]:
+        raise MeasurementError(f"the calibration's last {span * 1000:.0f} mV hold fewer than two levels")
+    slope = (bottom[1] - rows[0][1]) / (bottom[0] - rows[0][0])
+    level = bottom[0] - reach
+    return (level, bottom[1] + slope * (level - bottom[0]), bottom[2])
+
+
 def lookup(table, level):
     """Charge and lag at a column level, interpolated in a table that falls in level."""
     levels = [row[0] for row in table]
@@ -262,8 +278,10 @@ def evaluate(folder):
                 raise MeasurementError(f"a frame lacks {name}")
     tclk, lead = calibration["tclk"], frames[0]["lead"]
     table = quiet_table(runs["a"], lag, tclk, lead)
-    below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
-    table += readout_table(runs["c"], lag, below)
+    if table[-1][0] - 2e-3 > calibration["bottom_c"]:
+        below = [level for level in span(table[-1][0] + 1e-3, calibration["bottom_c"]) if level < table[-1][0]]
+        table += readout_table(runs["c"], lag, below)
+    table.append(extended(table, REACH, 0.01))
 
     # d', the release delay after the clock edge, is that of the table's own interval, so that the table's
     # charges and the frames' times share one origin. The release comes later at a smaller overdrive, and
