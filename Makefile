@@ -30,7 +30,7 @@ signoff: cosim
 # each block's shortest bench at the crossings of the ranges, outside CI, two simulations at once;
 # --samples 0 leaves out the 40-seed threshold row, so the threshold bench runs once, without mismatch
 CROSSING_BENCHES := startup wakeup threshold noise bias_loop readout
-crossings:
+crossings: cosim layout
 	signoff validate crossings/crossings.toml
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 
