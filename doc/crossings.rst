@@ -33,11 +33,16 @@ once at three crossings of those ranges. This document tells you how, and what t
 Running the crossings
 ---------------------
 
-``make crossings`` checks crossings/crossings.toml with ``signoff validate`` and runs every bench of the
-table below at the three crossings, two simulations at once, into build/crossings. CI does not run this
-configuration, and the locked file is untouched: crossings/crossings.toml defines the three crossings as
-its corners and mirrors the locked rows with the same limits. A whole run takes about 20 CPU-minutes;
-runs A and B below took 23 CPU-minutes together, 14 minutes on two cores.
+``make crossings`` draws the pixel core, checks crossings/crossings.toml with ``signoff validate`` and
+runs every bench of the table below at the three crossings, two simulations at once, into
+build/crossings. CI does not run this configuration, and the locked file is untouched:
+crossings/crossings.toml defines the three crossings as its corners and mirrors the rows with the same
+limits.
+
+The configuration simulates the channel as signoff/ricora.toml does. The pixel core is a ``[[cell]]``
+with its layout build/layout/pixel_core.gds and ``parasitics = "c"``, in place of its four children, so
+every bench runs on its extraction (capacitance only). The column sink, the phase generator and the bias
+cell stay schematics. A whole run takes about 5 minutes on two cores.
 
 .. list-table:: Benches and rows
    :header-rows: 1
@@ -71,56 +76,65 @@ runs A and B below took 23 CPU-minutes together, 14 minutes on two cores.
      - readout_saturation, readout_linearity, read_step (mirror the project's rows)
      - at least 25 mV; at most 0.5 %; -1 to +1 mV
 
-Three things differ from the lock, and you should know them before you read the results:
+Note three things before you read the results:
 
-- The threshold row of the lock is a sigma over 40 mismatch seeds. At three crossings that would cost about
-  3.5 CPU-hours, so ``make crossings`` passes ``--samples 0``, which leaves that row out, and the threshold
-  bench runs once without mismatch. Its decision time is judged against the plan's 30 ns budget. The walk
-  moves the node by one step of 2.3 to 2.8 mV a clock, so the overdrive at the decision is up to one step,
-  more than the budget's 1 mV: the row shows that the comparator decides, not its time at 1 mV.
-- The threshold bench's slow walk was then set for a node near 31 fF and ended at 48 us. On the larger
-  nodes of two crossings it had not reached VTHR by then and gave no figure (run A), so run B used a copy
-  of the bench that walked to 80 us. The threshold bench now stops its fast approach 45 mV above VTHR
-  and ends at the first decision, and ``make crossings`` runs it as it stands.
+- The threshold row of the lock is a sigma over 40 mismatch seeds. At three crossings that would cost
+  hours, so ``make crossings`` passes ``--samples 0``, which leaves that row out, and the threshold bench
+  runs once without mismatch. Its decision time is judged against the plan's 30 ns budget. The walk
+  moves the node by one step of 2.9 to 3.4 mV a clock, so the overdrive at the decision is up to one
+  step, more than the budget's 1 mV.
 - The read-noise row states 85 C, so the noise bench runs at 85 C at every crossing, with the crossing's
   process, supply and passives.
+- signoff prints "on the schematic" for every row, because the sink, the phase generator and the bias
+  cell are schematics. The pixel core in these runs is its extracted layout.
 
 Runs
 ----
 
-Every figure below is from the schematic (transistor level, no layout), in ngspice 45 with the kit's
-models, and names the run that made it. The runs came before the node capacitor, the comparator's clamps
-and tail resistors, the column sink and the follower's compensation took their present sizes and before
-the channel simulated the drawn core, so they must be run again; signoff/pending says so.
+Every run used ngspice 45 with the kit's models, and the pixel core extracted from
+layout/pixel_core.tcl as it stands at commit 5df0f02, unchanged up to commit ad45e91. Runs C1 and C2 are
+the crossings. Runs L1 to L4 give the same benches at the lock's corners (tt, slow, fast), from
+``signoff sim signoff/ricora.toml BENCH --corner tt,slow,fast``, because a change to the sink must keep
+the locked rows there.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Command
-     - Configuration
-   * - A
-     - ``signoff sim crossings/crossings.toml startup wakeup threshold noise bias_loop -j 2 --samples 0 --out build/crossings``
-     - crossings/crossings.toml of commit f8367e0, with the threshold bench still on benches/threshold.spice
-       (48 us)
-   * - B
-     - ``signoff sim crossings/crossings.toml threshold -j 2 --samples 0 --out build/crossings_threshold``
-     - crossings/crossings.toml of commit f8367e0 (threshold walk to 80 us)
-   * - C
-     - ``signoff sim crossings/crossings.toml readout -j 1 --out build/crossings_readout``
-     - crossings/crossings.toml with the readout bench, on the sink of 1 uA (w=7) and the 1 um overlap, the
-       column starting where the reset level left it
+     - Command and folder
+     - Commit
+   * - C1
+     - ``make crossings``, into build/crossings (kept as build/crossings_drawn_before)
+     - 713e9ab, the sink as one w=7 device
+   * - C2
+     - ``make crossings``, into build/crossings
+     - ad45e91, the sink as ten w=1 devices
+   * - L1
+     - readout at tt, slow and fast, into build/base_readout
+     - de3020f, the sink as one w=7 device
+   * - L2
+     - readout, noise, startup and bias_loop at tt, slow and fast, into build/final_lock
+     - ad45e91
+   * - L3
+     - power at tt, into build/final_power
+     - ad45e91
+   * - L4
+     - ripple at tt, slow and fast, into build/final_ripple
+     - ad45e91
 
-The column "At the lock's corners" gives the same figure at tt, slow and fast, from the whole sign-off run
-in the README, or for bias_loop from ``signoff sim signoff/ricora.toml bias_loop --corner CORNER``.
+Results
+-------
+
+Every row is met at the three crossings except the plan's decision-time budget, which the drawn
+comparator misses at the two cold crossings. Run C1 missed two readout rows as well, and the column sink
+was changed for them (see What changed).
 
 bias_cell
----------
+~~~~~~~~~
 
 Start-up holds at every crossing. The slowest is the fast, hot crossing at 1.62 V, where the high
-resistors give the least bias current; at 2.95 us it is still inside the plan's 3 us budget. The loop's
-margin is least there too. The bias current moves with the resistors and the Vgs of the sense device,
-from 76 to 153 nA at VBN over the crossings. Nothing in the bias cell was changed.
+resistors give the least bias current, and at 2.95 us it is still inside the plan's 3 us budget. The
+loop's margin is least there too. The bias cell was not changed, and runs C1 and C2 give the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -129,50 +143,51 @@ from 76 to 153 nA at VBN over the crossings. Nothing in the bias cell was change
      - Bench
      - Figure
      - Limit
-     - Result
-     - At the lock's corners (tt / slow / fast)
+     - Result (run C2)
+     - At the lock's corners, tt / slow / fast (run L2)
    * - ss_cold_low_passives
      - startup
      - settle_us
      - at most 5 us
-     - 1.95 us, met (run A; bias 152.9 nA)
+     - 1.95 us, met (bias 152.9 nA)
      - 1.95 / 2.25 / 1.95 us
    * - ff_hot_low_supply
      - startup
      - settle_us
      - at most 5 us
-     - 2.95 us, met (run A; bias 75.8 nA)
+     - 2.95 us, met (bias 75.8 nA)
      - 1.95 / 2.25 / 1.95 us
    * - tt_cold_high_supply
      - startup
      - settle_us
      - at most 5 us
-     - 1.95 us, met (run A; bias 123.8 nA)
+     - 1.95 us, met (bias 123.8 nA)
      - 1.95 / 2.25 / 1.95 us
    * - ss_cold_low_passives
      - bias_loop
      - phase_margin_deg
      - at least 45 degrees
-     - 64.2 degrees at 1.96 MHz, met (run A; break 70.4, overshoot 10.4 %)
+     - 64.2 degrees at 1.96 MHz, met (break 70.4, overshoot 10.4 %)
      - 59.9 / 60.3 / 70.0 degrees
    * - ff_hot_low_supply
      - bias_loop
      - phase_margin_deg
      - at least 45 degrees
-     - 58.5 degrees at 1.03 MHz, met (run A; break 63.8, overshoot 11.5 %)
+     - 58.5 degrees at 1.03 MHz, met (break 63.8, overshoot 11.5 %)
      - 59.9 / 60.3 / 70.0 degrees
    * - tt_cold_high_supply
      - bias_loop
      - phase_margin_deg
      - at least 45 degrees
-     - 59.6 degrees at 1.93 MHz, met (run A; break 66.0, overshoot 10.8 %)
+     - 59.6 degrees at 1.93 MHz, met (break 66.0, overshoot 10.8 %)
      - 59.9 / 60.3 / 70.0 degrees
 
 phase_gen
----------
+~~~~~~~~~
 
-The first decision after power-down release comes in the same clock as at the lock's corners: one clock
-with CLK high at the release, two with CLK low.
+The first decision after power-down release comes one clock after it with CLK high at the release and
+two with CLK low, at every crossing (run C2, and run C1 alike). The lock's corners give 2 clocks too
+(README).
 
 .. list-table::
    :header-rows: 1
@@ -181,35 +196,31 @@ with CLK high at the release, two with CLK low.
      - Bench
      - Figure
      - Limit
-     - Result
-     - At the lock's corners (tt / slow / fast)
+     - Result (run C2)
    * - ss_cold_low_passives
      - wakeup
      - first_decision_clocks
      - at most 5 clocks (stretch)
-     - 2 clocks, met (run A)
-     - 2 / 2 / 2 clocks
+     - 2 clocks, met
    * - ff_hot_low_supply
      - wakeup
      - first_decision_clocks
      - at most 5 clocks (stretch)
-     - 2 clocks, met (run A)
-     - 2 / 2 / 2 clocks
+     - 2 clocks, met
    * - tt_cold_high_supply
      - wakeup
      - first_decision_clocks
      - at most 5 clocks (stretch)
-     - 2 clocks, met (run A)
-     - 2 / 2 / 2 clocks
+     - 2 clocks, met
 
 comparator, reset_driver and pixel_node
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparator decides at every crossing, and the reset driver resets the node at the decision. With the
-48 us deck (run A) only the ss crossing gave a figure; the other two had no decision by the end of the
-run, because the walk had not reached VTHR on nodes of 43.4 and 38.7 fF. The first decision came at
-71 us and 50 us in run B. The threshold itself is the node at the deciding edge, so it is known to one
-walk step; the 40-seed sigma of the locked row was not run at the crossings.
+The drawn comparator decides at every crossing, and the reset driver resets the node at the decision.
+It is slow at the two cold crossings: 47.9 ns at ss with low passives and 39.3 ns at tt and 1.98 V,
+against the plan's 30 ns budget, with one walk step (2.9 to 3.4 mV) of overdrive. The lock has no row
+on the decision time, and signoff/pending lists it at the slow corner as well. The threshold is the node at the deciding edge, so it is known to one walk
+step. It sits 3 to 19 mV above VTHR.
 
 .. list-table::
    :header-rows: 1
@@ -218,69 +229,33 @@ walk step; the 40-seed sigma of the locked row was not run at the crossings.
      - Bench
      - Figure
      - Limit
-     - Result
-     - At the lock's corners (tt / slow / fast)
+     - Result (run C2)
    * - ss_cold_low_passives
      - threshold
      - decision_ns
      - at most 30 ns
-     - 22.5 ns, met (run B; threshold 1061.9 mV, step 2.76 mV)
-     - not in the lock; 31.5 ns at slow with a 0.9 mV walk (design run, signoff/pending)
+     - 47.9 ns, missed (threshold 1068.9 mV, step 3.38 mV)
    * - ff_hot_low_supply
      - threshold
      - decision_ns
      - at most 30 ns
-     - 17.9 ns, met (run B; threshold 1047.4 mV, step 2.32 mV); no figure in run A
-     - as above
+     - 29.7 ns, met (threshold 1053.2 mV, step 2.93 mV)
    * - tt_cold_high_supply
      - threshold
      - decision_ns
      - at most 30 ns
-     - 21.8 ns, met (run B; threshold 1055.5 mV, step 2.47 mV); no figure in run A
-     - as above
+     - 39.3 ns, missed (threshold 1059.4 mV, step 3.09 mV)
 
 follower and column_sink
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The read noise stays under its row at every crossing. It is highest at the fast, hot crossing, where the
-high MIM makes the node 43.4 fF and kTC 85.6 e-; the readout terms are 48 to 51 e- everywhere.
+The read noise stays under its row at every crossing. It is highest at the fast, hot crossing, where
+the high MIM makes the node 42.9 fF and kTC 85.0 e-. The readout terms are 46 to 48 e- everywhere.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Bench
-     - Figure
-     - Limit
-     - Result
-     - At the lock's corners (tt / slow / fast)
-   * - ss_cold_low_passives
-     - noise at 85 C
-     - read_noise_e
-     - at most 120 e- rms
-     - 91.9 e-, met (run A; node 34.5 fF)
-     - 84.3 / 93.0 / 76.6 e-
-   * - ff_hot_low_supply
-     - noise at 85 C
-     - read_noise_e
-     - at most 120 e- rms
-     - 99.0 e-, met (run A; node 43.4 fF)
-     - 84.3 / 93.0 / 76.6 e-
-   * - tt_cold_high_supply
-     - noise at 85 C
-     - read_noise_e
-     - at most 120 e- rms
-     - 94.7 e-, met (run A; node 38.7 fF)
-     - 84.3 / 93.0 / 76.6 e-
-
-The readout bench (run C) holds the sink in saturation and the readout linear at every crossing, but at
-the slow, cold crossing with low passives the bias cell's low resistors raise the sink to 1.51 uA, so the
-column sits only 23.8 mV above the sink's knee at NODE 0.90 V, and the small node (about 35 fF) turns the
-follower's larger channel charge into a READ step of -0.73 to -1.36 mV. At the fast, hot crossing with
-1.62 V and high resistors the sink carries only 0.63 uA and the step reaches +0.95 mV. The READ step
-follows the sink current, about 0.9 mV a microampere at the slow corner, and the overlap width only
-shifts all levels and corners together, so the spread of 2.3 mV over the crossings can't be brought
-inside 1 mV by width alone.
+The readout holds at every crossing with the sink of ten copies (run C2). With the single w=7 sink
+(run C1) the column sat only 23.8 mV above the sink's knee at the slow, cold crossing with low passives, where
+the sink carried 1.51 uA, and the READ step reached +1.02 mV at NODE 1.10 V at the fast, hot crossing,
+where it carried only 0.63 uA.
 
 .. list-table::
    :header-rows: 1
@@ -289,73 +264,177 @@ inside 1 mV by width alone.
      - Bench
      - Figure
      - Limit
-     - Result
-     - At the lock's corners (tt / slow / fast)
+     - Run C1 (one w=7 sink)
+     - Run C2 (ten w=1 copies)
+   * - ss_cold_low_passives
+     - noise at 85 C
+     - read_noise_e
+     - at most 120 e- rms
+     - 91.7 e-, met (node 35.7 fF)
+     - 91.2 e-, met (node 35.7 fF)
+   * - ff_hot_low_supply
+     - noise at 85 C
+     - read_noise_e
+     - at most 120 e- rms
+     - 97.3 e-, met (node 42.9 fF)
+     - 97.3 e-, met (node 42.9 fF)
+   * - tt_cold_high_supply
+     - noise at 85 C
+     - read_noise_e
+     - at most 120 e- rms
+     - 93.8 e-, met (node 39.1 fF)
+     - 93.7 e-, met (node 39.1 fF)
    * - ss_cold_low_passives
      - readout
      - readout_sink_margin_mv
      - at least 25 mV
-     - 23.8 mV, missed (run C; sink 1.51 uA, loss 0.74 % at NODE 0.90 V)
-     - 106.2 / 50.9 / 169.9 mV
+     - 23.8 mV, missed (sink 1.51 uA)
+     - 42.0 mV, met (sink 1.32 uA)
    * - ff_hot_low_supply
      - readout
      - readout_sink_margin_mv
      - at least 25 mV
-     - 190.1 mV, met (run C; sink 0.63 uA)
-     - 106.2 / 50.9 / 169.9 mV
+     - 190.1 mV, met (sink 0.63 uA)
+     - 188.1 mV, met (sink 0.72 uA)
    * - tt_cold_high_supply
      - readout
      - readout_sink_margin_mv
      - at least 25 mV
-     - 89.4 mV, met (run C; sink 1.09 uA)
+     - 89.4 mV, met (sink 1.09 uA)
+     - 95.6 mV, met (sink 1.07 uA)
+   * - ss_cold_low_passives
+     - readout
+     - readout_linearity_pct
+     - at most 0.5 %
+     - 0.31 %, met
+     - 0.30 %, met
+   * - ff_hot_low_supply
+     - readout
+     - readout_linearity_pct
+     - at most 0.5 %
+     - 0.22 %, met
+     - 0.22 %, met
+   * - tt_cold_high_supply
+     - readout
+     - readout_linearity_pct
+     - at most 0.5 %
+     - 0.28 %, met
+     - 0.28 %, met
+   * - ss_cold_low_passives
+     - readout
+     - read_step_mv at 1.10, 1.25, 1.40 V
+     - -1 to +1 mV
+     - -0.886, -0.543, -0.069 mV, met
+     - -0.676, -0.323, +0.151 mV, met
+   * - ff_hot_low_supply
+     - readout
+     - read_step_mv at 1.10, 1.25, 1.40 V
+     - -1 to +1 mV
+     - +1.020, +0.672, +0.845 mV, missed
+     - +0.760, +0.522, +0.705 mV, met
+   * - tt_cold_high_supply
+     - readout
+     - read_step_mv at 1.10, 1.25, 1.40 V
+     - -1 to +1 mV
+     - -0.059, +0.243, +0.676 mV, met
+     - -0.029, +0.263, +0.696 mV, met
+
+What changed
+------------
+
+The bias cell's reference current spreads only from 71 nA (ff, 85 C, high resistors) to 133 nA (ss,
+-20 C, low resistors) over the crossings, and sits at 98 to 99 nA at the three lock corners. The spread
+of the sink came from its mirror. A single w=7 device against the w=1 reference diode carried 8.7 times
+the reference at ff and 11.4 times at ss, because the kit scales its corner shift of the threshold up at
+narrow widths and the w=1 diode moved more than the sink. The sink is now ten w=1 l=4 copies of that
+diode in circuits/column_sink.spice, and carries ten times the reference at every corner. The filter's
+charge compensation keeps 0.29 of the sink's gate area (w=2.9), which leaves FILTER 0.11 to 0.26 mV
+low 1.5 us after READ. A width of 2.75 um leaves it within 0.08 mV, but with it the power bench's
+calibration at tt met a false solution of a latch in the simulator and gave no figure (see
+doc/failures.rst). The bias cell only had its comment on the diode brought up to date.
+
+The READ step falls as the sink current rises, by 1.1 to 1.5 mV a microampere at the lock's corners
+and at the cold crossing, and it comes out more positive at ff than at ss for the same current. The
+narrower spread of the sink therefore brings both outer crossings inside the row at once, where scaling
+the single device could only move the whole spread.
+
+.. list-table:: Sink current from the readout bench at NODE 1.25 V
+   :header-rows: 1
+
+   * - Corner or crossing
+     - One w=7 device (runs C1 and L1)
+     - Ten w=1 copies (runs C2 and L2)
+   * - tt
+     - 0.989 uA
+     - 0.986 uA
+   * - slow
+     - 1.121 uA
+     - 0.970 uA
+   * - fast
+     - 0.877 uA
+     - 1.002 uA
+   * - ss_cold_low_passives
+     - 1.510 uA
+     - 1.317 uA
+   * - ff_hot_low_supply
+     - 0.630 uA
+     - 0.719 uA
+   * - tt_cold_high_supply
+     - 1.092 uA
+     - 1.070 uA
+
+The locked rows that the sink and the bias touch still hold at the lock's corners with the new sink.
+
+.. list-table:: Lock's corners, tt / slow / fast
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - One w=7 device (run L1 for the readout rows, the README's whole run of commit 8f7b6ba for the others)
+     - Ten w=1 copies (runs L2 to L4)
+   * - readout_saturation
+     - at least 25 mV
      - 106.2 / 50.9 / 169.9 mV
-   * - ss_cold_low_passives
-     - readout
-     - readout_linearity_pct
+     - 116.4 / 68.8 / 167.3 mV
+   * - readout_linearity
      - at most 0.5 %
-     - 0.31 %, met (run C)
      - 0.26 / 0.29 / 0.23 %
-   * - ff_hot_low_supply
-     - readout
-     - readout_linearity_pct
-     - at most 0.5 %
-     - 0.22 %, met (run C)
-     - 0.26 / 0.29 / 0.23 %
-   * - tt_cold_high_supply
-     - readout
-     - readout_linearity_pct
-     - at most 0.5 %
-     - 0.28 %, met (run C)
-     - 0.26 / 0.29 / 0.23 %
-   * - ss_cold_low_passives
-     - readout
-     - read_step_mv
+     - 0.26 / 0.28 / 0.23 %
+   * - read_step, worst of 1.10, 1.25, 1.40 V
      - -1 to +1 mV
-     - -1.355 mV, missed (run C; -1.355, -1.111, -0.727 mV at 1.10, 1.25, 1.40 V)
-     - -0.478 / -0.703 / +0.647 mV
-   * - ff_hot_low_supply
-     - readout
-     - read_step_mv
-     - -1 to +1 mV
-     - +0.947 mV, met (run C; +0.947, +0.409, +0.431 mV)
-     - -0.478 / -0.703 / +0.647 mV
-   * - tt_cold_high_supply
-     - readout
-     - read_step_mv
-     - -1 to +1 mV
-     - -0.419 mV, met (run C; -0.419, -0.216, +0.126 mV)
-     - -0.478 / -0.703 / +0.647 mV
+     - +0.406 / -0.363 / +0.687 mV (+0.309 mV the most positive at slow)
+     - +0.416 / +0.469 / +0.497 mV (-0.193 mV the most negative)
+   * - read_noise at 85 C
+     - at most 120 e- rms
+     - 93.9 / 102.0 / 86.7 e-
+     - 93.7 / 101.4 / 86.9 e-
+   * - startup
+     - at most 5 us
+     - 1.95 / 2.25 / 1.95 us
+     - 1.95 / 2.25 / 1.95 us
+   * - bias_stability
+     - at least 45 degrees
+     - 59.9 / 60.3 / 70.0 degrees
+     - 59.9 / 60.3 / 70.0 degrees
+   * - power, tt
+     - at most 1.8 uW
+     - 1.742 uW
+     - 1.742 uW
+   * - ripple
+     - at most 2 mV
+     - 0.74 / 0.88 / 1.21 mV
+     - 0.76 / 0.89 / 0.94 mV
 
 What is left
 ------------
 
-- The sink's current follows the bias cell's resistors, from 0.63 to 1.51 uA over the crossings. A VBR
-  share that depends less on the resistor corner would bring back the sink's margin and the READ step at
-  the slow, cold crossing with low passives; both stand in signoff/pending with their figures.
-
+- The drawn comparator misses the plan's 30 ns decision time at the two cold crossings (47.9 and
+  39.3 ns). The fix lies in the pixel core's wiring, and signoff/pending lists it.
 - The threshold sigma (40 seeds) has not been run at any crossing.
-- The locked threshold bench still ends at 48 us. At tt_cold_high_supply, with a 38.7 fF node, its first
-  decision came at 50 us, so on the node of about 39 fF at the typical corner its walk may end before
-  VTHR too. The bench belongs to the comparator; its owner should lengthen the walk or steepen it.
-- The README's node and noise figures at the lock's corners come from an earlier node capacitor; the
-  comparison column uses them as printed there.
+- The simulator can accept a false solution of a latch (doc/failures.rst, power bench). A netlist change
+  that does not touch a bench's path can still tip a long run into it, so a bench that gives no figure
+  after such a change should be looked at before the circuit is blamed.
+- The noise bench prints the follower current from a w=7 copy of the old sink (measurement only). A w=7
+  device carries 8.7 to 11.4 times the reference where the sink now carries 10 times, so the printed
+  current is off by up to 14 %. The noise figure does not use it, and the bench's range check (0.5 to
+  2 uA) still passes.
