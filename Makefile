@@ -28,11 +28,12 @@ signoff: cosim
 		echo "signoff: $$config"; signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI, two simulations at once;
-# --samples 0 leaves out the 40-seed threshold row, so the threshold bench runs once, without mismatch
+# --samples 0 leaves out the 40-seed threshold row, so the threshold bench runs once, without mismatch;
+# pipefail lets a missed row or a run without a figure fail make, not only the log
 CROSSING_BENCHES := startup wakeup threshold noise bias_loop readout
 crossings: cosim layout
 	signoff validate crossings/crossings.toml
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+	bash -o pipefail -c 'signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --samples 0 --out build/crossings 2>&1 | tee build/crossings.log'
 
 clean:
 	rm -rf build

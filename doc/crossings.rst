@@ -42,7 +42,8 @@ limits.
 The configuration simulates the channel as signoff/ricora.toml does. The pixel core is a ``[[cell]]``
 with its layout build/layout/pixel_core.gds and ``parasitics = "c"``, in place of its four children, so
 every bench runs on its extraction (capacitance only). The column sink, the phase generator and the bias
-cell stay schematics. A whole run takes about 5 minutes on two cores.
+cell stay schematics. A whole run takes about 5 minutes on two cores. ``make crossings`` fails when a
+row is missed or a bench gives no figure, and the log in build/crossings.log names it.
 
 .. list-table:: Benches and rows
    :header-rows: 1
