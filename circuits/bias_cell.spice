@@ -33,7 +33,7 @@ Xdiode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 p
 
 * column sink reference
 Xmirror_read VBR mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1 $ copy of Xmirror_diode, the resistor current of about 100 nA
-Xdiode_read VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ same as Xdiode and as each of the sink's ten w=1 l=4 copies, so the sink carries ten times the reference
+Xdiode_read VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ same as Xdiode, so the sink's w=7 l=4 carries seven times the reference
 
 * power down
 Xoff_mirror mirror enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch, minimum width for leakage

@@ -2,19 +2,7 @@
 
 .subckt column_sink COL READ VBR VDD VSS
 * sink, mirror of VBR
-* Ten copies of the w=1 l=4 reference diode. The kit's corner shift of the threshold grows at narrow
-* widths, so a single w=7 device carried 8.7 times the reference at ff and 11.4 times at ss, and the
-* sink spread from 0.62 to 1.51 uA over the crossings; matched copies carry ten times it at every corner.
-XM1_1 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ 0.97 to 1.00 uA at the three corners, 0.72 to 1.32 uA at the crossings
-XM1_2 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_3 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_4 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_5 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_6 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_7 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_8 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_9 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XM1_10 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XM1 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.58 pd=14.58 nf=1 $ seven times the w=1 l=4 reference: 0.88 to 1.12 uA over the corners; w=10 carried 1.6 uA at slow and left COL 25 mV above the knee at NODE 0.90 V
 * bias noise filter
 * The bias cell's thermal noise reaches COL one to one through the sink, so VBR is filtered. The sink
 * gate stays on the filter and READ switches the sink's drain: switching the gate shared the filter's
@@ -25,9 +13,9 @@ XC1 FILTER VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 XM2 COL READ SINKDRAIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ about 7 kOhm on, 7 mV of the sink's headroom; l=0.5 for leakage at 85 C
 * filter charge compensation
 * Entering saturation at READ, the sink gate gives up its drain-side channel charge and lifts FILTER
-* by about 8 mV, which took microseconds to leave through VBR. A device of 0.29 of the sink's gate
+* by about 8 mV, which took microseconds to leave through VBR. A device of a third of the sink's gate
 * area forms its channel from FILTER at the same moment and cancels the lift.
-XM3 READB FILTER READB VSS sky130_fd_pr__nfet_01v8 w=2.9 l=4 as=0.841 ad=0.841 ps=6.38 pd=6.38 nf=1 $ 0.29 of the sink's gate area; FILTER is 0.11 to 0.26 mV low 1.5 us after READ at tt, slow, fast and the two outer crossings (design runs)
+XM3 READB FILTER READB VSS sky130_fd_pr__nfet_01v8 w=2.03 l=4 as=0.5887 ad=0.5887 ps=4.64 pd=4.64 nf=1 $ 0.29 of the sink's gate area, as w=2.9 was to w=10 (a sweep there: 2.5 left +1.3 mV, 3.3 left -0.8 mV at tt); unscaled it dipped FILTER by 2 mV
 * invert READ
 XM4 READB READ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
 XM5 READB READ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ minimum
