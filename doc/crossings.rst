@@ -93,7 +93,7 @@ Runs
 ----
 
 Every run used ngspice 45 with the kit's models, and the pixel core extracted from
-layout/pixel_core.tcl as it stands at commit 5df0f02, unchanged up to commit ad45e91. Runs C1 and C2 are
+layout/pixel_core.tcl as it stands at commit 5df0f02, unchanged up to commit 5140003. Runs C1 and C2 are
 the crossings. Runs L1 to L4 give the same benches at the lock's corners (tt, slow, fast), from
 ``signoff sim signoff/ricora.toml BENCH --corner tt,slow,fast``, because a change to the sink must keep
 the locked rows there.
@@ -109,7 +109,7 @@ the locked rows there.
      - 713e9ab, the sink as one w=7 device
    * - C2
      - ``make crossings``, into build/crossings
-     - ad45e91, the sink as ten w=1 devices
+     - ad45e91, the sink as ten w=1 devices (tried, not kept)
    * - L1
      - readout at tt, slow and fast, into build/base_readout
      - de3020f, the sink as one w=7 device
@@ -122,20 +122,30 @@ the locked rows there.
    * - L4
      - ripple at tt, slow and fast, into build/final_ripple
      - ad45e91
+   * - L5
+     - estimate at tt, slow and fast, into build/final_estimate
+     - ad45e91
+   * - L6
+     - estimate at tt and at fast, into build/base_estimate and build/base_estimate_fast
+     - de3020f, the sink as one w=7 device
 
 Results
 -------
 
-Every row is met at the three crossings except the plan's decision-time budget, which the drawn
-comparator misses at the two cold crossings. Run C1 missed two readout rows as well, and the column sink
-was changed for them (see What changed).
+The committed channel (run C1, the sink as one w=7 device) misses three rows at the crossings: the
+column's margin above the sink's knee at the slow, cold crossing with low passives, the READ step at the
+fast, hot crossing at 1.62 V, and the plan's decision-time budget at the two cold crossings. A sink of
+ten copies of its reference diode (run C2) mends both readout rows, but it moves the estimate row at
+the lock's fast corner out of its bound, so it was not kept (see What was tried). Every other row is met
+at the three crossings.
 
 bias_cell
 ~~~~~~~~~
 
 Start-up holds at every crossing. The slowest is the fast, hot crossing at 1.62 V, where the high
 resistors give the least bias current, and at 2.95 us it is still inside the plan's 3 us budget. The
-loop's margin is least there too. The bias cell was not changed, and runs C1 and C2 give the same figures.
+loop's margin is least there too. The bias cell was not changed, and runs C1 and C2 give the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +154,7 @@ loop's margin is least there too. The bias cell was not changed, and runs C1 and
      - Bench
      - Figure
      - Limit
-     - Result (run C2)
+     - Result (run C1)
      - At the lock's corners, tt / slow / fast (run L2)
    * - ss_cold_low_passives
      - startup
@@ -187,7 +197,7 @@ phase_gen
 ~~~~~~~~~
 
 The first decision after power-down release comes one clock after it with CLK high at the release and
-two with CLK low, at every crossing (run C2, and run C1 alike). The lock's corners give 2 clocks too
+two with CLK low, at every crossing (runs C1 and C2 alike). The lock's corners give 2 clocks too
 (README).
 
 .. list-table::
@@ -197,7 +207,7 @@ two with CLK low, at every crossing (run C2, and run C1 alike). The lock's corne
      - Bench
      - Figure
      - Limit
-     - Result (run C2)
+     - Result (run C1)
    * - ss_cold_low_passives
      - wakeup
      - first_decision_clocks
@@ -218,7 +228,7 @@ comparator, reset_driver and pixel_node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drawn comparator decides at every crossing, and the reset driver resets the node at the decision.
-It is slow at the two cold crossings: 47.9 ns at ss with low passives and 39.3 ns at tt and 1.98 V,
+It is slow at the two cold crossings: 47.7 ns at ss with low passives and 39.3 ns at tt and 1.98 V,
 against the plan's 30 ns budget, with one walk step (2.9 to 3.4 mV) of overdrive. The lock has no row
 on the decision time, and signoff/pending lists it at the slow corner as well. The threshold is the node at the deciding edge, so it is known to one walk
 step. It sits 3 to 19 mV above VTHR.
@@ -230,12 +240,12 @@ step. It sits 3 to 19 mV above VTHR.
      - Bench
      - Figure
      - Limit
-     - Result (run C2)
+     - Result (run C1)
    * - ss_cold_low_passives
      - threshold
      - decision_ns
      - at most 30 ns
-     - 47.9 ns, missed (threshold 1068.9 mV, step 3.38 mV)
+     - 47.7 ns, missed (threshold 1068.9 mV, step 3.38 mV)
    * - ff_hot_low_supply
      - threshold
      - decision_ns
@@ -253,10 +263,10 @@ follower and column_sink
 The read noise stays under its row at every crossing. It is highest at the fast, hot crossing, where
 the high MIM makes the node 42.9 fF and kTC 85.0 e-. The readout terms are 46 to 48 e- everywhere.
 
-The readout holds at every crossing with the sink of ten copies (run C2). With the single w=7 sink
-(run C1) the column sat only 23.8 mV above the sink's knee at the slow, cold crossing with low passives, where
-the sink carried 1.51 uA, and the READ step reached +1.02 mV at NODE 1.10 V at the fast, hot crossing,
-where it carried only 0.63 uA.
+With the single w=7 sink (run C1) the column sits only 23.8 mV above the sink's knee at the slow, cold
+crossing with low passives, where the sink carries 1.51 uA, and the READ step reaches +1.02 mV at NODE
+1.10 V at the fast, hot crossing, where it carries only 0.63 uA. The sink of ten copies that was tried
+(run C2) holds both rows.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +275,8 @@ where it carried only 0.63 uA.
      - Bench
      - Figure
      - Limit
-     - Run C1 (one w=7 sink)
-     - Run C2 (ten w=1 copies)
+     - Run C1 (one w=7 sink, committed)
+     - Run C2 (ten w=1 copies, tried)
    * - ss_cold_low_passives
      - noise at 85 C
      - read_noise_e
@@ -340,19 +350,18 @@ where it carried only 0.63 uA.
      - -0.059, +0.243, +0.676 mV, met
      - -0.029, +0.263, +0.696 mV, met
 
-What changed
-------------
+What was tried
+--------------
 
 The bias cell's reference current spreads only from 71 nA (ff, 85 C, high resistors) to 133 nA (ss,
 -20 C, low resistors) over the crossings, and sits at 98 to 99 nA at the three lock corners. The spread
 of the sink came from its mirror. A single w=7 device against the w=1 reference diode carried 8.7 times
 the reference at ff and 11.4 times at ss, because the kit scales its corner shift of the threshold up at
-narrow widths and the w=1 diode moved more than the sink. The sink is now ten w=1 l=4 copies of that
-diode in circuits/column_sink.spice, and carries ten times the reference at every corner. The filter's
-charge compensation keeps 0.29 of the sink's gate area (w=2.9), which leaves FILTER 0.11 to 0.26 mV
-low 1.5 us after READ. A width of 2.75 um leaves it within 0.08 mV, but with it the power bench's
-calibration at tt met a false solution of a latch in the simulator and gave no figure (see
-doc/failures.rst). The bias cell only had its comment on the diode brought up to date.
+narrow widths and the w=1 diode moved more than the sink. Commit ad45e91 made the sink ten w=1 l=4
+copies of that diode, which carry ten times the reference at every corner, with the filter's charge
+compensation at 0.29 of the sink's gate area (w=2.9). That leaves FILTER 0.11 to 0.26 mV low 1.5 us
+after READ. A width of 2.75 um leaves it within 0.08 mV, but with it the power bench's calibration at
+tt met a false solution of a latch in the simulator and gave no figure (see doc/failures.rst).
 
 The READ step falls as the sink current rises, by 1.1 to 1.5 mV a microampere at the lock's corners
 and at the cold crossing, and it comes out more positive at ff than at ss for the same current. The
@@ -384,7 +393,13 @@ the single device could only move the whole spread.
      - 1.092 uA
      - 1.070 uA
 
-The locked rows that the sink and the bias touch still hold at the lock's corners with the new sink.
+The locked rows that the sink touches still hold at the lock's corners with the ten copies, except the
+estimate. Its frame at k = 40 that ends one clock after the last reset reads only about one clock of
+residue, so a fraction of a millivolt at the column moves it by tens of percent of its bound. With the
+ten copies it lies 25.4 % inside its bound at tt (38.1 % with the w=7 sink, same benches) and -24.7 % at
+fast (38.0 %), and it stays out at slow (-277.6 %, the row's known miss). Every other frame lies 36 to
+49 % inside. The sink therefore stays one w=7 device (commit 5140003), and the two readout misses at
+the crossings are listed in signoff/pending.
 
 .. list-table:: Lock's corners, tt / slow / fast
    :header-rows: 1
@@ -392,7 +407,7 @@ The locked rows that the sink and the bias touch still hold at the lock's corner
    * - Row
      - Limit
      - One w=7 device (run L1 for the readout rows, the README's whole run of commit 8f7b6ba for the others)
-     - Ten w=1 copies (runs L2 to L4)
+     - Ten w=1 copies (runs L2 to L5)
    * - readout_saturation
      - at least 25 mV
      - 106.2 / 50.9 / 169.9 mV
@@ -425,11 +440,21 @@ The locked rows that the sink and the bias touch still hold at the lock's corner
      - at most 2 mV
      - 0.74 / 0.88 / 1.21 mV
      - 0.76 / 0.89 / 0.94 mV
+   * - estimate, least margin inside the bound
+     - at least 0 %
+     - 38.1 / not run / 38.0 % (run L6)
+     - 25.4 / -277.6 / -24.7 %, missed at fast and slow (run L5)
 
 What is left
 ------------
 
-- The drawn comparator misses the plan's 30 ns decision time at the two cold crossings (47.9 and
+- The readout rows miss at two crossings with the committed sink: 23.8 mV above the knee at
+  ss_cold_low_passives (at least 25 mV) and a READ step of +1.02 mV at ff_hot_low_supply (within 1 mV).
+  The sink of ten copies mends both. It needs the estimate's one-clock frame brought back inside its
+  bound at fast first, for example with the compensation at 2.75 um once the power bench no longer
+  trips the simulator's false latch solution.
+
+- The drawn comparator misses the plan's 30 ns decision time at the two cold crossings (47.7 and
   39.3 ns). The fix lies in the pixel core's wiring, and signoff/pending lists it.
 - The threshold sigma (40 seeds) has not been run at any crossing.
 - The simulator can accept a false solution of a latch (doc/failures.rst, power bench). A netlist change

@@ -275,24 +275,25 @@ Each entry is a failure met while designing the channel, with its cause and the 
        to 133 nA there, but the single w=7 sink multiplied its w=1 diode by 8.7 at ff and 11.4 at ss.
        The kit scales its corner shift of the threshold up at narrow widths, so the w=1 diode moved
        more than the sink, and the sink spread from 0.63 to 1.51 uA.
-     - The sink is ten w=1 l=4 copies of the reference diode, so it carries ten times the reference
-       at every corner: 0.97 to 1.00 uA at tt, slow and fast, and 0.72 to 1.32 uA at the crossings.
-       The column then sits 42 mV above the knee at the worst crossing, and the READ step lies
-       between -0.68 and +0.76 mV at the crossings and between -0.19 and +0.50 mV at the lock's
-       corners.
+     - Not mended. Ten w=1 l=4 copies of the reference diode carry ten times the reference at every
+       corner: 0.97 to 1.00 uA at tt, slow and fast, and 0.72 to 1.32 uA at the crossings. The column
+       then sits 42 mV above the knee at the worst crossing, and the READ step lies between -0.68 and
+       +0.76 mV at the crossings and between -0.19 and +0.50 mV at the lock's corners. But the
+       estimate's k = 40 frame that ends one clock after its reset fell from 38.0 to -24.7 % of its
+       bound at fast (38.1 to 25.4 % at tt), so the sink stays one w=7 device and both crossings are
+       listed in signoff/pending.
    * - power bench, simulation
-     - With the sink's filter compensation at 2.75 um (it leaves FILTER within 0.08 mV of its level
+     - With the sink as ten w=1 copies and its filter compensation at 2.75 um (it leaves FILTER within 0.08 mV of its level
        after READ, against 0.26 mV at 2.9 um), the power bench gave no figure at tt. Its threshold
        calibration saw a reset at 17 us with NODE 27 mV above VTHR and no decision. In that run the
        phase generator's EN latch output ENL fell from 1.80 to 0.18 V in one 0.47 ns time step while
        the inverter that drives it still had its input at 0 V, which no device current explains, and
        the forced-reset path then pulled RSTB low. The circuit is not at fault. The simulator accepted
        a false solution of the latch after a change that does not touch it.
-     - The compensation keeps 0.29 of the sink's gate area (w=2.9), with which the power bench gives
-       1.742 uW. The hazard can return with any change to the netlist. A smaller maximum time step
+     - With the compensation at 0.29 of the sink's gate area (w=2.9) the power bench gives 1.742 uW. The hazard can return with any change to the netlist. A smaller maximum time step
        in the calibration is the likely cure and has not been tried.
    * - comparator, drawn
-     - At the crossings the drawn comparator decides 47.9 ns after the edge at ss, 1.62 V, -20 C with
+     - At the crossings the drawn comparator decides 47.7 ns after the edge at ss, 1.62 V, -20 C with
        low passives and 39.3 ns at tt, 1.98 V, -20 C, against the plan's 30 ns budget (threshold
        bench, one walk step of 3.1 to 3.4 mV of overdrive). The drawn wiring on the preamplifier
        outputs and latch nodes, which slows it at the lock's corners too, is the likely cause.
