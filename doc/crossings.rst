@@ -227,11 +227,11 @@ two with CLK low, at every crossing (runs C1 and C2 alike). The lock's corners g
 comparator, reset_driver and pixel_node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn comparator decides at every crossing, and the reset driver resets the node at the decision.
-It is slow at the two cold crossings: 47.7 ns at ss with low passives and 39.3 ns at tt and 1.98 V,
-against the plan's 30 ns budget, with one walk step (2.9 to 3.4 mV) of overdrive. The lock has no row
-on the decision time, and signoff/pending lists it at the slow corner as well. The threshold is the node at the deciding edge, so it is known to one walk
-step. It sits 3 to 19 mV above VTHR.
+The drawn comparator decides at every crossing, and the reset driver resets the node at the decision. It
+is slow at the two cold crossings: 47.7 ns at ss with low passives and 39.3 ns at tt and 1.98 V, against
+the plan's 30 ns budget, with one walk step (2.9 to 3.4 mV) of overdrive. The lock has no row on the
+decision time, and signoff/pending lists it at the slow corner as well. The threshold is the node at the
+deciding edge, so it is known to one walk step. It sits 3 to 19 mV above VTHR.
 
 .. list-table::
    :header-rows: 1

@@ -283,15 +283,16 @@ Each entry is a failure met while designing the channel, with its cause and the 
        bound at fast (38.1 to 25.4 % at tt), so the sink stays one w=7 device and both crossings are
        listed in signoff/pending.
    * - power bench, simulation
-     - With the sink as ten w=1 copies and its filter compensation at 2.75 um (it leaves FILTER within 0.08 mV of its level
-       after READ, against 0.26 mV at 2.9 um), the power bench gave no figure at tt. Its threshold
-       calibration saw a reset at 17 us with NODE 27 mV above VTHR and no decision. In that run the
-       phase generator's EN latch output ENL fell from 1.80 to 0.18 V in one 0.47 ns time step while
-       the inverter that drives it still had its input at 0 V, which no device current explains, and
-       the forced-reset path then pulled RSTB low. The circuit is not at fault. The simulator accepted
-       a false solution of the latch after a change that does not touch it.
-     - With the compensation at 0.29 of the sink's gate area (w=2.9) the power bench gives 1.742 uW. The hazard can return with any change to the netlist. A smaller maximum time step
-       in the calibration is the likely cure and has not been tried.
+     - With the sink as ten w=1 copies and its filter compensation at 2.75 um (it leaves FILTER within
+       0.08 mV of its level after READ, against 0.26 mV at 2.9 um), the power bench gave no figure at
+       tt. Its threshold calibration saw a reset at 17 us with NODE 27 mV above VTHR and no decision. In
+       that run the phase generator's EN latch output ENL fell from 1.80 to 0.18 V in one 0.47 ns time
+       step while the inverter that drives it still had its input at 0 V, which no device current
+       explains, and the forced-reset path then pulled RSTB low. The circuit is not at fault. The
+       simulator accepted a false solution of the latch after a change that does not touch it.
+     - With the compensation at 0.29 of the sink's gate area (w=2.9) the power bench gives 1.742 uW. The
+       hazard can return with any change to the netlist. A smaller maximum time step in the calibration
+       is the likely cure and has not been tried.
    * - comparator, drawn
      - At the crossings the drawn comparator decides 47.7 ns after the edge at ss, 1.62 V, -20 C with
        low passives and 39.3 ns at tt, 1.98 V, -20 C, against the plan's 30 ns budget (threshold
