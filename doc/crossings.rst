@@ -451,8 +451,9 @@ What is left
 - The readout rows miss at two crossings with the committed sink: 23.8 mV above the knee at
   ss_cold_low_passives (at least 25 mV) and a READ step of +1.02 mV at ff_hot_low_supply (within 1 mV).
   The sink of ten copies mends both. It needs the estimate's one-clock frame brought back inside its
-  bound at fast first, for example with the compensation at 2.75 um once the power bench no longer
-  trips the simulator's false latch solution.
+  bound at fast first. With the compensation at 2.75 um the estimate at fast gives 19.5 % (design run
+  of the ten-copy sink in build/x275_estimate_fast), but the power bench then trips the simulator's
+  false latch solution at tt, which must be cured first.
 
 - The drawn comparator misses the plan's 30 ns decision time at the two cold crossings (47.7 and
   39.3 ns). The fix lies in the pixel core's wiring, and signoff/pending lists it.
