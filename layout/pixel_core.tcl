@@ -119,8 +119,8 @@ set capacitors {
 
 # Tail resistors (res_high_po): name, w, l (um), ends; drawn as straight segments in series
 set resistors {
-    R_TAIL_UPPER 0.35 98  tail tap
-    R_TAIL_LOWER 0.35 182 tap  VSS
+    R_TAIL_UPPER 0.35 25  tail tap
+    R_TAIL_LOWER 0.35 46  tap  VSS
 }
 set segment_target 10.0
 
