@@ -20,7 +20,7 @@ XC_TIMER timer VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM; the timer 
 XM_TAIL tail integrate source VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch above the resistor, so the pair stops at once when it opens
 XR_TAIL_UPPER tail tap VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ with the lower part sets the tail current; a quarter of the earlier 98 + 182 um gives about 3.4 times the current, so the timer trips in time for DEC within 30 ns at slow and 1 mV
 XR_TAIL_LOWER tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ tap kept at 0.65 of the tail swing, which sizes the compensation charge
-XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ the tap rises while the source falls, cancelling the input device charge; 1.1 um keeps the threshold within 4 mV of VTHR at the larger tail current
+XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ the tap rises while the source falls, cancelling part of the input device charge; a larger plate would push the node past 40 fF at tt
 
 * Pair clamps
 * After a compare, the pair's common source and drains recover for microseconds through the pair

@@ -327,3 +327,33 @@ Each entry is a failure met while designing the channel, with its cause and the 
        1.04 mV a clock at fast.
      - The fine walk starts 3 mV above the node's level one clock before the coarse decision, and walks
        at 26 pA (0.55 to 0.9 mV a clock). The bench fails when the deciding clock is the walk's first.
+   * - comparator, drawn
+     - After the shorter wiring the extracted core still took 46.4 ns at slow with 0.59 mV of
+       overdrive (decision_time, run build/speed/base_slow), and the release came 81.8 ns after the
+       edge. A design deck on the same extraction, with NODE held 3 mV below VTHR through 100 kOhm,
+       shows where the time goes at slow. The integrate phase rises 2 ns after CLK and the common
+       source reaches its working level by about 8 ns. The timer starts to fall at about 11 ns, at
+       38 mV/ns, and slows below about 0.85 V, where the replica's cascode leaves saturation, so the
+       detector, which trips about 0.87 V below VDD, rises only from 32 to 42 ns. The latch, the SR
+       latch and the DEC driver take about 4 ns more. All but the last part scale with the tail
+       current, which 280 um of res_high_po with 0.33 V across kept low.
+     - The tail resistors are 25 and 46 um (tap still at 0.65), about 3.4 times the tail current with
+       the tail at 0.28 V. In the design deck, a half, 0.35, 0.3 and a quarter of the old length gave
+       31.7, 27.2, 25.6 and 23.9 ns at slow. On the redrawn core the decision_time bench gives 23.17 /
+       14.28 / 9.73 ns at slow / tt / fast with 0.59 / 0.67 / 0.92 mV of overdrive, and the release
+       58.4 / 41.4 / 32.2 ns (dead fraction 0.058 at slow). A core drawn at 0.3 of the old length
+       gave 28.6 ns and a release at 63.8 ns at slow. Supply power moves from 1.439 to 1.442 uW,
+       because each compare's charge is set by the capacitors' swing. The threshold rises by about
+       7 mV at slow and 15 mV at tt. The compensation MIM is not enlarged to take it back, because
+       its plate adds to the node (38.8 fF at tt, 40 at most).
+   * - threshold bench, 8 seeds
+     - With the quarter-length tail the threshold sigma over 8 seeds is 8.93 mV, against 8 mV
+       (run build/speed/r25_threshold_tt). The old core gives 6.98 mV with the present benches, not
+       the 4.38 mV of earlier runs. Each resistor segment takes its own mismatch draws, so a change
+       in the segment count reshuffles the draws of every device listed after it. With the segment
+       count held at that of a 0.3-length core and only the lengths scaled, the old length gives
+       9.13 mV and 0.3, 0.35 and 0.4 of it give 8.65, 8.68 and 9.49 mV, with nearly the same
+       threshold per seed (design runs build/speed/seeds_*). The tail current therefore leaves the
+       spread as it was, and 8 seeds place it anywhere from about 7 to 9.5 mV.
+     - Open. The 40-seed row decides. The spread exceeds the plan's 4 mV of pair offset and 4 mV of
+       latch offset over gain taken together, and its other sources are not yet found.

@@ -82,8 +82,8 @@ row share a channel with the outputs of the row above.
    * - 9
      - restore gate
    * - 10
-     - the tail resistors as one snake of 28 straight res_high_po segments, 0.35 um wide: 10 of 9.8 um
-       for the upper part (98 um) and 18 of 10.1 um for the lower (182 um)
+     - the tail resistors as one snake of 8 straight res_high_po segments, 0.35 um wide: 3 of 8.33 um
+       for the upper part (25 um) and 5 of 9.2 um for the lower (46 um)
 
 Each transistor's gate runs on metal1 into the channel on one side of its row and its source and
 drain into the channel on the other. Every net has a metal2 track in each channel it reaches, and
@@ -131,14 +131,14 @@ How devices are drawn
 - The pair, the replica and their cascodes are each drawn as two parallel units of half the width,
   which LVS merges into the schematic's one device (w = 2 and w = 1, nf = 1).
 - Dummies have gate, source, drain and body on VSS; LVS drops them.
-- The tail resistors are straight segments in series, which LVS merges (l = 98 and 182 um).
+- The tail resistors are straight segments in series, which LVS merges (l = 25 and 46 um).
 - A MIM's top plate comes first in the schematic, as in the extraction.
 
 Results
 -------
 
 Every figure below comes from the extracted core (Magic, capacitance only) of the layout of commit
-8cd6c98, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
+ddb2160, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
 --corner C``), with the pixel core's schematic figures of earlier runs given where they compare. The
 ripple row comes from ``signoff sim signoff/pixel_core.toml ripple``. None of them is yet
 from a whole sign-off run.
@@ -151,7 +151,7 @@ from a whole sign-off run.
      - Value
      - Command
    * - Size
-     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it)
+     - 44.1 x 88.8 um (3,917 um2 as sign-off measures it)
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc) and Magic's full rules
      - 0 and 0
@@ -160,40 +160,44 @@ from a whole sign-off run.
      - match
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 340 fF (401 fF before the comparator was placed again)
+     - 327 fF (340 fF with the longer tail resistors, 401 fF before the comparator was placed again)
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
      - 7.4 fF
      - ``signoff extract``
    * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
-     - 29.2 / 51.2 / 18.4 ns at 0.69 / 0.61 / 0.94 mV of overdrive at most (36.6 and 58.9 ns at tt
-       and slow before)
+     - 14.28 / 23.17 / 9.73 ns at 0.67 / 0.59 / 0.92 mV of overdrive (46.4 ns at slow with the
+       longer tail resistors)
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
-     - 56.3 / 86.5 / 44.9 ns, a dead fraction of 0.056 / 0.087 / 0.045 (67.8 and 101.1 ns at tt and
-       slow before)
+     - 41.4 / 58.4 / 32.2 ns, a dead fraction of 0.041 / 0.058 / 0.032 (81.8 ns at slow with the
+       longer tail resistors)
      - ``decision_time``
    * - Node capacitance at 85 C, tt / slow
-     - 38.8 / 44.0 fF
+     - 38.8 / 44.0 fF (read noise 93.5 / 101.6 e-)
      - ``noise``
    * - READ step, tt / slow / fast (limit 1 mV)
-     - -0.10 to +0.46 / -0.29 to +0.35 / +0.52 to +0.78 mV
+     - -0.37 to +0.10 / -0.66 to -0.11 / +0.46 to +0.73 mV (the longer tail gives the same at tt)
      - ``readout``
    * - Supply power while integrating, tt (limit 1.8 uW)
-     - 1.439 uW (1.742 uW before)
+     - 1.442 uW (1.439 uW with the longer tail resistors)
      - ``power``
    * - Threshold sigma, 8 seeds at tt (limit 8 mV)
-     - 4.38 mV, mean 1046.0 mV
+     - 8.93 mV, mean 1060.9 mV, not met (6.98 mV, mean 1051.2 mV, with the longer tail resistors and
+       the same benches; see the failure notes)
      - ``threshold --samples 8``
    * - Ripple on the residue, tt / slow / fast (limit 2 mV)
-     - 0.57 / 0.54 / 0.65 mV
+     - 0.57 / 0.54 / 0.65 mV (layout of commit 8cd6c98, not run again)
      - ``ripple`` in signoff/pixel_core.toml
    * - Compare charge, tt / slow / fast (limits 0.1 mV and 1 pA)
-     - spread 0.040 / 0.021 / 0.065 mV, clocked dark -0.034 / -0.020 / -0.018 pA
+     - spread 0.039 / 0.020 / 0.063 mV, clocked dark -0.015 / +0.015 / -0.020 pA
      - ``compare_charge``
    * - Decision count, tt (limit 0)
      - 0 counts
      - ``decision``
+   * - Bias settling and first decision after wake-up, slow (limits 5 us and 5 clocks)
+     - 2.25 us and 2 clocks
+     - ``startup``, ``wakeup``
    * - Planted fault node_via_missing
      - LVS fails (NODE lacks the switch's drain)
      - ``git apply`` on a copy, ``make layout``, ``signoff extract``
@@ -236,13 +240,15 @@ before and after the comparator was placed again:
      - 15.3, 17.6
      - 12.8, 13.8
 
-The decision time is met at tt and fast but not at slow, where the plan's budget is set. At slow the
-integration takes most of it: the pair's common source needs about 12 ns to fall from VTHR to its
-working level, and the timer then falls for about 30 ns before the detector trips. A design run with
-the wiring of every comparator net, FIRE, RSTB, CMP, CMPB, DEC and READY scaled to 0.3 of an earlier
-placement's, 3 to 5 fF a net, still gave 33 ns at slow, so shorter wiring alone does not bring the
-slow corner to 30 ns.
+The decision time is met at every corner. At slow the preamplifier's integration takes most of it:
+the common source falls to its working level, the timer falls until its detector trips, and the
+latch, the SR latch and the DEC driver add about 4 ns. Both parts of the integration scale with the
+tail current, so the tail resistors set the decision time. A quarter of their earlier length gives
+about 3.4 times the current and brings the decision at slow from 46.4 to 23.2 ns and the release
+from 81.8 to 58.4 ns. Shorter wiring alone did not reach 30 ns (33 ns with 0.3 of an earlier
+placement's wiring on every comparator net).
 The figure also moves by a few ns from run to run with where the walk lands against the threshold,
 because the overdrive lies anywhere between zero and one step.
 
-The threshold's mean moved with the wiring, from 12 mV above VTHR to about 4 mV below it at tt.
+The larger tail current raised the threshold. Its mean over 8 seeds at tt is 1060.9 mV, 10 mV above
+that of the longer tail, and at slow the node decides near 1054.8 mV, 7 mV higher than before.
