@@ -2,7 +2,7 @@
 .subckt comparator INP INN CMP CMPB VCAS FIRE DEC READY RSTB PD VDD VSS
 
 * Input pair
-XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 1 um2: input capacitance and kickback cap the area; pair offset about 4.8 mV sigma
+XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 1 um2: input capacitance and kickback cap the area; pair offset about 6.1 mV sigma in the kit model, 7.2 mV as drawn in two units of w = 1
 XM_INPUT_N drain_n INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ matched to M_INPUT_P
 
 * Cascodes on VCAS

@@ -355,5 +355,10 @@ Each entry is a failure met while designing the channel, with its cause and the 
        9.13 mV and 0.3, 0.35 and 0.4 of it give 8.65, 8.68 and 9.49 mV, with nearly the same
        threshold per seed (design runs build/speed/seeds_*). The tail current therefore leaves the
        spread as it was, and 8 seeds place it anywhere from about 7 to 9.5 mV.
-     - Open. The 40-seed row decides. The spread exceeds the plan's 4 mV of pair offset and 4 mV of
-       latch offset over gain taken together, and its other sources are not yet found.
+       The input pair sets it. With every other device's mismatch removed (its mult raised, which in
+       the kit's model scales only the mismatch), the same 8 seeds give 7.88 mV, and with only the
+       pair's removed 1.59 mV (design runs build/speed/seeds_pair_only and seeds_no_pair). The kit
+       scales each device's threshold mismatch up at small width, so the drawn units of w = 1 and
+       l = 0.5 give about 5.1 mV a device and 7.2 mV for the pair, where the plan counted 4 mV.
+     - Open. The 40-seed row decides. Drawing each pair device as one unit of w = 2 would give about
+       6.1 mV for the pair, and a larger gate area less, within what the node capacitance allows.
