@@ -362,3 +362,29 @@ Each entry is a failure met while designing the channel, with its cause and the 
        l = 0.5 give about 5.1 mV a device and 7.2 mV for the pair, where the plan counted 4 mV.
      - Open. The 40-seed row decides. Drawing each pair device as one unit of w = 2 would give about
        6.1 mV for the pair, and a larger gate area less, within what the node capacitance allows.
+   * - comparator input pair, drawn
+     - At 2 um2 each (w = 4, l = 0.5, two units of w = 2), the threshold sigma over 40 seeds at tt was
+       4.75 mV (run build/pair/t40, C_COMPENSATE 1.1 x 1.1 um), but the decision_time bench found no
+       decision in its fine walk at slow and fast (runs build/pair/p1_decision_time_slow and _fast).
+       The larger gate pulled NODE down by 33 mV for about 40 ns in each integration at slow (design
+       rerun of that deck, build/pair/diag_slow). The bench's approach to 3 mV above the last level
+       that did not decide, which lay 19 mV under the node at the clock edge, stopped in that dip,
+       so the fine walk started 19 mV high and never reached the threshold in 16 clocks.
+     - C_COMPENSATE is 1.8 x 1.8 um, which cancels enough of the dip that the approach stops above
+       it (decision at slow 25.9 ns with the 2 um2 pair, run build/pair/p2_decision_time_slow), and
+       C_NODE is 2.4 x 2.4 um, so the node stays at 39 fF. With C_NODE at 2.3 um, tap's riser moved
+       beside CMPB and took 4.2 fF from it, and CMPB's fall kicked NODE 47 mV at each clock; keep that
+       coupling out (see the layout guide).
+   * - compare charge, fast
+     - With the 2 um2 pair the first compare after a reset took 0.169 mV from NODE and the second
+       0.068 mV at fast, a spread of 0.1005 mV against 0.1 (run build/pair/p2_compare_charge_fast;
+       0.063 mV with the 1 um2 pair). The difference grows with the pair's gate: it is the charge of
+       the compare made with the node far above VTHR. A compensation plate of 1.6 or 2.0 um gave
+       0.1047 and 0.1040 mV (design runs on copies of the project), so the compensation is not the
+       lever.
+     - The pair is 1.8 um2 each (w = 3.6, l = 0.5, two units of w = 1.8), with its replica at the same
+       size. On the extracted core (runs build/pair/p3_BENCH_CORNER, t40c): threshold sigma over 40
+       seeds at tt 4.63 mV, mean 1052.0 mV; compare spread 0.058 / 0.026 / 0.098 mV and clocked dark
+       -0.028 / +0.023 / -0.028 pA at tt / slow / fast; decision 14.66 / 23.92 / 10.52 ns, release
+       41.8 / 59.1 / 37.0 ns; node 38.7 / 43.6 fF at tt / slow; power 1.442 uW at tt; decision
+       count 0 at tt. The spread at fast keeps only 2% of margin.

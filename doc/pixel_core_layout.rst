@@ -55,8 +55,8 @@ row share a channel with the outputs of the row above.
    * - Row
      - Contents, left to right
    * - 0
-     - node capacitor C_NODE (3 x 3 um, NODE on its top plate) on its own, and C_COMPENSATE, both over
-       the input pair
+     - node capacitor C_NODE (2.4 x 2.4 um, NODE on its top plate) on its own, and C_COMPENSATE
+       (1.8 x 1.8 um), both over the input pair
    * - 1
      - input pair and timing replica as D A B R R B A D (A input on NODE, B input on VTHR, R replica,
        D dummies), the follower, then the compensation PMOS and the reset switch in the VRST n-well
@@ -100,6 +100,11 @@ reset switch (``riser_at`` in the script), so its track in that channel stays of
 capacitors of row 2 pushed the riser to the core's left edge, the track ran along the whole of NODE
 and added 1.6 fF to the node.
 
+The width of row 0 places tap's riser. With C_NODE at 2.3 um the riser moved beside CMPB, took
+4.2 fF from it, and CMPB's fall at each clock kicked NODE by 47 mV through C_COMPENSATE. At 2.4 um
+tap couples to nothing but VSS, PD (1.3 fF) and NODE (0.8 fF). When you resize a capacitor in row 0,
+look at tap's coupling capacitors in ``build/extracted/pixel_core.spice``.
+
 Ports
 -----
 
@@ -129,7 +134,7 @@ How devices are drawn
 ---------------------
 
 - The pair, the replica and their cascodes are each drawn as two parallel units of half the width,
-  which LVS merges into the schematic's one device (w = 2 and w = 1, nf = 1).
+  which LVS merges into the schematic's one device (w = 3.6 and w = 1, nf = 1).
 - Dummies have gate, source, drain and body on VSS; LVS drops them.
 - The tail resistors are straight segments in series, which LVS merges (l = 25 and 46 um).
 - A MIM's top plate comes first in the schematic, as in the extraction.
@@ -138,10 +143,11 @@ Results
 -------
 
 Every figure below comes from the extracted core (Magic, capacitance only) of the layout of commit
-ddb2160, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
---corner C``), with the pixel core's schematic figures of earlier runs given where they compare. The
-ripple row comes from ``signoff sim signoff/pixel_core.toml ripple``. None of them is yet
-from a whole sign-off run.
+94ff456 (input pair of 1.8 um2), in design runs of ``signoff sim`` at one corner each (``signoff sim
+signoff/ricora.toml BENCH --corner C``, runs build/pair/p3_BENCH_CORNER and build/pair/t40c), with
+figures of the layout of commit ddb2160 (pair of 1 um2) given where they compare. The ripple row
+comes from ``signoff sim signoff/pixel_core.toml ripple`` on the layout of commit 8cd6c98. None of
+them is yet from a whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +157,7 @@ from a whole sign-off run.
      - Value
      - Command
    * - Size
-     - 44.1 x 88.8 um (3,917 um2 as sign-off measures it)
+     - 44.1 x 89.0 um (3,925 um2 as sign-off measures it; 3,917 um2 with the 1 um2 pair)
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc) and Magic's full rules
      - 0 and 0
@@ -160,37 +166,40 @@ from a whole sign-off run.
      - match
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 327 fF (340 fF with the longer tail resistors, 401 fF before the comparator was placed again)
+     - 329 fF (327 fF with the 1 um2 pair, 340 fF with the longer tail resistors, 401 fF before the
+       comparator was placed again)
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
-     - 7.4 fF
+     - 7.8 fF (7.4 fF with the 1 um2 pair)
      - ``signoff extract``
    * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
-     - 14.28 / 23.17 / 9.73 ns at 0.67 / 0.59 / 0.92 mV of overdrive (46.4 ns at slow with the
-       longer tail resistors)
+     - 14.66 / 23.92 / 10.52 ns at 0.67 / 0.60 / 0.92 mV of overdrive (14.28 / 23.17 / 9.73 ns with
+       the 1 um2 pair, 46.4 ns at slow with the longer tail resistors)
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
-     - 41.4 / 58.4 / 32.2 ns, a dead fraction of 0.041 / 0.058 / 0.032 (81.8 ns at slow with the
-       longer tail resistors)
+     - 41.8 / 59.1 / 37.0 ns, a dead fraction of 0.042 / 0.059 / 0.037 (41.4 / 58.4 / 32.2 ns with
+       the 1 um2 pair, 81.8 ns at slow with the longer tail resistors)
      - ``decision_time``
    * - Node capacitance at 85 C, tt / slow
-     - 38.8 / 44.0 fF (read noise 93.5 / 101.6 e-)
+     - 38.7 / 43.6 fF (read noise 96.1 / 104.4 e-; 38.8 / 44.0 fF with the 1 um2 pair)
      - ``noise``
    * - READ step, tt / slow / fast (limit 1 mV)
-     - -0.37 to +0.10 / -0.66 to -0.11 / +0.46 to +0.73 mV (the longer tail gives the same at tt)
+     - -0.40 / -0.69 / +0.69 mV as the row judges it (-0.37 to +0.10 / -0.66 to -0.11 / +0.46 to
+       +0.73 mV with the 1 um2 pair)
      - ``readout``
    * - Supply power while integrating, tt (limit 1.8 uW)
-     - 1.442 uW (1.439 uW with the longer tail resistors)
+     - 1.442 uW (1.442 uW with the 1 um2 pair, 1.439 uW with the longer tail resistors)
      - ``power``
-   * - Threshold sigma, 8 seeds at tt (limit 8 mV)
-     - 8.93 mV, mean 1060.9 mV, not met (6.98 mV, mean 1051.2 mV, with the longer tail resistors and
-       the same benches; see the failure notes)
-     - ``threshold --samples 8``
+   * - Threshold sigma, 40 seeds at tt (limit 8 mV)
+     - 4.63 mV, mean 1052.0 mV (8.95 mV, mean 1060.9 mV, with the 1 um2 pair; see the failure
+       notes)
+     - ``threshold --samples 40``
    * - Ripple on the residue, tt / slow / fast (limit 2 mV)
      - 0.57 / 0.54 / 0.65 mV (layout of commit 8cd6c98, not run again)
      - ``ripple`` in signoff/pixel_core.toml
    * - Compare charge, tt / slow / fast (limits 0.1 mV and 1 pA)
-     - spread 0.039 / 0.020 / 0.063 mV, clocked dark -0.015 / +0.015 / -0.020 pA
+     - spread 0.058 / 0.026 / 0.098 mV, clocked dark -0.028 / +0.023 / -0.028 pA (0.039 / 0.020 /
+       0.063 mV with the 1 um2 pair)
      - ``compare_charge``
    * - Decision count, tt (limit 0)
      - 0 counts
@@ -202,7 +211,7 @@ from a whole sign-off run.
      - LVS fails (NODE lacks the switch's drain)
      - ``git apply`` on a copy, ``make layout``, ``signoff extract``
    * - Planted fault dec_cleared_by_precharge
-     - decision_count 24 counts
+     - decision_count 24 counts (run on a copy with the 1.8 um2 pair)
      - ``git apply`` on a copy, ``make layout``, ``decision``
 
 Wiring capacitance of the comparator's nets, summed over the extraction's C lines of each net (fF),
@@ -250,5 +259,10 @@ placement's wiring on every comparator net).
 The figure also moves by a few ns from run to run with where the walk lands against the threshold,
 because the overdrive lies anywhere between zero and one step.
 
-The larger tail current raised the threshold. Its mean over 8 seeds at tt is 1060.9 mV, 10 mV above
-that of the longer tail, and at slow the node decides near 1054.8 mV, 7 mV higher than before.
+The larger tail current raised the threshold. Its mean over 8 seeds at tt was 1060.9 mV, 10 mV above
+that of the longer tail, and at slow the node decided near 1054.8 mV, 7 mV higher than before.
+
+The input pair sets the threshold sigma. At 1 um2 each it gave 8.95 mV over 40 seeds; at 1.8 um2
+(w = 3.6, l = 0.5, two units of w = 1.8) it gives 4.63 mV, mean 1052.0 mV. The larger gate pulls NODE
+down during each integration, so C_COMPENSATE grew from 1.1 to 1.8 um and C_NODE shrank from 3 to
+2.4 um. A pair of 2 um2 put the compare spread at fast at 0.1005 mV, over its 0.1 mV limit.
