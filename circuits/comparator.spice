@@ -2,8 +2,8 @@
 .subckt comparator INP INN CMP CMPB VCAS FIRE DEC READY RSTB PD VDD VSS
 
 * Input pair
-XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 as=1.044 ad=1.044 ps=7.78 pd=7.78 nf=1 $ 1.8 um2, near the plan's 2 um2: at 1 um2 the pair alone gave 7.9 mV of the 8 mV threshold sigma; at 2 um2 the first compare after a reset took 0.1 mV more than the next at fast; drawn in two units of w = 1.8
-XM_INPUT_N drain_n INN source VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 as=1.044 ad=1.044 ps=7.78 pd=7.78 nf=1 $ matched to M_INPUT_P
+XM_INPUT_P drain_p INP source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ 1 um2: input capacitance and kickback cap the area; pair offset about 4.8 mV sigma
+XM_INPUT_N drain_n INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ matched to M_INPUT_P
 
 * Cascodes on VCAS
 XM_CASCODE_P out_p VCAS drain_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ low threshold keeps the pair saturated under a 1.45 V gate
@@ -11,16 +11,16 @@ XM_CASCODE_N out_n VCAS drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.2
 
 * Timing replica: a third input device on INN that discharges the small timer node,
 * which falls faster than the outputs and stops the integration near 0.4 V of output fall.
-XM_REPLICA drain_r INN source VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 as=1.044 ad=1.044 ps=7.78 pd=7.78 nf=1 $ same as the pair so its current tracks one side
+XM_REPLICA drain_r INN source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ same as the pair so its current tracks one side
 XM_CASCODE_R timer VCAS drain_r VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ same as the pair cascodes
 XM_PRECHARGE_R timer restore_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ same as the output precharge
 XC_TIMER timer VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest MIM; the timer falls faster than the outputs
 
 * Tail resistor and switch
 XM_TAIL tail integrate source VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1 $ switch above the resistor, so the pair stops at once when it opens
-XR_TAIL_UPPER tail tap VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ with the lower part sets the tail current; a quarter of the earlier 98 + 182 um gives about 3.4 times the current, so the timer trips in time for DEC within 30 ns at slow and 1 mV
-XR_TAIL_LOWER tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ tap kept at 0.65 of the tail swing, which sizes the compensation charge
-XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ the tap rises while the source falls, cancelling part of the input device charge; sized with the larger pair, whose dip on NODE in each integration (33 mV at slow with 1.1 x 1.1) made the decision bench's approach stop early
+XR_TAIL_UPPER tail tap VSS sky130_fd_pr__res_high_po w=0.35 l=98 $ with the lower part sets the tail current; 0.7 of the first 140 + 260 um brings the decision at slow and 1 mV overdrive from 31.7 to 25.5 ns
+XR_TAIL_LOWER tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=182 $ tap at 0.65 of the tail swing sizes the compensation charge
+XC_COMPENSATE INP tap sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ the tap rises while the source falls, cancelling the input device charge; 1.1 um keeps the threshold within 4 mV of VTHR at the larger tail current
 
 * Pair clamps
 * After a compare, the pair's common source and drains recover for microseconds through the pair

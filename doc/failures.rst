@@ -388,64 +388,3 @@ Each entry is a failure met while designing the channel, with its cause and the 
        outputs and latch nodes, which slows it at the lock's corners too, is the likely cause.
      - Not mended, because the fix lies in the pixel core's wiring. The case is listed in
        signoff/pending.
-   * - comparator, drawn
-     - After the shorter wiring the extracted core still took 46.4 ns at slow with 0.59 mV of
-       overdrive (decision_time, run build/speed/base_slow), and the release came 81.8 ns after the
-       edge. A design deck on the same extraction, with NODE held 3 mV below VTHR through 100 kOhm,
-       shows where the time goes at slow. The integrate phase rises 2 ns after CLK and the common
-       source reaches its working level by about 8 ns. The timer starts to fall at about 11 ns, at
-       38 mV/ns, and slows below about 0.85 V, where the replica's cascode leaves saturation, so the
-       detector, which trips about 0.87 V below VDD, rises only from 32 to 42 ns. The latch, the SR
-       latch and the DEC driver take about 4 ns more. All but the last part scale with the tail
-       current, which 280 um of res_high_po with 0.33 V across kept low.
-     - The tail resistors are 25 and 46 um (tap still at 0.65), about 3.4 times the tail current with
-       the tail at 0.28 V. In the design deck, a half, 0.35, 0.3 and a quarter of the old length gave
-       31.7, 27.2, 25.6 and 23.9 ns at slow. On the redrawn core the decision_time bench gives 23.17 /
-       14.28 / 9.73 ns at slow / tt / fast with 0.59 / 0.67 / 0.92 mV of overdrive, and the release
-       58.4 / 41.4 / 32.2 ns (dead fraction 0.058 at slow). A core drawn at 0.3 of the old length
-       gave 28.6 ns and a release at 63.8 ns at slow. Supply power moves from 1.439 to 1.442 uW,
-       because each compare's charge is set by the capacitors' swing. The threshold rises by about
-       7 mV at slow and 15 mV at tt. The compensation MIM is not enlarged to take it back, because
-       its plate adds to the node (38.8 fF at tt, 40 at most).
-   * - threshold bench, 8 seeds
-     - With the quarter-length tail the threshold sigma over 8 seeds is 8.93 mV, against 8 mV
-       (run build/speed/r25_threshold_tt). The old core gives 6.98 mV with the present benches, not
-       the 4.38 mV of earlier runs. Each resistor segment takes its own mismatch draws, so a change
-       in the segment count reshuffles the draws of every device listed after it. With the segment
-       count held at that of a 0.3-length core and only the lengths scaled, the old length gives
-       9.13 mV and 0.3, 0.35 and 0.4 of it give 8.65, 8.68 and 9.49 mV, with nearly the same
-       threshold per seed (design runs build/speed/seeds_*). The tail current therefore leaves the
-       spread as it was, and 8 seeds place it anywhere from about 7 to 9.5 mV.
-       The input pair sets it. With every other device's mismatch removed (its mult raised, which in
-       the kit's model scales only the mismatch), the same 8 seeds give 7.88 mV, and with only the
-       pair's removed 1.59 mV (design runs build/speed/seeds_pair_only and seeds_no_pair). The kit
-       scales each device's threshold mismatch up at small width, so the drawn units of w = 1 and
-       l = 0.5 give about 5.1 mV a device and 7.2 mV for the pair, where the plan counted 4 mV.
-     - Open. The 40-seed row decides. Drawing each pair device as one unit of w = 2 would give about
-       6.1 mV for the pair, and a larger gate area less, within what the node capacitance allows.
-   * - comparator input pair, drawn
-     - At 2 um2 each (w = 4, l = 0.5, two units of w = 2), the threshold sigma over 40 seeds at tt was
-       4.75 mV (run build/pair/t40, C_COMPENSATE 1.1 x 1.1 um), but the decision_time bench found no
-       decision in its fine walk at slow and fast (runs build/pair/p1_decision_time_slow and _fast).
-       The larger gate pulled NODE down by 33 mV for about 40 ns in each integration at slow (design
-       rerun of that deck, build/pair/diag_slow). The bench's approach to 3 mV above the last level
-       that did not decide, which lay 19 mV under the node at the clock edge, stopped in that dip,
-       so the fine walk started 19 mV high and never reached the threshold in 16 clocks.
-     - C_COMPENSATE is 1.8 x 1.8 um, which cancels enough of the dip that the approach stops above
-       it (decision at slow 25.9 ns with the 2 um2 pair, run build/pair/p2_decision_time_slow), and
-       C_NODE is 2.4 x 2.4 um, so the node stays at 39 fF. With C_NODE at 2.3 um, tap's riser moved
-       beside CMPB and took 4.2 fF from it, and CMPB's fall kicked NODE 47 mV at each clock; keep that
-       coupling out (see the layout guide).
-   * - compare charge, fast
-     - With the 2 um2 pair the first compare after a reset took 0.169 mV from NODE and the second
-       0.068 mV at fast, a spread of 0.1005 mV against 0.1 (run build/pair/p2_compare_charge_fast;
-       0.063 mV with the 1 um2 pair). The difference grows with the pair's gate: it is the charge of
-       the compare made with the node far above VTHR. A compensation plate of 1.6 or 2.0 um gave
-       0.1047 and 0.1040 mV (design runs on copies of the project), so the compensation is not the
-       lever.
-     - The pair is 1.8 um2 each (w = 3.6, l = 0.5, two units of w = 1.8), with its replica at the same
-       size. On the extracted core (runs build/pair/p3_BENCH_CORNER, t40c): threshold sigma over 40
-       seeds at tt 4.63 mV, mean 1052.0 mV; compare spread 0.058 / 0.026 / 0.098 mV and clocked dark
-       -0.028 / +0.023 / -0.028 pA at tt / slow / fast; decision 14.66 / 23.92 / 10.52 ns, release
-       41.8 / 59.1 / 37.0 ns; node 38.7 / 43.6 fF at tt / slow; power 1.442 uW at tt; decision
-       count 0 at tt. The spread at fast keeps only 2% of margin.

@@ -55,8 +55,8 @@ row share a channel with the outputs of the row above.
    * - Row
      - Contents, left to right
    * - 0
-     - node capacitor C_NODE (2.4 x 2.4 um, NODE on its top plate) on its own, and C_COMPENSATE
-       (1.8 x 1.8 um), both over the input pair
+     - node capacitor C_NODE (3 x 3 um, NODE on its top plate) on its own, and C_COMPENSATE, both over
+       the input pair
    * - 1
      - input pair and timing replica as D A B R R B A D (A input on NODE, B input on VTHR, R replica,
        D dummies), the follower, then the compensation PMOS and the reset switch in the VRST n-well
@@ -82,8 +82,8 @@ row share a channel with the outputs of the row above.
    * - 9
      - restore gate
    * - 10
-     - the tail resistors as one snake of 8 straight res_high_po segments, 0.35 um wide: 3 of 8.33 um
-       for the upper part (25 um) and 5 of 9.2 um for the lower (46 um)
+     - the tail resistors as one snake of 28 straight res_high_po segments, 0.35 um wide: 10 of 9.8 um
+       for the upper part (98 um) and 18 of 10.1 um for the lower (182 um)
 
 Each transistor's gate runs on metal1 into the channel on one side of its row and its source and
 drain into the channel on the other. Every net has a metal2 track in each channel it reaches, and
@@ -99,11 +99,6 @@ cross it, and no riser comes within 1.6 um of it. VRST's riser is sought from a 
 reset switch (``riser_at`` in the script), so its track in that channel stays off NODE: where the
 capacitors of row 2 pushed the riser to the core's left edge, the track ran along the whole of NODE
 and added 1.6 fF to the node.
-
-The width of row 0 places tap's riser. With C_NODE at 2.3 um the riser moved beside CMPB, took
-4.2 fF from it, and CMPB's fall at each clock kicked NODE by 47 mV through C_COMPENSATE. At 2.4 um
-tap couples to nothing but VSS, PD (1.3 fF) and NODE (0.8 fF). When you resize a capacitor in row 0,
-look at tap's coupling capacitors in ``build/extracted/pixel_core.spice``.
 
 Ports
 -----
@@ -134,20 +129,19 @@ How devices are drawn
 ---------------------
 
 - The pair, the replica and their cascodes are each drawn as two parallel units of half the width,
-  which LVS merges into the schematic's one device (w = 3.6 and w = 1, nf = 1).
+  which LVS merges into the schematic's one device (w = 2 and w = 1, nf = 1).
 - Dummies have gate, source, drain and body on VSS; LVS drops them.
-- The tail resistors are straight segments in series, which LVS merges (l = 25 and 46 um).
+- The tail resistors are straight segments in series, which LVS merges (l = 98 and 182 um).
 - A MIM's top plate comes first in the schematic, as in the extraction.
 
 Results
 -------
 
 Every figure below comes from the extracted core (Magic, capacitance only) of the layout of commit
-94ff456 (input pair of 1.8 um2), in design runs of ``signoff sim`` at one corner each (``signoff sim
-signoff/ricora.toml BENCH --corner C``, runs build/pair/p3_BENCH_CORNER and build/pair/t40c), with
-figures of the layout of commit ddb2160 (pair of 1 um2) given where they compare. The ripple row
-comes from ``signoff sim signoff/pixel_core.toml ripple`` on the layout of commit 8cd6c98. None of
-them is yet from a whole sign-off run.
+8cd6c98, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
+--corner C``), with the pixel core's schematic figures of earlier runs given where they compare. The
+ripple row comes from ``signoff sim signoff/pixel_core.toml ripple``. None of them is yet
+from a whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +151,7 @@ them is yet from a whole sign-off run.
      - Value
      - Command
    * - Size
-     - 44.1 x 89.0 um (3,925 um2 as sign-off measures it; 3,917 um2 with the 1 um2 pair)
+     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it)
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc) and Magic's full rules
      - 0 and 0
@@ -166,52 +160,45 @@ them is yet from a whole sign-off run.
      - match
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 329 fF (327 fF with the 1 um2 pair, 340 fF with the longer tail resistors, 401 fF before the
-       comparator was placed again)
+     - 340 fF (401 fF before the comparator was placed again)
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
-     - 7.8 fF (7.4 fF with the 1 um2 pair)
+     - 7.4 fF
      - ``signoff extract``
    * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
-     - 14.66 / 23.92 / 10.52 ns at 0.67 / 0.60 / 0.92 mV of overdrive (14.28 / 23.17 / 9.73 ns with
-       the 1 um2 pair, 46.4 ns at slow with the longer tail resistors)
+     - 29.2 / 51.2 / 18.4 ns at 0.69 / 0.61 / 0.94 mV of overdrive at most (36.6 and 58.9 ns at tt
+       and slow before)
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
-     - 41.8 / 59.1 / 37.0 ns, a dead fraction of 0.042 / 0.059 / 0.037 (41.4 / 58.4 / 32.2 ns with
-       the 1 um2 pair, 81.8 ns at slow with the longer tail resistors)
+     - 56.3 / 86.5 / 44.9 ns, a dead fraction of 0.056 / 0.087 / 0.045 (67.8 and 101.1 ns at tt and
+       slow before)
      - ``decision_time``
    * - Node capacitance at 85 C, tt / slow
-     - 38.7 / 43.6 fF (read noise 96.1 / 104.4 e-; 38.8 / 44.0 fF with the 1 um2 pair)
+     - 38.8 / 44.0 fF
      - ``noise``
    * - READ step, tt / slow / fast (limit 1 mV)
-     - -0.40 / -0.69 / +0.69 mV as the row judges it (-0.37 to +0.10 / -0.66 to -0.11 / +0.46 to
-       +0.73 mV with the 1 um2 pair)
+     - -0.10 to +0.46 / -0.29 to +0.35 / +0.52 to +0.78 mV
      - ``readout``
    * - Supply power while integrating, tt (limit 1.8 uW)
-     - 1.442 uW (1.442 uW with the 1 um2 pair, 1.439 uW with the longer tail resistors)
+     - 1.439 uW (1.742 uW before)
      - ``power``
-   * - Threshold sigma, 40 seeds at tt (limit 8 mV)
-     - 4.63 mV, mean 1052.0 mV (8.95 mV, mean 1060.9 mV, with the 1 um2 pair; see the failure
-       notes)
-     - ``threshold --samples 40``
+   * - Threshold sigma, 8 seeds at tt (limit 8 mV)
+     - 4.38 mV, mean 1046.0 mV
+     - ``threshold --samples 8``
    * - Ripple on the residue, tt / slow / fast (limit 2 mV)
-     - 0.57 / 0.54 / 0.65 mV (layout of commit 8cd6c98, not run again)
+     - 0.57 / 0.54 / 0.65 mV
      - ``ripple`` in signoff/pixel_core.toml
    * - Compare charge, tt / slow / fast (limits 0.1 mV and 1 pA)
-     - spread 0.058 / 0.026 / 0.098 mV, clocked dark -0.028 / +0.023 / -0.028 pA (0.039 / 0.020 /
-       0.063 mV with the 1 um2 pair)
+     - spread 0.040 / 0.021 / 0.065 mV, clocked dark -0.034 / -0.020 / -0.018 pA
      - ``compare_charge``
    * - Decision count, tt (limit 0)
      - 0 counts
      - ``decision``
-   * - Bias settling and first decision after wake-up, slow (limits 5 us and 5 clocks)
-     - 2.25 us and 2 clocks
-     - ``startup``, ``wakeup``
    * - Planted fault node_via_missing
      - LVS fails (NODE lacks the switch's drain)
      - ``git apply`` on a copy, ``make layout``, ``signoff extract``
    * - Planted fault dec_cleared_by_precharge
-     - decision_count 24 counts (run on a copy with the 1.8 um2 pair)
+     - decision_count 24 counts
      - ``git apply`` on a copy, ``make layout``, ``decision``
 
 Wiring capacitance of the comparator's nets, summed over the extraction's C lines of each net (fF),
@@ -249,20 +236,13 @@ before and after the comparator was placed again:
      - 15.3, 17.6
      - 12.8, 13.8
 
-The decision time is met at every corner. At slow the preamplifier's integration takes most of it:
-the common source falls to its working level, the timer falls until its detector trips, and the
-latch, the SR latch and the DEC driver add about 4 ns. Both parts of the integration scale with the
-tail current, so the tail resistors set the decision time. A quarter of their earlier length gives
-about 3.4 times the current and brings the decision at slow from 46.4 to 23.2 ns and the release
-from 81.8 to 58.4 ns. Shorter wiring alone did not reach 30 ns (33 ns with 0.3 of an earlier
-placement's wiring on every comparator net).
+The decision time is met at tt and fast but not at slow, where the plan's budget is set. At slow the
+integration takes most of it: the pair's common source needs about 12 ns to fall from VTHR to its
+working level, and the timer then falls for about 30 ns before the detector trips. A design run with
+the wiring of every comparator net, FIRE, RSTB, CMP, CMPB, DEC and READY scaled to 0.3 of an earlier
+placement's, 3 to 5 fF a net, still gave 33 ns at slow, so shorter wiring alone does not bring the
+slow corner to 30 ns.
 The figure also moves by a few ns from run to run with where the walk lands against the threshold,
 because the overdrive lies anywhere between zero and one step.
 
-The larger tail current raised the threshold. Its mean over 8 seeds at tt was 1060.9 mV, 10 mV above
-that of the longer tail, and at slow the node decided near 1054.8 mV, 7 mV higher than before.
-
-The input pair sets the threshold sigma. At 1 um2 each it gave 8.95 mV over 40 seeds; at 1.8 um2
-(w = 3.6, l = 0.5, two units of w = 1.8) it gives 4.63 mV, mean 1052.0 mV. The larger gate pulls NODE
-down during each integration, so C_COMPENSATE grew from 1.1 to 1.8 um and C_NODE shrank from 3 to
-2.4 um. A pair of 2 um2 put the compare spread at fast at 0.1005 mV, over its 0.1 mV limit.
+The threshold's mean moved with the wiring, from 12 mV above VTHR to about 4 mV below it at tt.

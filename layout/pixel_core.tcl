@@ -15,9 +15,9 @@
 # named as in pixel_core with the children's inner nets. nf must stay 1.
 set devices {
     M_RESET          pfet_01v8_hvt 0.42 0.35 1  NODE RSTB VRST VRST
-    M_INPUT_P        nfet_01v8     3.6  0.5  1  drain_p NODE source VSS
-    M_INPUT_N        nfet_01v8     3.6  0.5  1  drain_n VTHR source VSS
-    M_REPLICA        nfet_01v8     3.6  0.5  1  drain_r VTHR source VSS
+    M_INPUT_P        nfet_01v8     2    0.5  1  drain_p NODE source VSS
+    M_INPUT_N        nfet_01v8     2    0.5  1  drain_n VTHR source VSS
+    M_REPLICA        nfet_01v8     2    0.5  1  drain_r VTHR source VSS
     M_CASCODE_P      nfet_01v8_lvt 1    0.5  1  out_p VRST drain_p VSS
     M_CASCODE_N      nfet_01v8_lvt 1    0.5  1  out_n VRST drain_n VSS
     M_CASCODE_R      nfet_01v8_lvt 1    0.5  1  timer VRST drain_r VSS
@@ -110,8 +110,8 @@ set devices {
 
 # MIM capacitors: name, w, l (um), top plate, bottom plate
 set capacitors {
-    C_NODE       2.4 2.4 NODE  VSS
-    C_COMPENSATE 1.8 1.8 NODE  tap
+    C_NODE       3   3   NODE  VSS
+    C_COMPENSATE 1.1 1.1 NODE  tap
     C_TIMER      1   1   timer VSS
     C_OUT_P      1.8 1.8 out_p VSS
     C_OUT_N      1.8 1.8 out_n VSS
@@ -119,8 +119,8 @@ set capacitors {
 
 # Tail resistors (res_high_po): name, w, l (um), ends; drawn as straight segments in series
 set resistors {
-    R_TAIL_UPPER 0.35 25  tail tap
-    R_TAIL_LOWER 0.35 46  tap  VSS
+    R_TAIL_UPPER 0.35 98  tail tap
+    R_TAIL_LOWER 0.35 182 tap  VSS
 }
 set segment_target 10.0
 
