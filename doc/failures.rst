@@ -388,3 +388,17 @@ Each entry is a failure met while designing the channel, with its cause and the 
        outputs and latch nodes, which slows it at the lock's corners too, is the likely cause.
      - Not mended, because the fix lies in the pixel core's wiring. The case is listed in
        signoff/pending.
+   * - comparator, third attempt at the decision time
+     - The decision at slow took 51.2 ns on the redrawn core (decision_time bench), against 30 ns.
+       Tail resistors of a quarter of their length (25 + 46 um, about 3.4 times the tail current) gave
+       23.2 ns at slow, but a threshold sigma of 8.95 mV over 40 seeds at tt: the input pair, drawn as
+       two units of w = 1, carries about 7.2 mV in the kit's model. With the pair and its replica at
+       1.8 um2 each (two units of w = 1.8), the node MIM at 2.4 x 2.4 um and the compensation MIM at
+       1.8 x 1.8 um, the decision took 23.9 ns at slow and the sigma was 4.63 mV (design runs on the
+       extracted core). The clean-clone CI run of commit 4f8f0cd then stopped in the ripple bench of the
+       pixel_core configuration at the fast corner: with the 50 mV ripple falling at each rising edge of
+       CLK the node reset at 33 us, about 180 mV above VTHR, a false decision.
+     - Not kept: the comparator and the layout are back to the redrawn core with the longer tail (commit
+       a6704ae), whose ripple and threshold rows hold. The decision time at slow stays unmet and listed.
+       The false decision points at the self-timed window's race with the supply step, which a faster
+       tail makes tighter; it was not traced further.
