@@ -129,6 +129,71 @@ the locked rows there.
      - estimate at tt and at fast, into build/base_estimate and build/base_estimate_fast
      - de3020f, the sink as one w=7 device
 
+Results on the committed core
+-----------------------------
+
+Run D1 is ``make crossings`` on the committed channel: the pixel core as redrawn with its shorter
+comparator wiring (layout of commit 3c92930), the sink as one w=7 device, every channel bench with gmin
+at 1e-15, into build/crossings. Every figure is from the extracted core; the sink, phase generator and
+bias cell are schematics.
+
+.. list-table:: Run D1
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_low_passives
+     - ff_hot_low_supply
+     - tt_cold_high_supply
+   * - startup
+     - at most 5 us
+     - 1.95
+     - 2.95
+     - 1.95
+   * - bias_stability
+     - at least 45 degrees
+     - 64.23
+     - 58.54
+     - 59.63
+   * - wakeup
+     - at most 5 clocks
+     - 2
+     - 2
+     - 2
+   * - decision_time (walk of one step)
+     - at most 30 ns
+     - **34.64**
+     - 23.94
+     - **31.24**
+   * - read_noise, 85 C
+     - at most 120 e-
+     - 91.2
+     - 96.9
+     - 93.4
+   * - readout_saturation
+     - at least 25 mV
+     - **23.8**
+     - 190.1
+     - 89.4
+   * - readout_linearity
+     - at most 0.5 %
+     - 0.31
+     - 0.22
+     - 0.28
+   * - read_step
+     - -1 to +1 mV
+     - **-1.27**
+     - 0.87
+     - -0.40
+
+Three rows miss at the crossings, each listed in signoff/pending under crossings. The decision time
+misses at both cold crossings; it misses at the lock's slow corner too (decision_time row), and the
+faster tail that met it there gave a false reset under the supply ripple (doc/failures.rst). The column
+margin and the READ step miss at the slow, cold crossing with low passives, where the low resistors raise
+the sink to about 1.5 uA; the one remedy tried, a sink of ten reference copies, is described below.
+The sections that follow are the record of the earlier runs C1 and C2, on the layout before the
+comparator was placed again.
+
 Results
 -------
 
@@ -472,6 +537,11 @@ edge of the k = 4 bin that is 5 clocks a reset in place of 4, and n = 40 in plac
 moves the upper edge past the formula's: just above Qthr/(3 Tclk), where the formula gives 3 clocks, the
 channel still takes 4. This section tells you how far into the bin the count holds within 1 count at the
 lock's three corners.
+
+The sweep ran on the drawn core of commit de3020f, before the comparator was placed again and given its
+faster tail and larger input pair. Those changes brought the release at slow from 89 to 109 ns down to
+about 59 ns, so on the present core both edges lie nearer the formula's than the figures below; the
+sweep has not been run again on it.
 
 A position p in the bin places the photocurrent (photodiode and junction together) at
 I = (Qthr/Tclk) (1/4 + p/12), so p = 0 is Qthr/(4 Tclk) and p = 1 is Qthr/(3 Tclk). Every run measures Qthr

@@ -203,8 +203,10 @@ Cases of the review of the second phase
        3,708 us in two configurations, threshold 1,920 us.
      - serious
      - One adaptive threshold-charge run (about 37 us), one readout calibration run, frames that share a
-       run, a threshold walk from 35 mV above VTHR that stops at the decision, a 30-clock ripple frame,
-       shorter start-up and wake-up runs, a 20-clock decision bench for the DEC fault.
+       run, a threshold walk from 45 mV above VTHR that stops at the decision, a 30-clock ripple frame,
+       shorter start-up and wake-up runs, a 20-clock decision bench for the DEC fault, frame-bench frames
+       that end a few clocks after their last reset. Still open: the estimate and frame runs exceed the
+       12-minute cap and the whole run the 3.5 CPU-hours (signoff/pending, sign_off_cost).
      - The README's bench cost table and the CI wall time.
    * - T9
      - Read noise is judged at the slow corner and 85 C, where a 48 fF node gave 122 e-.

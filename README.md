@@ -36,50 +36,60 @@ measured at each corner.
 ```
 
 The pixel core (node, reset switch, comparator, reset driver and follower) is drawn in Magic by
-layout/pixel_core.tcl: 41.3 x 86.6 um (3,583 um2 as sign-off measures it), clean in the kit's KLayout rules and Magic's, and matched by
-LVS. The column sink, phase generator and bias cell stay schematic.
+layout/pixel_core.tcl: 44.1 x 89.0 um (3,925 um2 as sign-off measures it, 329 fF of wiring), clean in the kit's KLayout rules
+and Magic's, and matched by LVS. The column sink, phase generator and bias cell stay schematic.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 8f7b6ba
-(`signoff run` on signoff/pixel_core.toml and signoff/ricora.toml), in ngspice 45 with the kit's models.
-The pixel core is simulated as its Magic extraction (capacitance only); the column sink, phase generator,
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit e13d47c
+beside the specification, with an empty HOME (`signoff run` on signoff/pixel_core.toml and
+signoff/ricora.toml at once), in ngspice 45 with the kit's models. It took 37.2 minutes on 8 cores. The
+pixel core is simulated as its Magic extraction (capacitance only); the column sink, phase generator,
 bias cell and the bench around them are schematics. Sign-off's own table labels every row "on the
-schematic" in this configuration of kind models, but its netlist of pixel_core is the extraction. Rows
-that are not met stand in signoff/pending with their figures.
+schematic" in this configuration of kind models, but its netlist of pixel_core is the extraction. Every
+channel bench runs with gmin at 1e-15 and subtracts the dark current of a copy of the photodiode's
+junction held at 1.25 V. Rows that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Figure (tt / slow / fast) | Status |
 |---|---|---|---|
 | count_k4 | at most 1 count | 0 / 0 / 0 | met |
-| count_k40 | at most 1 count | 0 / 0 / 1 | met |
-| estimate | at least 0 % of bound | 38.1 / -301 / 38.0 % | not met at slow: the k = 40 frame one clock after its reset reads 8.9 % low there; every other frame at every corner lies 35 to 50 % inside its bound |
-| frame | at least 0 % of bound, tt | 43.3 % | met |
-| threshold_sigma | at most 8 mV, 40 seeds at tt | 6.32 mV (mean 1059.8 mV) | met |
-| read_noise | at most 120 e- at 85 C | 93.9 / 102.0 / 86.7 e- (.noise estimate) | met |
-| ripple | at most 2 mV | 0.74 / 0.88 / 1.21 mV | met |
-| ripple, pixel_core configuration | at most 2 mV | 0.75 / 0.88 / 1.10 mV | met |
-| power | at most 1.8 uW, tt | 1.742 uW | met |
-| powerdown | at most 50 nA, fast | 11.8 nA | met |
+| count_k40 | at most 1 count | 0 / 0 / 0 | met |
+| estimate | at least 0 % of bound | 36.0 / 39.0 / 29.5 % | met |
+| frame | at least 0 % of bound, tt | 42.8 % | met |
+| threshold_sigma | at most 8 mV, 40 seeds at tt | 6.60 mV | met |
+| read_noise | at most 120 e- at 85 C | 93.4 / 101.6 / 86.3 e- (.noise estimate) | met |
+| ripple | at most 2 mV | 0.54 / 0.53 / 0.70 mV | met |
+| ripple, pixel_core configuration | at most 2 mV | 0.55 / 0.59 / 0.72 mV | met |
+| power | at most 1.8 uW, tt | 1.439 uW | met |
+| powerdown | at most 50 nA, fast | 11.7 nA | met |
 | startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
 | bias_stability | at least 45 degrees | 59.9 / 60.3 / 70.0 degrees | met |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
 | wakeup (stretch) | at most 5 clocks | 2 / 2 / 2 | met |
+| decision_time (project) | at most 30 ns | 28.7 / 46.4 / 18.5 ns | not met at slow: three attempts recorded; the release comes 81.8 ns after the edge there |
 | decision_count (project) | 0 counts, tt | 0 | met |
-| node_capacitance (project) | 38 to 40 fF at tt, at most 46 fF at slow | 39.1 / 44.3 fF (34.4 fF at fast) | met |
-| compare_spread (project) | at most 0.1 mV | 0.020 to 0.058 mV | met |
-| clocked_dark (project) | -1 to 1 pA | -0.069 to -0.013 pA | met |
+| node_capacitance (project) | 38 to 40 fF at tt, at most 46 fF at slow | 38.8 / 44.0 fF | met |
+| compare_spread (project) | at most 0.1 mV | 0.040 / 0.021 / 0.065 mV | met |
+| clocked_dark (project) | -1 to 1 pA | -0.034 / -0.020 / -0.018 pA | met |
+| column_creep (project) | -50 to 50 fA | -4.2 / -3.8 / -5.7 fA | met |
+| node_leakage (project) | -50 to 50 fA, fast | -221 fA | not met: the reset switch's drain junction at 85 C |
 | readout_saturation (project) | at least 25 mV | 106 / 51 / 170 mV | met |
-| readout_linearity (project) | at most 0.5 % | 0.23 to 0.29 % | met |
-| read_step (project) | -1 to 1 mV | -0.36 to +0.69 mV | met |
+| readout_linearity (project) | at most 0.5 % | 0.26 / 0.29 / 0.23 % | met |
+| read_step (project) | -1 to 1 mV | -0.37 / -0.66 / +0.73 mV | met |
 | model rows, flow rows | | not built yet | pending |
 
 Both configurations' planted faults are caught: the missing via on NODE fails lvs, the DEC latch
-cleared by the precharge phase fails decision_count (24 counts), and t_last one clock late fails the
-logic bench. The drawn core is 3,583 um2 with 401 fF of wiring capacitance.
+cleared by the precharge phase fails decision_count, and t_last one clock late fails the logic bench.
 
 The noise of a clocked circuit can't be simulated in ngspice's transient, so the read noise is an
 estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
-15.21 fC at tt, 17.28 fC at slow and 13.31 fC at fast, about 95,000, 108,000 and 83,000 electrons.
+15.85 fC at tt, 18.03 fC at slow and 13.80 fC at fast, about 99,000, 113,000 and 86,000 electrons.
+
+The estimate reads the column against a table that one calibration run at the corner takes at the
+frames' own quiet phase of the clock, and counts the residue from the release of that table's interval
+(d'); the bound carries the same d'. At the three crossings of the ranges outside the lock's corners
+(doc/crossings.rst) the decision time, the column's margin above the sink's knee and the READ step miss
+at the cold crossings; they are listed under crossings in signoff/pending.
 
 ## Cost of the sign-off
 
@@ -87,46 +97,52 @@ Each bench simulates only what its row needs. One run of the channel finds the t
 narrowing it over three self-reset intervals (about 37 us), and the estimate and frame benches take the
 readout table in the same run. The table below is made by scripts/cost_table.py from the clean-clone
 run named above: simulated microseconds and the seconds of each single-threaded run, with at most eight
-runs at once on 8 cores, so the seconds stand for CPU time. That run took 38 minutes and 255
-CPU-minutes in all (ngspice and the rest of CI); the one before it, on commit 5df0f02, took 30.5 minutes
-and 210 CPU-minutes. The plan's budget is 40 minutes and 3.5 CPU-hours, so the CPU budget is not met
-yet and stands in signoff/pending.
+runs at once on 8 cores, so the seconds stand for CPU time. That run took 37.2 minutes on 8 cores
+(budget 40) and 283 CPU-minutes of simulation (budget 210). The estimate runs take 28 to 31 minutes and
+the frame run 23, against the plan's 12 for every run but count; both stand in signoff/pending. The
+column creep bench simulates two 30 ms frames with the clock still, in about 10 seconds.
 
 | Configuration | Bench | Corner | Runs | Simulated us | Seconds |
 |---|---|---|---|---|---|
-| ricora | compare_charge | fast | 1 | 0 | 86 |
-| ricora | compare_charge | slow | 1 | 0 | 93 |
-| ricora | compare_charge | tt | 1 | 0 | 83 |
-| ricora | count | fast | 1 | 449 | 1661 |
-| ricora | count | slow | 1 | 453 | 1798 |
-| ricora | count | tt | 1 | 450 | 1655 |
-| ricora | decision | tt | 1 | 27 | 118 |
-| ricora | estimate | fast | 1 | 359 | 1297 |
-| ricora | estimate | slow | 1 | 387 | 1509 |
-| ricora | estimate | tt | 1 | 376 | 1377 |
-| ricora | frame | tt | 1 | 462 | 1815 |
+| ricora | column_creep | fast | 1 | 60010 | 10 |
+| ricora | column_creep | slow | 1 | 60010 | 13 |
+| ricora | column_creep | tt | 1 | 60010 | 11 |
+| ricora | compare_charge | fast | 1 | 0 | 68 |
+| ricora | compare_charge | slow | 1 | 0 | 90 |
+| ricora | compare_charge | tt | 1 | 0 | 86 |
+| ricora | count | fast | 1 | 451 | 1734 |
+| ricora | count | slow | 1 | 459 | 1885 |
+| ricora | count | tt | 1 | 454 | 1802 |
+| ricora | decision | tt | 1 | 27 | 120 |
+| ricora | decision_time | fast | 1 | 19 | 45 |
+| ricora | decision_time | slow | 1 | 27 | 73 |
+| ricora | decision_time | tt | 1 | 25 | 68 |
+| ricora | estimate | fast | 1 | 412 | 1654 |
+| ricora | estimate | slow | 1 | 443 | 1882 |
+| ricora | estimate | tt | 1 | 427 | 1724 |
+| ricora | frame | tt | 1 | 325 | 1361 |
 | ricora | noise | fast | 1 | 0 | 7 |
 | ricora | noise | slow | 1 | 0 | 9 |
-| ricora | noise | tt | 1 | 0 | 5 |
-| ricora | power | tt | 1 | 64 | 169 |
-| ricora | powerdown | fast | 1 | 32 | 44 |
-| ricora | readout | fast | 1 | 10 | 59 |
-| ricora | readout | slow | 1 | 10 | 26 |
-| ricora | readout | tt | 1 | 10 | 32 |
-| ricora | ripple | fast | 1 | 106 | 217 |
-| ricora | ripple | slow | 1 | 106 | 269 |
-| ricora | ripple | tt | 1 | 106 | 251 |
-| ricora | startup | fast | 1 | 36 | 58 |
-| ricora | startup | slow | 1 | 36 | 66 |
-| ricora | startup | tt | 1 | 36 | 61 |
-| ricora | threshold | tt | 40 | 634 | 1708 |
-| ricora | wakeup | fast | 1 | 27 | 69 |
-| ricora | wakeup | slow | 1 | 27 | 54 |
-| ricora | wakeup | tt | 1 | 27 | 56 |
-| pixel_core | ripple | fast | 1 | 106 | 193 |
-| pixel_core | ripple | slow | 1 | 106 | 219 |
-| pixel_core | ripple | tt | 1 | 106 | 207 |
-| all | | | | 4545 | 15269 |
+| ricora | noise | tt | 1 | 0 | 7 |
+| ricora | power | tt | 1 | 66 | 151 |
+| ricora | powerdown | fast | 1 | 32 | 39 |
+| ricora | readout | fast | 1 | 10 | 60 |
+| ricora | readout | slow | 1 | 10 | 35 |
+| ricora | readout | tt | 1 | 10 | 27 |
+| ricora | ripple | fast | 1 | 106 | 222 |
+| ricora | ripple | slow | 1 | 106 | 226 |
+| ricora | ripple | tt | 1 | 106 | 254 |
+| ricora | startup | fast | 1 | 36 | 48 |
+| ricora | startup | slow | 1 | 36 | 62 |
+| ricora | startup | tt | 1 | 36 | 59 |
+| ricora | threshold | tt | 40 | 764 | 2116 |
+| ricora | wakeup | fast | 1 | 27 | 55 |
+| ricora | wakeup | slow | 1 | 27 | 53 |
+| ricora | wakeup | tt | 1 | 27 | 53 |
+| pixel_core | ripple | fast | 1 | 106 | 275 |
+| pixel_core | ripple | slow | 1 | 106 | 315 |
+| pixel_core | ripple | tt | 1 | 106 | 278 |
+| all | | | | 184812 | 16977 |
 
 compare_charge simulates 34 us a corner and does not print it.
 
