@@ -166,12 +166,13 @@ from a whole sign-off run.
      - 7.4 fF
      - ``signoff extract``
    * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
-     - 29.2 / 51.2 / 18.4 ns at 0.69 / 0.61 / 0.94 mV of overdrive at most (36.6 and 58.9 ns at tt
-       and slow before)
+     - 28.7 / 46.4 / 18.5 ns at 0.67 / 0.59 / 0.92 mV of overdrive at most, in the clean-clone CI run
+       of commit e13d47c (29.2 / 51.2 / 18.4 ns in the design runs of the layout, before the benches
+       ran with gmin at 1e-15; 36.6 and 58.9 ns at tt and slow before the comparator was placed again)
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
-     - 56.3 / 86.5 / 44.9 ns, a dead fraction of 0.056 / 0.087 / 0.045 (67.8 and 101.1 ns at tt and
-       slow before)
+     - 55.8 / 81.8 / 45.0 ns in the same CI run, a dead fraction of 0.056 / 0.082 / 0.045 (67.8 and
+       101.1 ns at tt and slow before the comparator was placed again)
      - ``decision_time``
    * - Node capacitance at 85 C, tt / slow
      - 38.8 / 44.0 fF
