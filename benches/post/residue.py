@@ -122,10 +122,12 @@ def quiet_table(run, lag, tclk, lead):
     up to 50 ns, a twentieth of a one-clock residue. The levels must fall from point to point.
     """
     start, stop = run["settled"], run["decision"]
-    offsets = [lead + index * tclk / 20 for index in range(20) if lead + index * tclk / 20 <= 0.75 * tclk]
+    # latest reading before an edge last
+    offsets = sorted((lead + index * tclk / 20 for index in range(20) if lead + index * tclk / 20 <= 0.75 * tclk),
+                     reverse=True)
     table = []
     for edge in range(math.ceil(start / tclk), math.floor(stop / tclk) + 2):
-        for offset in sorted(offsets, reverse=True):
+        for offset in offsets:
             time = edge * tclk - offset
             if start <= time <= stop:
                 level = volt_at(run["times"], run["volts"], time)
