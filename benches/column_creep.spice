@@ -36,19 +36,21 @@ FCANCEL 0 NODE VCANCELSENSE 1
 .control
 set num_threads=1
 save v(node)
-let failed = 0
+* drift of NODE from just after READ falls to just before the 1 fC charge; kept as variables, since
+* each analysis makes a new plot and leaves the vectors of the last behind
+set from = 10.5e-6
+set to = 29.999e-3
 foreach readon 1 0
   alterparam readon = $readon
   reset
   echo "column creep: 30 ms frame, READ high for the first 10 us: $readon"
   tran 1u 30.005m 0 20u
   * node at the frame's end, and the step of the 1 fC charge after it
-  meas tran vend find v(node) at=29.999m
+  meas tran vend find v(node) at=$to
   meas tran vcharged find v(node) at=30.003m
-  meas tran vstart find v(node) at=10.5u
+  meas tran vstart find v(node) at=$from
   if vcharged >= vend
     echo "Error: the 1 fC charge did not lower the node"
-    let failed = 1
   end
   let capacitance = 1e-15/(vend - vcharged)
   let drift = vend - vstart
@@ -56,11 +58,12 @@ foreach readon 1 0
   set drift_$readon = "$&drift"
 end
 * creep: the node's drift after READ falls, against the run whose column never moved
+let window = $to - $from
 let creep_mv = 1000*($drift_1 - $drift_0)
 let node_capacitance_ff = 1e15*$capacitance_1
-let column_creep_fa = -1e15*$capacitance_1*($drift_1 - $drift_0)/29.9895e-3
+let column_creep_fa = -1e15*$capacitance_1*($drift_1 - $drift_0)/window
 * current of the IP onto NODE without the creep: the node's own drift, the photodiode's given back
-let leakage_fa = -1e15*$capacitance_0*$drift_0/29.9895e-3
+let leakage_fa = -1e15*$capacitance_0*$drift_0/window
 echo "creep_mv = $&creep_mv"
 echo "creep_node_capacitance_ff = $&node_capacitance_ff"
 echo "column_creep_fa = $&column_creep_fa"
