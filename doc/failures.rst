@@ -402,3 +402,11 @@ Each entry is a failure met while designing the channel, with its cause and the 
        a6704ae), whose ripple and threshold rows hold. The decision time at slow stays unmet and listed.
        The false decision points at the self-timed window's race with the supply step, which a faster
        tail makes tighter; it was not traced further.
+   * - pixel_node, leakage at 85 C
+     - With gmin at 1e-15 the column_creep bench shows the IP itself charging NODE by 221 fA at the fast
+       corner, against the plan's 50 fA (clean-clone CI run of commit e13d47c). An operating point of
+       the reset switch alone at ff and 85 C gives 0.30 pA from its p+ drain, in its VRST n-well, at
+       0.2 V of reverse bias, and 0.2 fA with that junction shrunk to ad = 0.01, pd = 0.2: the drain
+       junction, not the channel. Under the default gmin this was hidden in the 1.4 pA of gmin.
+     - Not mended: the switch is already the kit's least device, and the photodiode's own junction
+       leaks 5.7 pA at the same corner. The node_leakage row stands in signoff/pending.
