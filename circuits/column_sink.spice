@@ -10,7 +10,7 @@ XM1 SINKDRAIN FILTER VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=
 XR1 VBR FILTER VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, a pole near 0.25 MHz with the MIM and the sink gate
 XC1 FILTER VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 * drain switch
-XM2 COL READ SINKDRAIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1 $ about 7 kOhm on, 7 mV of the sink's headroom; l=0.5 for leakage at 85 C
+XM2 COL READ SINKDRAIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1 $ about 3.5 kOhm on, 5 mV of the sink's headroom at 1.5 uA (ss, cold, low passives), where w=1 left the column 23.8 mV above the knee; l=0.5 for leakage at 85 C
 * filter charge compensation
 * Entering saturation at READ, the sink gate gives up its drain-side channel charge and lifts FILTER
 * by about 8 mV, which took microseconds to leave through VBR. A device of a third of the sink's gate

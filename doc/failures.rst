@@ -296,6 +296,13 @@ Each entry is a failure met while designing the channel, with its cause and the 
        frame. A 20 ns maximum step saved 7 % and moved a release by 1.4 ns.
      - The benches keep trtol at 1 and the 5 ns maximum step. The frame bench's frames end a few clocks
        after their last reset (14 to 50 clocks, were 50 each).
+   * - benches, simulator
+     - Device bypass (`.option bypass=1`), which skips a device's evaluation while its voltages move
+       less than the tolerance, cut the power bench's time by 28 % at tt (159 to 114 s, the load time
+       from 103 to 66 s). It also skipped the node's own slow change: the threshold walk's 200 pA step
+       came out 2.90 mV a clock in place of 3.05 mV, and one of four seeds' thresholds moved by 1.8 mV
+       (design runs on the extracted core, tt).
+     - Rejected: the benches keep the full evaluation.
    * - column creep bench
      - At the fast corner the photodiode's own dark current, 5.7 pA at 85 C, emptied the node within
        the 30 ms frame, so the two runs' difference measured nothing.
@@ -408,5 +415,12 @@ Each entry is a failure met while designing the channel, with its cause and the 
        the reset switch alone at ff and 85 C gives 0.30 pA from its p+ drain, in its VRST n-well, at
        0.2 V of reverse bias, and 0.2 fA with that junction shrunk to ad = 0.01, pd = 0.2: the drain
        junction, not the channel. Under the default gmin this was hidden in the 1.4 pA of gmin.
-     - Not mended: the switch is already the kit's least device, and the photodiode's own junction
-       leaks 5.7 pA at the same corner. The node_leakage row stands in signoff/pending.
+     - The leak is the drain's field (STI) edge: with pd equal to w, the gate edge alone, the same
+       device leaks 0.2 fA, and the whole IP then charges NODE by -1.1 fA. A drain bounded by gates on
+       all four sides (four gates in a cross) is not drawable: Magic's poly.11 flags the gates that meet
+       at the cross's inner corners, and difftap.2 wants 0.42 um of width per gate. The thick-oxide
+       pfet_g5v0d10v5 (w = 0.42, l = 0.5) of the same drawn drain leaks 4 fA there, has 83 kOhm on at
+       ss and -20 C (a 3.6 ns reset time constant), and left compare charge, kTC and readout noise as
+       they were (design runs, schematic). It is the switch now, in an n-well of its own (a thick-oxide
+       well stays 2 um from the thin-oxide one): node_leakage is -4.4 fA at fast on the extracted core
+       (design run), and the node grew by 0.5 fF.

@@ -59,7 +59,8 @@ row share a channel with the outputs of the row above.
        the input pair
    * - 1
      - input pair and timing replica as D A B R R B A D (A input on NODE, B input on VTHR, R replica,
-       D dummies), the follower, then the compensation PMOS and the reset switch in the VRST n-well
+       D dummies), the follower, then the compensation PMOS in a VRST n-well and, 2.6 um on, the
+       thick-oxide reset switch in a VRST n-well of its own
    * - 2
      - the five clamps in the VTHR n-well and the tail switch, beside the pair's sources and drains;
        the cascodes as D A B R R B A D under the pair; then C_TIMER and the matched C_OUT_P and C_OUT_N

@@ -14,7 +14,7 @@
 # One line a device: name, kit model, w (um, in all), l (um), nf, then drain gate source body,
 # named as in pixel_core with the children's inner nets. nf must stay 1.
 set devices {
-    M_RESET          pfet_01v8_hvt 0.42 0.35 1  NODE RSTB VRST VRST
+    M_RESET          pfet_g5v0d10v5 0.42 0.5 1 NODE RSTB VRST VRST
     M_INPUT_P        nfet_01v8     2    0.5  1  drain_p NODE source VSS
     M_INPUT_N        nfet_01v8     2    0.5  1  drain_n VTHR source VSS
     M_REPLICA        nfet_01v8     2    0.5  1  drain_r VTHR source VSS
@@ -135,7 +135,7 @@ set rows {
     {gap 10.6 cap C_NODE cap C_COMPENSATE}
     {gap 10.6 ptap up dummy M_INPUT_P dev M_INPUT_P.1 dev M_INPUT_N.1 dev M_REPLICA.1 dev M_REPLICA.2
      dev M_INPUT_N.2 dev M_INPUT_P.2 dummy M_INPUT_P dev M_FOLLOW gap 1.6
-     well VRST dev M_COMPENSATE dev M_RESET down ntap up endwell}
+     well VRST dev M_COMPENSATE ntap up endwell gap 2.6 well VRST dev M_RESET down ntap up endwell}
     {well VTHR ntap up dev M_CLAMP_DRAIN_N down dev M_CLAMP_RESET down dev M_CLAMP_PD down
      dev M_CLAMP_DRAIN_P down dev M_CLAMP_SOURCE down endwell gap 0.6 dev M_TAIL down
      ptap down dummy M_CASCODE_P dev M_CASCODE_P.1 dev M_CASCODE_N.1 dev M_CASCODE_R.1
@@ -324,8 +324,22 @@ foreach row $rows {
                 set side [lindex $row $k]; incr k
                 lappend items [list tap $kind $net $side]
             }
-            well { set well [lindex $row $k]; lappend wells $well; incr k; lappend items [list well $well] }
-            endwell { set well ""; lappend items [list endwell] }
+            well { set well [lindex $row $k]; lappend wells $well; incr k; set well_item [llength $items]
+                   lappend items [list well $well] }
+            endwell {
+                # a well with a thick-oxide device is thick-oxide throughout, its taps too
+                set thick 0
+                foreach it [lrange $items $well_item end] {
+                    if {[lindex $it 0] eq "mos" && [string match *g5v0d10v5* [lindex $it 1]]} { set thick 1 }
+                }
+                if {$thick} {
+                    for {set j $well_item} {$j < [llength $items]} {incr j} {
+                        set it [lindex $items $j]
+                        if {[lindex $it 0] eq "tap"} { lset items $j 1 mvntap }
+                    }
+                }
+                set well ""; lappend items [list endwell]
+            }
             gap { lappend items [list gap [lindex $row $k]]; incr k }
             cap {
                 set ref [lindex $row $k]; incr k
@@ -414,8 +428,8 @@ foreach pass {dry draw} {
                 tap {
                     lassign $it - kind net side
                     set xc [expr {$x + 0.3}]; set yc [expr {$y0 + $height / 2}]
-                    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
-                    paintbox [expr {$kind eq "ptap" ? "psc" : "nsc"}] [expr {$xc-0.085}] [expr {$yc-0.3}] [expr {$xc+0.085}] [expr {$yc+0.3}]
+                    set diff [dict get {ptap psd ntap nsd mvntap mvnsd} $kind]
+                    paintbox [dict get {ptap psc ntap nsc mvntap mvnsc} $kind] [expr {$xc-0.085}] [expr {$yc-0.3}] [expr {$xc+0.085}] [expr {$yc+0.3}]
                     paintbox locali [expr {$xc-0.085}] [expr {$yc-0.38}] [expr {$xc+0.085}] [expr {$yc+0.38}]
                     paintbox $diff [expr {$xc-0.085}] [expr {$yc-0.42}] [expr {$xc+0.085}] [expr {$yc+0.42}]
                     paintbox mcon [expr {$xc-0.085}] [expr {$yc-0.085}] [expr {$xc+0.085}] [expr {$yc+0.085}]
