@@ -10,6 +10,7 @@ all: cosim layout
 include mk/logic.mk
 include mk/layout.mk
 include mk/bin_edges.mk
+include mk/model.mk
 
 # short frames at the typical corner
 demo: cosim layout
