@@ -11,6 +11,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/bin_edges.mk
 include mk/flow.mk
+include mk/model.mk
 
 # short frames at the typical corner
 demo: cosim layout
