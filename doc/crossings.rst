@@ -132,7 +132,68 @@ the locked rows there.
 Results on the committed core
 -----------------------------
 
-Run D1 is ``make crossings`` on the committed channel: the pixel core as redrawn with its shorter
+Run D2 is ``make crossings`` on commit 0c32032: the thick-oxide reset switch in its own n-well, and the
+sink's READ drain switch at w = 2 (was 1), into build/crossings. Every figure is from the extracted
+core; the sink, phase generator and bias cell are schematics.
+
+.. list-table:: Run D2
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_low_passives
+     - ff_hot_low_supply
+     - tt_cold_high_supply
+   * - startup
+     - at most 5 us
+     - 1.95
+     - 2.95
+     - 1.95
+   * - bias_stability
+     - at least 45 degrees
+     - 64.23
+     - 58.54
+     - 59.63
+   * - wakeup
+     - at most 5 clocks
+     - 2
+     - 2
+     - 2
+   * - decision_time (walk of one step)
+     - at most 30 ns
+     - **34.62**
+     - 23.71
+     - **31.67**
+   * - read_noise, 85 C
+     - at most 120 e-
+     - 92.3
+     - 98.0
+     - 94.5
+   * - readout_saturation
+     - at least 25 mV
+     - 28.8
+     - 190.0
+     - 89.4
+   * - readout_linearity
+     - at most 0.5 %
+     - 0.30
+     - 0.22
+     - 0.28
+   * - read_step
+     - -1 to +1 mV
+     - **-1.25**
+     - 0.90
+     - -0.40
+
+The wider drain switch gives the column 5 mV more of the sink's headroom at 1.5 uA, and the column
+margin is met at every crossing (it was 23.8 mV in run D1). The drain switch is on the column side, so
+the READ step on NODE stays as it was: it still misses at the slow, cold crossing with low passives, where
+the sink's larger current forms a larger follower channel. The decision time still misses at both cold
+crossings. Both stand in signoff/pending under crossings.
+
+The earlier run D1, on the layout of commit 3c92930 with the thin-oxide switch and the w = 1 drain switch:
+
+Run D1 was ``make crossings`` on the channel then committed: the pixel core as redrawn with its shorter
 comparator wiring (layout of commit 3c92930), the sink as one w=7 device, every channel bench with gmin
 at 1e-15, into build/crossings. Every figure is from the extracted core; the sink, phase generator and
 bias cell are schematics.
@@ -186,10 +247,10 @@ bias cell are schematics.
      - 0.87
      - -0.40
 
-Three rows miss at the crossings, each listed in signoff/pending under crossings. The decision time
-misses at both cold crossings; it misses at the lock's slow corner too (decision_time row), and the
+In run D1 three rows missed at the crossings. The decision time
+missed at both cold crossings; it missed at the lock's slow corner too (decision_time row), and the
 faster tail that met it there gave a false reset under the supply ripple (doc/failures.rst). The column
-margin and the READ step miss at the slow, cold crossing with low passives, where the low resistors raise
+margin and the READ step missed at the slow, cold crossing with low passives, where the low resistors raise
 the sink to about 1.5 uA; the one remedy tried, a sink of ten reference copies, is described below.
 The sections that follow are the record of the earlier runs C1 and C2, on the layout before the
 comparator was placed again.
