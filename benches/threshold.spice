@@ -7,9 +7,10 @@
 .include ../circuits/ricora_channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* 8 nA brings the node from VRST to 45 mV above VTHR in about 1.8 us, about ten sigma above the
-* threshold's mean (4 mV below VTHR on the extracted core); 120 pA then walks it down about 3 mV a clock
-* until the first decision.
+* 8 nA brings the node from VRST to 25 mV above VTHR in about 1.9 us, about four sigma above the
+* threshold's mean (4 mV below VTHR on the extracted core, 6.6 mV of sigma); 120 pA then walks it down
+* about 3 mV a clock until the first decision. A seed whose threshold lies above the start decides one
+* clock into the walk and fails the run, below.
 .param tclk=1u e0=3 tint=200 readfirst=0 ia=8n ib=8n tswitch=1
 
 .control
@@ -21,10 +22,10 @@ stop when time > 3.6u
 tran 1n 60u 0 5n
 delete all
 let half = v(vdrive)[length(v(vdrive))-1]/2
-let start = v(vthr)[length(v(vthr))-1] + 0.045
+let start = v(vthr)[length(v(vthr))-1] + 0.025
 set half = "$&half"
 
-* fast approach to 45 mV above VTHR, then the walk
+* fast approach to 25 mV above VTHR, then the walk
 stop when v(node) < $&start
 resume
 delete all
