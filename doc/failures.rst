@@ -303,6 +303,15 @@ Each entry is a failure met while designing the channel, with its cause and the 
        came out 2.90 mV a clock in place of 3.05 mV, and one of four seeds' thresholds moved by 1.8 mV
        (design runs on the extracted core, tt).
      - Rejected: the benches keep the full evaluation.
+   * - ripple bench, simulator
+     - With the thick-oxide reset switch, the ripple row at fast read 1.18 mV in the pixel_core
+       configuration and 0.45 mV in the channel's, on the same extracted core (design runs on commit
+       205cc4e and 0c32032). Only the quiet frame differed, 0.642175 against 0.642890 V; the frames with
+       ripple agreed within 10 uV. Rerun at reltol 1e-5, the two quiet frames agree within 7 uV
+       (0.641462 and 0.641455 V), the residues lie about 1 mV lower, and the shift is 0.39 mV: at reltol
+       1e-4 the residue of a 270 pA frame carries about 1 mV of numerical error at fast.
+     - Not mended: the row holds with either reading. A tighter reltol costs about twice the time in
+       every bench; the benches keep 1e-4.
    * - column creep bench
      - At the fast corner the photodiode's own dark current, 5.7 pA at 85 C, emptied the node within
        the 30 ms frame, so the two runs' difference measured nothing.
