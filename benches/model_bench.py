@@ -448,9 +448,11 @@ def node_results(log):
         raise MeasurementError("the 1 fC charge did not lower the node")
     frame_capacitance = charge / (end_level - charged_level)
     leakage = -frame_capacitance * (end_level - start_level) / (end_time - start_time)
+    simulated = one_value(rows, "simulated_us", "node run")
     return {"node_capacitance": table, "junction_dark_current": junction, "follower_gain": gain,
             "follower_offset": offset, "column_lag": sum(lags) / len(lags), "read_step": read[1.0] - read[0.0],
-            "node_leakage_current": leakage, "frame_capacitance": frame_capacitance}
+            "node_leakage_current": leakage, "frame_capacitance": frame_capacitance,
+            "simulated_us": simulated}
 
 
 def noise_results(log):
@@ -648,7 +650,7 @@ def main():
              f"transistors n {channel['n']}, t_last {channel['t_last']}, COL {channel['residue']:.5f} V; "
              f"model n {frame.n}, t_last {frame.t_last}, COL {column:.5f} V")
 
-    simulated = schedule["stop"] * 1e6 + 2 * 1.65 + 30005
+    simulated = schedule["stop"] * 1e6 + node["simulated_us"]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"qthr_fc = {qthr * 1e15:.5f}")
     print(f"qthr_e = {qthr / ELECTRON:.1f}")

@@ -44,7 +44,7 @@ class Parameters:
     corner: str
     qthr: float                    # C, threshold charge (count bench, model bench)
     node_capacitance: tuple        # ((V, F), ...), C(V) of NODE (noise bench)
-    vrst: float                    # V, reset level (bench reference)
+    vrst: float                    # V, reset level at a release (model bench)
     vthr: float                    # V, threshold (bench reference)
     dead_fraction: float           # clocks, d': release delay and column lag (model bench)
     ktc_noise: float               # e- rms a reset (noise bench)

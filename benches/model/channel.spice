@@ -32,6 +32,8 @@ let edge0 = 5
 let qguess = 15.6e-15
 let ifast = qguess/5.5e-6
 let stages = 2
+let most_stages = 4
+let bracket_target = 0.008
 let crossing = 6
 let frame_clocks = 26
 let frame_target = 6.65
@@ -76,10 +78,13 @@ let previous = edge
 echo "model channel: first decision at edge $&edge"
 
 * narrowing stages from a self-reset, each crossing the bracket in about crossing clocks
+* A stage that decides before its slow current brackets the charge by one fast clock from its own
+* release; further stages, up to most_stages, narrow that. It happens where the forced release leaves
+* NODE at another level than a self-reset does, and the first bracket is then not a self-reset's.
 let stage = 1
 let release_stage1 = 0
 let islow = ifast
-while stage <= stages
+while stage <= most_stages
   stop when v(xdut.xcore.rstb) > $half
   resume
   delete all
@@ -137,6 +142,9 @@ while stage <= stages
   echo "model channel: stage $&stage decided at edge $&decided, bracket $&bracket"
   let previous = decided
   let stage = stage + 1
+  if stage > stages and bracket < bracket_target
+    break
+  end
 end
 let qthr = (low + high)/2
 let delay = (release_stage1 - edge_stage1)*1e6

@@ -103,6 +103,7 @@ let colstale = v(col)
 alterparam colstale = $&colstale
 alterparam rhold = 1e15
 alterparam vhold = 1.25
+set simulated = 0
 foreach readon 1 0
   alterparam readon = $readon
   reset
@@ -113,6 +114,8 @@ foreach readon 1 0
     echo "Error: model node: no node level 1.6 us after READ"
   end
   echo "node: read_node $readon $&step_node"
+  let simulated = $simulated + time[length(time)-1]*1e6
+  set simulated = "$&simulated"
 end
 
 * 30 ms frame, READ high for the first 10 us, for the IP's leakage and the column creep
@@ -134,4 +137,6 @@ end
 echo "node: creep 10.5e-6 $&creep_start"
 echo "node: creep 29.999e-3 $&creep_end"
 echo "node: charged 1e-15 $&creep_charged"
+let simulated = $simulated + time[length(time)-1]*1e6
+echo "node: simulated_us $&simulated"
 .endc

@@ -50,11 +50,12 @@ Each refusal names the term.
 |---|---|---|---|
 | qthr | C | threshold charge | count, model |
 | node_capacitance | [[V, F], ...] | C(V) of NODE at two levels or more, from VTHR or below to VRST or above | noise |
-| vrst, vthr | V | reset level and threshold | bench references |
+| vrst | V | reset level: NODE at a self-reset's release, the ramp after it taken back to the release (a few mV above the VRST pin, by the switch's turn-off) | model |
+| vthr | V | threshold | bench reference |
 | dead_fraction | clocks | d': release delay after the edge and the lag of COL | model |
 | ktc_noise | e- rms | kTC of one reset | noise |
 | readout_noise | e- rms | follower, sink and sample, as an object of three | noise |
-| threshold_sigma | V | sigma of the reset threshold over the mismatch seeds | threshold |
+| threshold_sigma | V | sigma of the reset threshold over the mismatch seeds; the model bench gives the threshold row's limit, a bound | threshold |
 | follower_gain | | slope of COL against NODE | readout |
 | follower_offset | V | COL at NODE = 0 on that line | readout |
 | read_step | V | change of NODE as READ rises; negative when NODE falls | readout |
