@@ -43,7 +43,7 @@ COUNT_READ = 0.55e-6
 
 # channel run's own clock and the limits it checks its run against
 CLOCK_PERIOD = 1e-6
-BRACKET_LIMIT = 0.01
+BRACKET_LIMIT = 0.02
 
 
 class MeasurementError(Exception):

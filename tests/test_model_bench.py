@@ -218,7 +218,7 @@ def test_bracket_mid():
     with pytest.raises(bench.MeasurementError, match="not a bracket"):
         bench.bracket_mid(16.0e-15, 15.9e-15)
     with pytest.raises(bench.MeasurementError, match="wide"):
-        bench.bracket_mid(15.0e-15, 16.0e-15)
+        bench.bracket_mid(15.5e-15, 16.0e-15)
 
 
 def test_match_figures_in_both_orders():

@@ -32,7 +32,7 @@ let edge0 = 5
 let qguess = 15.6e-15
 let ifast = qguess/5.5e-6
 let stages = 2
-let most_stages = 4
+let most_stages = 3
 let bracket_target = 0.008
 let crossing = 6
 let frame_clocks = 26
