@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the per-frame model's parameters at one corner, and the model against the transistors."""
+"""Per-frame model bench."""
 
 import bisect
 import importlib.util
