@@ -1,8 +1,8 @@
 """Tests of the model bench's reading and arithmetic."""
 
 import importlib.util
+import json
 import math
-import sys
 from pathlib import Path
 
 import pytest
@@ -263,3 +263,28 @@ def test_schedule_garbled_fails(tmp_path):
     path.write_text("tclk 1e-6\nstop 3e-5 4e-5\n")
     with pytest.raises(bench.MeasurementError, match="expected"):
         bench.read_schedule(path)
+
+
+# Model run
+
+
+def test_model_figures_from_a_good_file():
+    report("model run: the three figures of a good parameter file")
+    figures = bench.model_figures(CASES / "parameters.json", "tt")
+    assert set(figures) >= {"dr_db", "dark_limited_dr_db", "snr_min_db"}
+    # the specification's range: 7,500 resets of Qthr over kTC and readout in quadrature, printed to 6 digits
+    raw = json.loads((CASES / "parameters.json").read_text())["corners"]["tt"]
+    floor = math.sqrt(raw["ktc_noise"] ** 2 + sum(part ** 2 for part in raw["readout_noise"].values()))
+    assert figures["dr_db"] == approx(20 * math.log10(7500 * raw["qthr"] / Q / floor), rel=1e-5)
+    assert figures["dr_db"] > figures["dark_limited_dr_db"]
+
+
+def test_model_refusal_fails():
+    report("model run: a file without its READ step must fail")
+    with pytest.raises(bench.MeasurementError, match="refused"):
+        bench.model_figures(CASES / "parameters_refused.json", "tt")
+
+
+def test_threshold_sigma_bound():
+    report("threshold sigma: the locked row's 8 mV, in volts")
+    assert bench.threshold_sigma_bound() == approx(8e-3)

@@ -33,7 +33,7 @@ let qguess = 15.6e-15
 let ifast = qguess/5.5e-6
 let stages = 2
 let most_stages = 3
-let bracket_target = 0.008
+let bracket_target = 0.01
 let crossing = 6
 let frame_clocks = 26
 let frame_target = 6.65
