@@ -14,6 +14,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/post"))
+from traces import MeasurementError, read_columns, read_values, sample, to_number  # noqa: E402
 MODEL = ROOT / "model/ricora_model.py"
 LIMITS = ROOT / "signoff/ricora.limits.toml"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -46,26 +48,11 @@ CLOCK_PERIOD = 1e-6
 BRACKET_LIMIT = 0.02
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def progress(text):
     print(f"model bench: {text}", flush=True)
 
 
 # Reading ngspice output
-
-
-def to_number(where, word):
-    """A finite float, or a MeasurementError naming where the word came from."""
-    try:
-        value = float(word)
-    except ValueError:
-        raise MeasurementError(f"{where}: {word!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{where}: {word!r} is not finite")
-    return value
 
 
 def tagged_lines(log, tag):
@@ -99,50 +86,16 @@ def keyed_values(rows, name, where, width=3):
 
 def read_schedule(path):
     """Lines of 'name value' as {name: float}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing: the channel run wrote no schedule")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasurementError(f"{path.name}:{number}: expected 'name value', found {line!r}")
-        values[words[0]] = to_number(f"{path.name}:{number}", words[1])
-    if not values:
-        raise MeasurementError(f"{path.name} is empty")
-    return values
+    if not Path(path).is_file():
+        raise MeasurementError(f"{Path(path).name} is missing: the channel run wrote no schedule")
+    return read_values(path)
 
 
 def read_trace(path, names):
     """Columns of a wrdata file with vector names and one time scale, as {name: list}; time first."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing: the channel run wrote no trace")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path.name} is empty")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path.name} has no column {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise MeasurementError(f"{path.name}:{number}: expected {len(header)} columns, found {len(words)}")
-        for name, word in zip(header, words):
-            columns[name].append(to_number(f"{path.name}:{number}", word))
-    columns["time"] = columns[header[0]]
-    times = columns["time"]
-    if len(times) < 2:
-        raise MeasurementError(f"{path.name} holds fewer than two points")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError(f"{path.name}: time runs backwards")
-    return columns
+    if not Path(path).is_file():
+        raise MeasurementError(f"{Path(path).name} is missing: the channel run wrote no trace")
+    return read_columns(path, names)
 
 
 def printed_values(log):
@@ -225,17 +178,6 @@ def readout_parts(values):
 
 
 # Measurements
-
-
-def sample(times, values, time):
-    """Linear interpolation of a trace at one time inside it."""
-    if not times[0] <= time <= times[-1]:
-        raise MeasurementError(f"{time:.4e} s lies outside the trace ({times[0]:.4e} to {times[-1]:.4e} s)")
-    index = bisect.bisect_left(times, time)
-    if times[index] == time:
-        return values[index]
-    earlier, later = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (time - earlier) / (later - earlier)
 
 
 def least_squares(xs, ys):

@@ -21,8 +21,12 @@ part. No limit of the specification was eased.
      - serious
      - The range is taken down to the read-noise floor. Dark current and its shot noise are separate
        terms of the model, and the estimate subtracts the measured dark current.
-     - The count, estimate and frame benches measure the junction's leakage between two releases and
-       subtract it. The model and its range test come with the model, which is not built yet.
+     - The channel benches subtract the dark current of a replica junction. The model carries dark
+       current and its shot noise as separate terms; the model bench measures the junction's dark
+       current and the IP's leakage onto NODE at every corner and prints dr_db (read-noise floor) and
+       dark_limited_dr_db beside it. tests/test_model.py: the range function gives 135.0 dB for
+       90,000 e- and 120 e- with 7,500 resets. The column_creep bench's node_leakage row holds the IP's
+       own leakage within 50 fA at fast (thick-oxide reset switch).
    * - R2
      - The node integrates from the release, not from the deciding edge, so C dV/((tint - t_last) Tclk)
        left the bound at small residues (k = 10, one clock after the reset, slow corner: -9.5%).
@@ -59,7 +63,8 @@ part. No limit of the specification was eased.
      - A whole 30 ms frame on transistors takes at least 50 minutes for each photocurrent.
      - serious
      - The frame bench uses frames of at most 400 clocks; the model carries whole frames.
-     - frame bench (frames of 80 clocks); each deck prints its analysis time.
+     - frame bench (frames of 14 to 50 clocks); each deck prints its simulated time. Whole 30 ms
+       frames run through the model: `make model-frame` and the datasheet's curves.
    * - R7
      - With the switch open, the node's DC level is set by leakage and gmin, so the follower is off in
        a noise run.
@@ -83,8 +88,8 @@ part. No limit of the specification was eased.
      - DEC can change about 1 ns after CLK rises, where the counter would sample it.
      - moderate
      - The counter registers DEC at the falling edge of CLK.
-     - tests/logic, with DEC changing 1 ns after the rising edge. Hold slack comes with the flow,
-       which is not built yet.
+     - tests/logic, with DEC changing 1 ns after the rising edge; the flow bench's hold slack at the
+       slow and fast corners after routing (flow_hold row).
    * - R11
      - Gating CLK with PD directly makes a runt phase when PD falls while CLK is high.
      - moderate

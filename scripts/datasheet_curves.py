@@ -81,6 +81,12 @@ def draw(out, sets, runs):
         rows[corner] = frames(sets[corner])
     written = []
 
+    def save(figure, name):
+        figure.tight_layout()
+        written.append(out / name)
+        figure.savefig(written[-1])
+        plot.close(figure)
+
     # estimate and bound, and both against the photocurrent in percent
     corner = "tt" if "tt" in rows else corners[0]
     figure, (upper, lower) = plot.subplots(2, 1, figsize=(5.0, 4.6), dpi=110, sharex=True,
@@ -105,10 +111,7 @@ def draw(out, sets, runs):
     lower.set_xlabel("photocurrent (A)")
     lower.set_ylabel("against photocurrent (%)")
     lower.grid(True, which="major", linewidth=0.3)
-    figure.tight_layout()
-    written.append(out / "datasheet_estimate.png")
-    figure.savefig(written[-1])
-    plot.close(figure)
+    save(figure, "datasheet_estimate.png")
 
     # SNR
     figure, axes = plot.subplots(figsize=(5.0, 3.4), dpi=110)
@@ -120,10 +123,7 @@ def draw(out, sets, runs):
     axes.set_title("SNR in a 30 ms frame, model", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, which="major", linewidth=0.3)
-    figure.tight_layout()
-    written.append(out / "datasheet_snr.png")
-    figure.savefig(written[-1])
-    plot.close(figure)
+    save(figure, "datasheet_snr.png")
 
     # read noise by term
     figure, axes = plot.subplots(figsize=(5.0, 3.0), dpi=110)
@@ -139,10 +139,7 @@ def draw(out, sets, runs):
     axes.set_title("Read noise by term, .noise estimate", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, axis="y", linewidth=0.3)
-    figure.tight_layout()
-    written.append(out / "datasheet_read_noise.png")
-    figure.savefig(written[-1])
-    plot.close(figure)
+    save(figure, "datasheet_read_noise.png")
 
     for path in written:
         print(f"datasheet_curves: wrote {path}")

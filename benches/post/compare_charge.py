@@ -1,87 +1,16 @@
 #!/usr/bin/env python3
 """Charge each compare takes from NODE, and the clocked dark current."""
 
-import bisect
-import math
 import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from traces import MeasurementError, read_columns, read_values, sample  # noqa: E402
+
 # sample phases around each clock edge
 BEFORE = 50e-9
 AFTER = 400e-9
-
-
-class MeasurementError(Exception):
-    pass
-
-
-def to_number(name, number, word):
-    try:
-        value = float(word)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name}:{number}: {word!r} is not a number")
-    return value
-
-
-def read_values(path):
-    """Lines of 'name value', as {name: float}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasurementError(f"{path.name}:{number}: expected 'name value', found {line!r}")
-        values[words[0]] = to_number(path.name, number, words[1])
-    if not values:
-        raise MeasurementError(f"{path.name} is empty")
-    return values
-
-
-def read_columns(path, names):
-    """Columns of a wrdata file with vector names and one time scale, as {name: list}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path.name} is empty")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path.name} has no column {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(header):
-            raise MeasurementError(f"{path.name}:{number}: expected {len(header)} columns, found {len(words)}")
-        for name, word in zip(header, words):
-            columns[name].append(to_number(path.name, number, word))
-    times = columns[header[0]]
-    if len(times) < 2:
-        raise MeasurementError(f"{path.name} holds fewer than two points")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError(f"{path.name}: time runs backwards")
-    return columns
-
-
-def sample(times, values, time):
-    """Linear interpolation of a trace at one time inside it."""
-    if not times[0] <= time <= times[-1]:
-        raise MeasurementError(f"{time:.4e} s lies outside the trace")
-    index = bisect.bisect_left(times, time)
-    if times[index] == time:
-        return values[index]
-    earlier, later = times[index - 1], times[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (time - earlier) / (later - earlier)
 
 
 def reset_edges(times, gate, level, tclk):
