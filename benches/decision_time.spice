@@ -13,6 +13,9 @@
 * 3 mV above its level one clock before that decision, which leaves room for the fast approach's
 * overshoot (up to 2 mV), and 26 pA walks it by 0.55 to 0.9 mV a clock over the node's 29 to 46 fF, so
 * the deciding clock of that walk has at most that much overdrive.
+* The fine walk may need to cover the coarse step (5 mV), the 3 mV start and the approach's overshoot,
+* at 0.44 mV a clock where the overshoot recovers: 17 clocks at tt on the extracted core. It may run
+* 30 clocks, and stops at the decision.
 .param tclk=1u e0=3 tint=200 readfirst=0 ia=8n ib=8n tswitch=1
 
 .control
@@ -22,7 +25,7 @@ save v(vdrive) v(node) v(vthr) v(clk) v(dec) v(xdut.xcore.rstb)
 * forced resets up to e0
 echo "decision_time: forced resets up to edge 3"
 stop when time > 3.6u
-tran 1n 40u 0 5n
+tran 1n 60u 0 5n
 delete all
 let half = v(vdrive)[length(v(vdrive))-1]/2
 let start = v(vthr)[length(v(vthr))-1] + 0.045
@@ -82,7 +85,7 @@ if failed = 0
   let switch = now + 1e-9
   let switch2 = switch + 1e-9
   alter @iph[pwl] = [ 0 8e-9 $&switch 8e-9 $&switch2 26e-12 ]
-  let limit = now + 16e-6
+  let limit = now + 30e-6
   set now = "$&now"
   echo "decision_time: fine walk from $now s"
   stop when v(xdut.xcore.rstb) < $half
@@ -110,7 +113,7 @@ let vprevious = -1
 if failed = 0
   meas tran tfirst when v(xdut.xcore.rstb)=$half fall=1 from=$now
   if tfirst < 0
-    echo "Error: no decision within 16 us of the fine walk"
+    echo "Error: no decision within 30 us of the fine walk"
     let failed = 1
   end
 end

@@ -32,7 +32,9 @@ let edge0 = 5
 let qguess = 15.6e-15
 let ifast = qguess/5.5e-6
 let stages = 2
-let most_stages = 3
+* A node whose reset level follows its level at the decision narrows slowly: five stages reach 0.2 %
+* where three left 5.8 % (a reset switch 4 um long, tt).
+let most_stages = 5
 let bracket_target = 0.01
 let crossing = 6
 let frame_clocks = 26
