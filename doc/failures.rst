@@ -433,3 +433,32 @@ Each entry is a failure met while designing the channel, with its cause and the 
        they were (design runs, schematic). It is the switch now, in an n-well of its own (a thick-oxide
        well stays 2 um from the thin-oxide one): node_leakage is -4.4 fA at fast on the extracted core
        (design run), and the node grew by 0.5 fF.
+   * - decision_time bench
+     - In the clean-clone CI run of commit ec75ded the bench gave no figure at tt: "no decision within
+       16 us of the fine walk". With the thick-oxide switch the fine walk took 17 clocks there: it starts
+       3 mV above the coarse walk's last undecided level, may have to cover the coarse step of 5 mV, and
+       walked at 0.44 mV a clock while the fast approach's overshoot recovered.
+     - The fine walk may run 30 clocks and stops at the decision; the transient may run 60 us. At tt
+       the decision then takes 29.3 ns (design run).
+   * - model fault
+     - The planned fault, a reset hold too short in phase_gen, does not shrink the swing: the switch
+       settles NODE with a time constant of about 2.5 ns at slow, the reset pulse lasts about 17 ns even
+       with no hold, and the slow release edge keeps the switch on about 10 ns longer (design runs with
+       the hold's starved device at w = 2, l = 0.5 and w = 4, l = 0.15 left the reset level within
+       1.3 mV).
+     - The fault is a reset switch drawn 4 um long, in the schematic and the layout script alike: at
+       slow the reset level falls to 1.21 V, Qthr to 48,500 e- and model.dr_db to 130.9 dB.
+   * - model bench
+     - In the clean-clone CI run of commit ec75ded the model fault was not caught: at tt the faulty
+       channel's threshold charge was still 5.8 % wide after the three narrowing stages allowed, the
+       bench stopped with an error, and a row with a run that gave no value can't go from pass to fail.
+       A node whose reset level follows its level at the decision narrows slowly.
+     - Up to five stages: the faulty channel at tt narrows to 0.2 % and gives 133.0 dB; the clean
+       channel still stops after two stages at every corner, under 1 %.
+   * - model bench
+     - With five stages allowed, the clean-clone CI run of commit 7f0636a still did not catch the model
+       fault: at slow and fast the faulty channel's fourth stage made no decision within its window
+       (its threshold charge had moved above the bracket of the stage before), and the bench stopped.
+     - A stage past the first that makes no decision within its window now ends the narrowing when the
+       stage before left a bracket within the bench's 2 % limit, which then stands; the frame's forced
+       reset starts from there. Otherwise it is still an error.

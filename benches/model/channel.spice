@@ -36,6 +36,8 @@ let stages = 2
 * where three left 5.8 % (a reset switch 4 um long, tt).
 let most_stages = 5
 let bracket_target = 0.01
+* the bench's own limit on the bracket (BRACKET_LIMIT in model_bench.py)
+let bracket_limit = 0.02
 let crossing = 6
 let frame_clocks = 26
 let frame_target = 6.65
@@ -85,6 +87,8 @@ echo "model channel: first decision at edge $&edge"
 * NODE at another level than a self-reset does, and the first bracket is then not a self-reset's.
 let stage = 1
 let release_stage1 = 0
+let bracket = first_bracket
+let trip_time = 0
 let islow = ifast
 while stage <= most_stages
   stop when v(xdut.xcore.rstb) > $half
@@ -126,10 +130,18 @@ while stage <= most_stages
   resume
   delete all
   let now = time[length(time)-1]
+  let decided = floor(now*1e6 + 0.5)*1e-6
+  * A stage past the first that makes no decision within its window leaves its node above the bracket:
+  * the previous stage's bracket stands if it is within the bench's limit (a node whose reset level
+  * follows its decision level), and the frame's forced reset starts from here.
   if now > limit - 0.01e-6
+    if stage > 1 and bracket < bracket_limit
+      echo "model channel: stage $&stage made no decision within its window; the bracket of the stage before stands"
+      let previous = decided
+      break
+    end
     echo "Error: model channel: stage $&stage made no decision within its window"
   end
-  let decided = floor(now*1e6 + 0.5)*1e-6
   if decided <= switch
     let high = current*(decided - release)
     let low = current*(decided - 1e-6 - release)
@@ -141,6 +153,7 @@ while stage <= most_stages
     end
   end
   let bracket = (high - low)/high
+  let trip_time = decided - release
   echo "model channel: stage $&stage decided at edge $&decided, bracket $&bracket"
   let previous = decided
   let stage = stage + 1
@@ -150,7 +163,6 @@ while stage <= most_stages
 end
 let qthr = (low + high)/2
 let delay = (release_stage1 - edge_stage1)*1e6
-let trip_time = decided - release
 
 * frame: forced reset at edge frame_edge, EN taken high at the next edge (index 1), closed at index frame_clocks
 let frame_edge = decided*1e6 + 1

@@ -1,0 +1,379 @@
+Ricora pixel channel: datasheet
+===============================
+
+Ricora is one pixel channel of a wide-dynamic-range machine-vision sensor, a hard SKY130 macro. Its
+photodiode discharges an integrating node of about 39 fF from a reset level of 1.45 V toward a threshold
+of 1.05 V. A clocked comparator checks the node at every rising edge of a 1 MHz clock; when the node has
+reached the threshold it resets the node within the same clock, and the counter beside the channel
+counts the reset. At the end of the frame you read two numbers from the counter, the number of resets
+n and the clock of the last one t_last, and one voltage from the column, the residue. From these three
+you get the photocurrent over more than 130 dB: the counts place it inside a narrow bound, and the
+residue places it inside that bound.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the model, the
+schematic or the extracted layout. Run S1 is the whole sign-off (``signoff run`` on signoff/ricora.toml
+and signoff/pixel_core.toml) in the clean-clone CI run of commit 7f0636a.
+
+.. image:: pixel_core_layout.png
+   :width: 220
+
+The pixel core (node capacitor, reset switch, comparator, reset driver and follower), drawn in Magic:
+44.1 x 89.1 um.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 54
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - supply of the analog blocks, shared with the counter
+   * - VRST
+     - reference
+     - 1.45 V
+     - reset level of the node; n-well of the reset switch
+   * - VTHR
+     - reference
+     - 1.05 V
+     - comparator threshold
+   * - CLK
+     - input
+     - VDD logic
+     - 1 MHz reset clock
+   * - EN
+     - input
+     - VDD logic
+     - high integrates; low forces a reset at every clock
+   * - PD
+     - input
+     - VDD logic
+     - high powers the analog blocks down and holds the node in reset
+   * - READ
+     - input
+     - VDD logic
+     - turns the column sink on for readout
+   * - NODE
+     - analog
+     - 0.90 to 1.45 V
+     - integrating node, the photodiode's cathode
+   * - COL
+     - analog output
+     - 0.2 to 0.9 V
+     - column line, the follower's output while READ is high
+   * - DEC
+     - output
+     - VDD logic
+     - decision of the last rising edge, held until the next; the counter takes it
+
+The counter (rtl/ricora_counter.sv) has a 15-bit frame timer, a 13-bit saturating reset counter n, a
+15-bit t_last and an over-range flag.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Clock
+     - 1 MHz
+   * - Frame
+     - up to 30 ms (30,000 clocks)
+   * - VRST, VTHR
+     - 1.45 V and 1.05 V, each from a source of 1 kOhm or less, with 1 pF or more to VSS
+   * - Column load
+     - 1 pF of column wire and a sample capacitor behind a transmission gate
+
+A frame
+-------
+
+1. Hold EN low for at least one clock. Every clock then forces a reset, so the node starts the frame at
+   VRST with its release at the phase of a self-reset.
+2. Raise EN. It is taken at the next rising edge of CLK; the counter clears its timer, n and t_last.
+3. The node integrates. At each rising edge the comparator compares the node with VTHR; when the node
+   has reached VTHR, the comparator decides 18 to 46 ns after the edge, by corner, the reset switch
+   closes at once and opens again 45 to 81 ns after the edge (decision_time bench, run S1), and the
+   counter adds one to n at the falling edge and stores the clock in t_last.
+4. Raise READ at least 3.5 clocks before the frame's last rising edge tint. The column sink turns on
+   and COL settles to the follower's copy of the node.
+5. Sample COL just before edge tint, while the comparator is idle, and read n, t_last and the
+   over-range flag from the counter.
+
+The counter saturates at n = 8191, t_last stops with it and the over-range flag is raised: light brighter
+than 4 clocks a reset can reach that within a 30 ms frame.
+
+The readout
+-----------
+
+The follower in the pixel drives COL only while READ is high: READ turns on the column sink, about 1 uA
+from the bias cell, and COL then follows NODE with a gain of 0.87 and an offset of about -0.5 V, linear
+within 0.3 % of its span from NODE 0.90 to 1.45 V (readout bench, run S1). COL settles within the 3.5
+clocks between READ and the sample; the model bench measures a lag of about 89 ns. Turning the sink on
+would take charge from NODE through the follower's channel; a PMOS overlap on NODE gives it back, and what
+remains, within 1 mV, is the READ step that the estimate removes. Load COL with the column wire and a
+sample capacitor behind a transmission gate, as the benches do (1 pF and a 16 x 16 um MIM).
+
+The estimate
+------------
+
+With k = t_last/n clocks a reset, the photocurrent lies between Qthr/((k - d') T) and
+Qthr/((k - 1 - d') T), where T is the clock period, Qthr the threshold charge of the node and d' the
+release delay of the reset after its edge (in clocks). The residue places the current inside that
+bound: the node has integrated since the last release, over (tint - t_last - d') clocks, so
+
+    I = C (VRST - V_node) / ((tint - t_last - d') T)
+
+with V_node read back from COL through the follower's line, and the READ step removed where READ came
+after the last reset. The camera's estimator then clamps the result into the bound, and subtracts the
+dark current and the compare charge measured for the corner. With no reset in the frame the residue
+alone gives the current, over the whole frame.
+
+You calibrate Qthr, d', the follower's line, the READ step and the dark current for your process corner
+and temperature; the model bench prints each of them for the sign-off corners.
+
+How a camera uses it
+--------------------
+
+Each column reads its channels in turn. For each channel you take n, t_last and the over-range flag from
+the counter and one sample of COL, and you form the estimate above. Below one reset a frame (n = 0) the
+residue alone carries the light, so the low end of the range is the read noise: kTC of the frame's first
+reset and the noise of the follower, the sink and the sample. Above it, the counts extend the range to 4
+clocks a reset, and the residue keeps the estimate inside its bound. Calibrate per corner: the model
+bench prints each calibration term.
+
+Curves
+------
+
+The curves come from the per-frame model with the parameters that the model bench measured on the
+extracted core at each corner in run S1, over whole 30 ms frames. scripts/datasheet_curves.py draws them
+from the model bench's parameter files:
+``python3 scripts/datasheet_curves.py doc build/signoff/ricora/spec/model/*/model_parameters.json``.
+The estimate is shown with every measured correction applied, so it lies on the photocurrent; the bound
+is that of the counts. The SNR counts the threshold's offset at its 8 mV limit, since the model bench does
+not run the 40 mismatch seeds; at 85 C (fast) the junction's dark current, 5.7 pA, dominates the low end.
+The read noise is a .noise estimate at 85 C, kTC of one reset and the readout's three parts.
+
+.. image:: datasheet_estimate.png
+   :width: 420
+
+.. image:: datasheet_snr.png
+   :width: 420
+
+.. image:: datasheet_read_noise.png
+   :width: 420
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the three sign-off corners, typical is the typical corner:
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - slow
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - fast
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Every figure comes from run S1 unless the last column says otherwise. "Extracted" means the pixel core as its Magic extraction (capacitance only) with the column
+sink, phase generator and bias cell as schematics around it; "model" means the per-frame model with the
+parameters that the model bench measured on that same netlist at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Dynamic range, 4 clocks a reset down to the read-noise floor, 30 ms
+     - 137.5
+     - 138.0
+     - 138.4
+     - dB
+     - model (dynamic_range row)
+   * - Dynamic range with the dark current's shot noise in the floor
+     - 116.0
+     - 136.6
+     - 138.0
+     - dB
+     - model; the least at fast, 85 C
+   * - Least SNR from 1 to 100 wells
+     - 11.8
+     - 33.7
+     - 33.7
+     - dB
+     - model, threshold sigma taken at its 8 mV limit (stretch row, not met)
+   * - Threshold charge Qthr
+     - 14.07
+     - 16.07
+     - 18.30
+     - fC
+     - extracted, model bench (87,800 to 114,200 e-)
+   * - Node capacitance, comparator idle
+     -
+     - 39.3
+     - 44.5
+     - fF
+     - extracted, noise bench at 85 C (node_capacitance rows)
+   * - Reset level of NODE after a self-reset's release (VRST = 1.45 V)
+     - 1.4585
+     - 1.4620
+     - 1.4663
+     - V
+     - extracted, model bench
+   * - Release delay d' with the column's lag
+     - 0.1425
+     - 0.1425
+     - 0.1560
+     - clocks
+     - extracted, model bench
+   * - Read noise at NODE, kTC and readout, 85 C
+     - 87.4
+     - 94.5
+     - 102.6
+     - e- rms
+     - extracted, .noise estimate (read_noise row)
+   * - Reset threshold sigma, 40 seeds
+     -
+     - 5.76
+     -
+     - mV
+     - extracted, tt (threshold_sigma row)
+   * - Decision time, CLK to DEC at under 1 mV of overdrive
+     - 18.1
+     - 29.3
+     - 45.7
+     - ns
+     - extracted (decision_time row; not met at slow)
+   * - Estimate inside its reset bound, least margin
+     - 10.6
+     - 44.1
+     - 44.1
+     - % of bound
+     - extracted, mid-bin frames at k = 10 and 40 (estimate row); least at fast
+   * - Resets in 200 clocks against the formula, k = 4 and 40
+     - 0
+     - 0
+     - 0
+     - counts
+     - extracted (count rows)
+   * - Supply power while integrating, 4 clocks a reset
+     -
+     - 1.439
+     -
+     - uW
+     - extracted (power row)
+   * - Power-down current
+     -
+     -
+     - 11.7
+     - nA
+     - extracted, fast (powerdown row)
+   * - Bias start-up, supply ramp or PD release
+     - 1.95
+     - 1.95
+     - 2.25
+     - us
+     - schematic bias cell (startup row)
+   * - Bias loop phase margin
+     - 59.9
+     - 59.9
+     - 70.0
+     - degrees
+     - schematic bias cell (bias_stability row)
+   * - Residue shift from 50 mV of 1 MHz supply ripple
+     - 0.45
+     - 0.73
+     - 0.73
+     - mV
+     - extracted (ripple row); 1.18 mV at fast in the pixel_core configuration
+   * - Follower gain, COL against NODE, 0.90 to 1.45 V
+     - 0.8655
+     - 0.8700
+     - 0.8719
+     -
+     - extracted, model bench
+   * - Readout linearity over 0.90 to 1.45 V
+     -
+     - 0.26
+     - 0.29
+     - % of span
+     - extracted (readout_linearity row)
+   * - Column above the sink's knee at NODE 0.90 V
+     - 55.9
+     - 111.1
+     - 169.9
+     - mV
+     - extracted (readout_saturation row)
+   * - READ step on NODE
+     - -0.65
+     - -0.34
+     - 0.74
+     - mV
+     - extracted, worst of three node levels (read_step row)
+   * - Photodiode junction's dark current
+     - 0.0013
+     - 0.0147
+     - 5.72
+     - pA
+     - kit model of the bench photodiode, model bench
+   * - Clocked dark current of the comparator
+     - -0.030
+     - -0.030
+     - -0.013
+     - pA
+     - extracted (clocked_dark row)
+   * - IP leakage onto NODE, 85 C
+     -
+     -
+     - -4.4
+     - fA
+     - extracted, fast (node_leakage row)
+   * - Pixel core area
+     -
+     - 3,939
+     -
+     - um2
+     - layout (44.1 x 89.1 um)
+   * - Counter after routing, sky130hd
+     -
+     - 206
+     -
+     - cells
+     - flow bench: 2,542 um2 of cells in a 6,495 um2 core; setup slack 296.3 ns and hold slack 0.24 ns at the
+       slow and fast corners with a 5 % derate, no route violation
+
+At the crossings of the ranges outside the three corners (doc/crossings.rst, run D2) the decision time
+reaches 34.6 ns (ss, 1.62 V, -20 C, low passives) and the READ step -1.25 mV there; the other rows hold.

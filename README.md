@@ -7,8 +7,11 @@ took (n) and the clock of the last one (t_last). At the end of the frame the res
 through a source follower into the column. The photocurrent lies between Qthr/(k Tclk) and
 Qthr/((k-1) Tclk) with k = t_last/n, and the residue places it inside that bound.
 
-The node sees the shared supply only through cascodes and long channels: the reset switch has its n-well
-on the reset reference, the preamplifier's input pair is cascoded from the reset reference, and the
+You find what the channel does for a camera, its pins, timing and electrical characteristics in the
+datasheet, doc/datasheet.rst.
+
+The node sees the shared supply only through cascodes and long channels: the reset switch, a thick-oxide
+PMOS whose drain leaks femtoamps at 85 C, has its n-well on the reset reference, the preamplifier's input pair is cascoded from the reset reference, and the
 column sink's gate is referred to ground by the bias cell.
 
 Every reset leaves the node at the same level, and every compare takes the same charge from it: the
@@ -41,55 +44,66 @@ and Magic's, and matched by LVS. The column sink, phase generator and bias cell 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit e13d47c
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 7f0636a
 beside the specification, with an empty HOME (`signoff run` on signoff/pixel_core.toml and
-signoff/ricora.toml at once), in ngspice 45 with the kit's models. It took 37.2 minutes on 8 cores. The
-pixel core is simulated as its Magic extraction (capacitance only); the column sink, phase generator,
-bias cell and the bench around them are schematics. Sign-off's own table labels every row "on the
-schematic" in this configuration of kind models, but its netlist of pixel_core is the extraction. Every
-channel bench runs with gmin at 1e-15 and subtracts the dark current of a copy of the photodiode's
-junction held at 1.25 V. Rows that are not met stand in signoff/pending with their figures.
+signoff/ricora.toml at once), in ngspice 45 with the kit's models. The pixel core is simulated as its
+Magic extraction (capacitance only); the column sink, phase generator, bias cell and the bench around
+them are schematics. Sign-off's own table labels every row "on the schematic" in this configuration of
+kind models, but its netlist of pixel_core is the extraction. The model rows come from the per-frame
+model (model/ricora_model.py) with the parameters that the model bench measured on that same netlist at
+each corner. Every channel bench runs with gmin at 1e-15 and subtracts the dark current of a copy of the
+photodiode's junction held at 1.25 V. Rows that are not met stand in signoff/pending with their figures.
 
 | Row | Limit | Figure (tt / slow / fast) | Status |
 |---|---|---|---|
 | count_k4 | at most 1 count | 0 / 0 / 0 | met |
 | count_k40 | at most 1 count | 0 / 0 / 0 | met |
-| estimate | at least 0 % of bound | 36.0 / 39.0 / 29.5 % | met |
-| frame | at least 0 % of bound, tt | 42.8 % | met |
-| threshold_sigma | at most 8 mV, 40 seeds at tt | 6.60 mV | met |
-| read_noise | at most 120 e- at 85 C | 93.4 / 101.6 / 86.3 e- (.noise estimate) | met |
-| ripple | at most 2 mV | 0.54 / 0.53 / 0.70 mV | met |
-| ripple, pixel_core configuration | at most 2 mV | 0.55 / 0.59 / 0.72 mV | met |
+| estimate | at least 0 % of bound | 44.1 / 41.7 / 10.6 % | met |
+| frame | at least 0 % of bound, tt | 42.9 % | met |
+| threshold_sigma | at most 8 mV, 40 seeds at tt | 5.76 mV | met |
+| read_noise | at most 120 e- at 85 C | 94.5 / 102.6 / 87.4 e- (.noise estimate) | met |
+| ripple | at most 2 mV | 0.73 / 0.69 / 0.45 mV | met |
+| ripple, pixel_core configuration | at most 2 mV | 0.70 / 0.63 / 1.18 mV | met |
 | power | at most 1.8 uW, tt | 1.439 uW | met |
 | powerdown | at most 50 nA, fast | 11.7 nA | met |
 | startup | at most 5 us | 1.95 / 2.25 / 1.95 us | met |
 | bias_stability | at least 45 degrees | 59.9 / 60.3 / 70.0 degrees | met |
+| dynamic_range (model) | at least 132 dB | 138.0 / 138.4 / 137.5 dB | met |
+| model_count (model against transistors) | at most 1 count | 0 / 0 / 0 | met |
+| model_residue (model against transistors) | at most 2 % of full scale | 0.37 / 0.31 / 0.36 % | met |
+| snr_well (model, stretch) | at least 40 dB | 33.7 / 33.5 / 11.8 dB | not met (stretch): the threshold's offset at its 8 mV limit over every reset, and at fast the 5.7 pA junction dark current |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
+| flow_setup, flow_hold | at least 0 ns, slow and fast | 296.3 ns, 0.24 ns | met |
+| flow_route | 0 violations | 0 | met |
 | wakeup (stretch) | at most 5 clocks | 2 / 2 / 2 | met |
-| decision_time (project) | at most 30 ns | 28.7 / 46.4 / 18.5 ns | not met at slow: three attempts recorded; the release comes 81.8 ns after the edge there |
+| decision_time (project) | at most 30 ns | 29.3 / 45.7 / 18.1 ns | not met at slow: three attempts recorded; the release comes 80.9 ns after the edge there |
 | decision_count (project) | 0 counts, tt | 0 | met |
-| node_capacitance (project) | 38 to 40 fF at tt, at most 46 fF at slow | 38.8 / 44.0 fF | met |
-| compare_spread (project) | at most 0.1 mV | 0.040 / 0.021 / 0.065 mV | met |
-| clocked_dark (project) | -1 to 1 pA | -0.034 / -0.020 / -0.018 pA | met |
-| column_creep (project) | -50 to 50 fA | -4.2 / -3.8 / -5.7 fA | met |
-| node_leakage (project) | -50 to 50 fA, fast | -221 fA | not met: the reset switch's drain junction at 85 C |
-| readout_saturation (project) | at least 25 mV | 106 / 51 / 170 mV | met |
+| node_capacitance (project) | 38 to 40 fF at tt, at most 46 fF at slow | 39.3 / 44.5 fF | met |
+| compare_spread (project) | at most 0.1 mV | 0.039 / 0.020 / 0.063 mV | met |
+| clocked_dark (project) | -1 to 1 pA | -0.030 / -0.013 / -0.021 pA | met |
+| column_creep (project) | -50 to 50 fA | -4.2 / -3.8 / -4.3 fA | met |
+| node_leakage (project) | -50 to 50 fA, fast | -4.4 fA | met |
+| readout_saturation (project) | at least 25 mV | 111 / 56 / 170 mV | met |
 | readout_linearity (project) | at most 0.5 % | 0.26 / 0.29 / 0.23 % | met |
-| read_step (project) | -1 to 1 mV | -0.37 / -0.66 / +0.73 mV | met |
-| model rows, flow rows | | not built yet | pending |
+| read_step (project) | -1 to 1 mV | -0.34 / -0.65 / +0.74 mV | met |
 
-Both configurations' planted faults are caught: the missing via on NODE fails lvs, the DEC latch
-cleared by the precharge phase fails decision_count, and t_last one clock late fails the logic bench.
+The planted faults are caught: the missing via on NODE fails lvs, the DEC latch cleared by the precharge
+phase fails decision_count, t_last one clock late fails the logic bench, and a reset switch drawn 4 um
+long, too weak to settle NODE at slow, fails dynamic_range (130.9 dB at slow in the design run of the
+fault).
 
 The noise of a clocked circuit can't be simulated in ngspice's transient, so the read noise is an
 estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
-15.85 fC at tt, 18.03 fC at slow and 13.80 fC at fast, about 99,000, 113,000 and 86,000 electrons.
+16.08 fC at tt, 18.24 fC at slow and 14.03 fC at fast, about 100,000, 114,000 and 88,000 electrons.
 
 The estimate reads the column against a table that one calibration run at the corner takes at the
 frames' own quiet phase of the clock, and counts the residue from the release of that table's interval
 (d'); the bound carries the same d'. At the three crossings of the ranges outside the lock's corners
-(doc/crossings.rst) the decision time, the column's margin above the sink's knee and the READ step miss
-at the cold crossings; they are listed under crossings in signoff/pending.
+(doc/crossings.rst, run D2) the decision time misses at both cold crossings and the READ step at the
+slow, cold one with low passives; they are listed under crossings in signoff/pending.
+
+The counter, taken through the kit's stock OpenROAD flow on sky130hd by flow/run.sh (doc/flow.rst), is
+206 cells (2,542 um2 of cells) in a core of 6,495 um2, routed with no violation (flow bench, same run).
 
 ## Cost of the sign-off
 
