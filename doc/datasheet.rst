@@ -12,7 +12,7 @@ residue places it inside that bound.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. Run S1 is the whole sign-off (``signoff run`` on signoff/ricora.toml
-and signoff/pixel_core.toml) in the clean-clone CI run of commit 7f0636a.
+and signoff/pixel_core.toml) in the clean-clone CI run of commit 36b36c4.
 
 .. image:: pixel_core_layout.png
    :width: 220

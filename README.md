@@ -44,7 +44,7 @@ and Magic's, and matched by LVS. The column sink, phase generator and bias cell 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 7f0636a
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 36b36c4
 beside the specification, with an empty HOME (`signoff run` on signoff/pixel_core.toml and
 signoff/ricora.toml at once), in ngspice 45 with the kit's models. The pixel core is simulated as its
 Magic extraction (capacitance only); the column sink, phase generator, bias cell and the bench around
@@ -89,8 +89,8 @@ photodiode's junction held at 1.25 V. Rows that are not met stand in signoff/pen
 
 The planted faults are caught: the missing via on NODE fails lvs, the DEC latch cleared by the precharge
 phase fails decision_count, t_last one clock late fails the logic bench, and a reset switch drawn 4 um
-long, too weak to settle NODE at slow, fails dynamic_range (130.9 dB at slow in the design run of the
-fault).
+long, too weak to settle NODE at slow, fails dynamic_range (130.9 dB at slow; 133.0 and 134.8 dB at tt
+and fast).
 
 The noise of a clocked circuit can't be simulated in ngspice's transient, so the read noise is an
 estimate from .noise at two static states. The threshold charge Qthr measured by the count bench is
@@ -111,60 +111,65 @@ Each bench simulates only what its row needs. One run of the channel finds the t
 narrowing it over three self-reset intervals (about 37 us), and the estimate and frame benches take the
 readout table in the same run. The table below is made by scripts/cost_table.py from the clean-clone
 run named above: simulated microseconds and the seconds of each single-threaded run, with at most eight
-runs at once on 8 cores, so the seconds stand for CPU time. That run took 37.2 minutes on 8 cores
-(budget 40) and 283 CPU-minutes of simulation (budget 210). The estimate runs take 28 to 31 minutes and
-the frame run 23, against the plan's 12 for every run but count; both stand in signoff/pending. The
-column creep bench simulates two 30 ms frames with the clock still, in about 10 seconds.
+runs at once on 8 cores, so the seconds stand for CPU time. That run took 38.8 minutes on 8 cores
+(budget 40): 28.5 minutes for the channel's rows, 9.4 for its planted faults. Its decks took 212
+CPU-minutes, the model bench 16 more (293, 336 and 313 s at tt, slow and fast), and the planted faults
+about 17 (the model bench again at each corner with the faulty switch, 879 s), against a budget of 210
+for the whole. The estimate runs take 20 to 24 minutes and the frame run 16, against the plan's 12 for
+every run but count. All of it stands in signoff/pending. The column creep bench simulates two 30 ms
+frames with the clock still, in about 10 seconds. The flow bench ran the counter's whole flow in 202 s
+on two threads.
 
 | Configuration | Bench | Corner | Runs | Simulated us | Seconds |
 |---|---|---|---|---|---|
-| ricora | column_creep | fast | 1 | 60010 | 10 |
-| ricora | column_creep | slow | 1 | 60010 | 13 |
-| ricora | column_creep | tt | 1 | 60010 | 11 |
-| ricora | compare_charge | fast | 1 | 0 | 68 |
-| ricora | compare_charge | slow | 1 | 0 | 90 |
-| ricora | compare_charge | tt | 1 | 0 | 86 |
-| ricora | count | fast | 1 | 451 | 1734 |
-| ricora | count | slow | 1 | 459 | 1885 |
-| ricora | count | tt | 1 | 454 | 1802 |
-| ricora | decision | tt | 1 | 27 | 120 |
-| ricora | decision_time | fast | 1 | 19 | 45 |
-| ricora | decision_time | slow | 1 | 27 | 73 |
-| ricora | decision_time | tt | 1 | 25 | 68 |
-| ricora | estimate | fast | 1 | 412 | 1654 |
-| ricora | estimate | slow | 1 | 443 | 1882 |
-| ricora | estimate | tt | 1 | 427 | 1724 |
-| ricora | frame | tt | 1 | 325 | 1361 |
-| ricora | noise | fast | 1 | 0 | 7 |
-| ricora | noise | slow | 1 | 0 | 9 |
-| ricora | noise | tt | 1 | 0 | 7 |
-| ricora | power | tt | 1 | 66 | 151 |
-| ricora | powerdown | fast | 1 | 32 | 39 |
-| ricora | readout | fast | 1 | 10 | 60 |
-| ricora | readout | slow | 1 | 10 | 35 |
-| ricora | readout | tt | 1 | 10 | 27 |
-| ricora | ripple | fast | 1 | 106 | 222 |
-| ricora | ripple | slow | 1 | 106 | 226 |
-| ricora | ripple | tt | 1 | 106 | 254 |
-| ricora | startup | fast | 1 | 36 | 48 |
-| ricora | startup | slow | 1 | 36 | 62 |
-| ricora | startup | tt | 1 | 36 | 59 |
-| ricora | threshold | tt | 40 | 764 | 2116 |
-| ricora | wakeup | fast | 1 | 27 | 55 |
-| ricora | wakeup | slow | 1 | 27 | 53 |
-| ricora | wakeup | tt | 1 | 27 | 53 |
-| pixel_core | ripple | fast | 1 | 106 | 275 |
-| pixel_core | ripple | slow | 1 | 106 | 315 |
-| pixel_core | ripple | tt | 1 | 106 | 278 |
-| all | | | | 184812 | 16977 |
+| ricora | column_creep | fast | 1 | 60010 | 12 |
+| ricora | column_creep | slow | 1 | 60010 | 14 |
+| ricora | column_creep | tt | 1 | 60010 | 12 |
+| ricora | compare_charge | fast | 1 | 0 | 94 |
+| ricora | compare_charge | slow | 1 | 0 | 100 |
+| ricora | compare_charge | tt | 1 | 0 | 100 |
+| ricora | count | fast | 1 | 449 | 1359 |
+| ricora | count | slow | 1 | 460 | 1459 |
+| ricora | count | tt | 1 | 452 | 1371 |
+| ricora | decision | tt | 1 | 27 | 133 |
+| ricora | decision_time | fast | 1 | 21 | 49 |
+| ricora | decision_time | slow | 1 | 26 | 69 |
+| ricora | decision_time | tt | 1 | 32 | 82 |
+| ricora | estimate | fast | 1 | 411 | 1198 |
+| ricora | estimate | slow | 1 | 443 | 1433 |
+| ricora | estimate | tt | 1 | 426 | 1300 |
+| ricora | frame | tt | 1 | 324 | 952 |
+| ricora | noise | fast | 1 | 0 | 6 |
+| ricora | noise | slow | 1 | 0 | 6 |
+| ricora | noise | tt | 1 | 0 | 6 |
+| ricora | power | tt | 1 | 64 | 135 |
+| ricora | powerdown | fast | 1 | 32 | 28 |
+| ricora | readout | fast | 1 | 10 | 69 |
+| ricora | readout | slow | 1 | 10 | 65 |
+| ricora | readout | tt | 1 | 10 | 32 |
+| ricora | ripple | fast | 1 | 106 | 171 |
+| ricora | ripple | slow | 1 | 106 | 204 |
+| ricora | ripple | tt | 1 | 106 | 208 |
+| ricora | startup | fast | 1 | 36 | 49 |
+| ricora | startup | slow | 1 | 36 | 51 |
+| ricora | startup | tt | 1 | 36 | 57 |
+| ricora | threshold | tt | 40 | 510 | 1076 |
+| ricora | wakeup | fast | 1 | 27 | 60 |
+| ricora | wakeup | slow | 1 | 27 | 60 |
+| ricora | wakeup | tt | 1 | 27 | 67 |
+| pixel_core | ripple | fast | 1 | 106 | 192 |
+| pixel_core | ripple | slow | 1 | 106 | 233 |
+| pixel_core | ripple | tt | 1 | 106 | 235 |
+| all | | | | 184558 | 12747 |
 
-compare_charge simulates 34 us a corner and does not print it.
+compare_charge simulates 34 us a corner and does not print it. The table leaves out the command benches
+(model, bias_loop, flow, logic), which print their own times.
 
 ## Commands
 
 You need the `signoff` command (only SIGNOFF PASS, its last line, is signed off), ngspice 45, Verilator,
-Icarus Verilog, Magic, KLayout and the SKY130 kit under `PDK_ROOT`. `make test` installs pytest where it
-is missing.
+Icarus Verilog, Magic, KLayout, the SKY130 kit under `PDK_ROOT` and OpenROAD-flow-scripts under
+`FLOW_HOME`. `make test` installs pytest where it is missing; the datasheet's curves need matplotlib.
 
 | Command | What it does |
 |---|---|
@@ -177,18 +182,23 @@ is missing.
 | `make layout` | draws the pixel core into build/layout/pixel_core.gds (about 2 s); doc/pixel_core_layout.rst tells how it is drawn and checked |
 | `make crossings` | runs each block's shortest bench once at three crossings of the ranges, outside CI; doc/crossings.rst has the results |
 | `make bin-edges` | searches both edges of the k = 4 bin at tt, slow and fast and confirms the lower edge with 200-clock frames, outside CI (about 75 CPU-minutes, 40 minutes on two cores); doc/crossings.rst has the results |
+| `make flow` | takes the counter through the kit's stock OpenROAD flow into build/flow (about 4 minutes); doc/flow.rst |
+| `make model-frame MODEL_PARAMETERS=FILE` | runs whole 30 ms frames through the model with the parameters that a model bench run wrote, into build/model; model/README.md |
+| `python3 scripts/datasheet_curves.py doc build/signoff/ricora/spec/model/*/model_parameters.json` | draws the datasheet's curves from the model bench's parameters of the last whole run |
 | `python3 scripts/cost_table.py build/signoff/ricora build/signoff/pixel_core` | the cost table above, from the last whole run |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
+| model/ | the per-frame model of the channel and its frame table |
+| flow/ | the counter's flow script, its configuration and constraints, and the report reader |
 | circuits/ | one SPICE subcircuit a block: pixel_node, comparator, reset_driver, follower, column_sink, phase_gen, bias_cell, and the levels pixel_core and ricora_channel |
 | layout/ | the Magic script that draws the pixel core |
 | rtl/, cosim/ | the counter in SystemVerilog and its d_cosim wrapper |
-| benches/ | one ngspice deck a bench; lib/ holds the testbed, the stimulus and the shared calibration and frame steps; post/ the residue estimate and the compare charge |
+| benches/ | one ngspice deck a bench; lib/ holds the testbed, the stimulus and the shared calibration and frame steps; post/ the residue estimate, the compare charge and their readers; model/ and model_bench.py the model bench |
 | signoff/ | the sign-off configurations (ricora, the channel; pixel_core, the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |
 | tests/ | tests of the measurement code and the logic, and the planted faults |
-| scripts/ | the demonstration, the layout picture and the cost table |
-| doc/ | the design review, the design failures, the crossings and the pixel core's layout |
+| scripts/ | the demonstration, the layout picture, the datasheet's curves and the cost table |
+| doc/ | the datasheet, the design review, the design failures, the crossings, the pixel core's layout and the counter's flow |
