@@ -161,7 +161,7 @@ from a whole sign-off run.
      - match
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 340 fF (401 fF before the comparator was placed again)
+     - 342 fF with the thick-oxide switch in its own well (340 fF before it, 401 fF before the comparator was placed again); netlist of the clean-clone CI run of commit 36b36c4
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
      - 7.4 fF

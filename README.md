@@ -39,7 +39,7 @@ measured at each corner.
 ```
 
 The pixel core (node, reset switch, comparator, reset driver and follower) is drawn in Magic by
-layout/pixel_core.tcl: 44.1 x 89.1 um (3,939 um2 as sign-off measures it, 340 fF of wiring), clean in the kit's KLayout rules
+layout/pixel_core.tcl: 44.1 x 89.1 um (3,939 um2 as sign-off measures it, 342 fF of wiring), clean in the kit's KLayout rules
 and Magic's, and matched by LVS. The column sink, phase generator and bias cell stay schematic.
 
 ## Results
