@@ -138,11 +138,11 @@ How devices are drawn
 Results
 -------
 
-Every figure below comes from the extracted core (Magic, capacitance only) of the layout of commit
-8cd6c98, in design runs of ``signoff sim`` at one corner each (``signoff sim signoff/ricora.toml BENCH
---corner C``), with the pixel core's schematic figures of earlier runs given where they compare. The
-ripple row comes from ``signoff sim signoff/pixel_core.toml ripple``. None of them is yet
-from a whole sign-off run.
+Every figure below comes from the extracted core (Magic, capacitance only). Rows that name a clean-clone
+CI run come from that whole sign-off run; the others come from design runs of ``signoff sim`` at one
+corner each on the layout of commit 8cd6c98, before the reset switch became a thick-oxide device in its
+own well, with the pixel core's schematic figures of earlier runs given where they compare. The README's
+results table has every row from the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -164,19 +164,19 @@ from a whole sign-off run.
      - 342 fF with the thick-oxide switch in its own well (340 fF before it, 401 fF before the comparator was placed again); netlist of the clean-clone CI run of commit 36b36c4
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
-     - 7.4 fF
+     - 7.9 fF in the clean-clone CI run of commit 36b36c4 (7.4 fF with the thin-oxide switch)
      - ``signoff extract``
    * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
-     - 28.7 / 46.4 / 18.5 ns at 0.67 / 0.59 / 0.92 mV of overdrive at most, in the clean-clone CI run
-       of commit e13d47c (29.2 / 51.2 / 18.4 ns in the design runs of the layout, before the benches
+     - 29.3 / 45.7 / 18.1 ns at 0.66 / 0.58 / 0.91 mV of overdrive, in the clean-clone CI run of commit
+       36b36c4 (28.7 / 46.4 / 18.5 ns in that of commit e13d47c, with the thin-oxide switch; 29.2 / 51.2 / 18.4 ns in the design runs of the layout, before the benches
        ran with gmin at 1e-15; 36.6 and 58.9 ns at tt and slow before the comparator was placed again)
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
-     - 55.8 / 81.8 / 45.0 ns in the same CI run, a dead fraction of 0.056 / 0.082 / 0.045 (67.8 and
-       101.1 ns at tt and slow before the comparator was placed again)
+     - 56.4 / 80.9 / 44.6 ns in the run of commit 36b36c4, a dead fraction of 0.056 / 0.081 / 0.045
+       (55.8 / 81.8 / 45.0 ns in that of commit e13d47c; 67.8 and 101.1 ns at tt and slow before the comparator was placed again)
      - ``decision_time``
    * - Node capacitance at 85 C, tt / slow
-     - 38.8 / 44.0 fF
+     - 39.3 / 44.5 fF in the run of commit 36b36c4 (38.8 / 44.0 fF with the thin-oxide switch)
      - ``noise``
    * - READ step, tt / slow / fast (limit 1 mV)
      - -0.10 to +0.46 / -0.29 to +0.35 / +0.52 to +0.78 mV
