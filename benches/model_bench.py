@@ -2,7 +2,6 @@
 """Per-frame model bench."""
 
 import bisect
-import importlib.util
 import json
 import math
 import os
@@ -16,6 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches/post"))
 from traces import MeasurementError, read_columns, read_values, sample, to_number  # noqa: E402
+from compare_charge import BEFORE, window_charge  # noqa: E402
+sys.path.insert(0, str(ROOT / "model"))
+import ricora_model as model  # noqa: E402
 MODEL = ROOT / "model/ricora_model.py"
 LIMITS = ROOT / "signoff/ricora.limits.toml"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -33,9 +35,6 @@ SAMPLE_PATHS = (".xsamplen.", ".xsamplep.")
 # follower line: NODE from 0.90 to 1.45 V in 10 mV steps
 LINE_POINTS = 56
 
-# compare windows around each clock edge, as the compare charge bench takes them
-BEFORE = 50e-9
-AFTER = 400e-9
 
 # quiet points after a release for the reset level, before the falling clock edge
 RESET_LEVEL_POINTS = (0.10e-6, 0.35e-6)
@@ -206,35 +205,11 @@ def capacitance_table(rows):
     return table
 
 
-def interpolate(table, volts):
-    """C(V) from the table, linear between levels and held beyond its ends."""
-    if volts <= table[0][0]:
-        return table[0][1]
-    if volts >= table[-1][0]:
-        return table[-1][1]
-    index = bisect.bisect_right([row[0] for row in table], volts)
-    (low, low_c), (high, high_c) = table[index - 1], table[index]
-    return low_c + (volts - low) / (high - low) * (high_c - low_c)
-
-
 def reset_level(times, node, release):
     """NODE's level at the release, the straight line through two quiet points after it taken back."""
     first, second = (release + offset for offset in RESET_LEVEL_POINTS)
     early, late = sample(times, node, first), sample(times, node, second)
     return early + (early - late) * (first - release) / (second - first)
-
-
-def window_charge(times, volts, edge_time, period):
-    """Fall of NODE across the compare at edge_time, less the ramp over the window, in volts.
-
-    The ramp's slope is the mean of the idle slopes just before and just after the window.
-    """
-    idle = period - BEFORE - AFTER
-    start, end = edge_time - BEFORE, edge_time + AFTER
-    at = lambda time: sample(times, volts, time)
-    slope_before = (at(start - idle) - at(start)) / idle
-    slope_after = (at(end) - at(end + idle)) / idle
-    return at(start) - at(end) - (slope_before + slope_after) / 2 * (BEFORE + AFTER)
 
 
 def compare_charges(charges):
@@ -461,7 +436,7 @@ def channel_results(folder, table):
     edges = [close + index * period for index in range(1, round(schedule["dark_compares"]) + 1)]
     charges = [window_charge(times, node, edge, period) for edge in edges]
     first_step, mean_charge = compare_charges(charges)
-    capacitance = interpolate(table, sample(times, node, edges[1] - BEFORE))
+    capacitance = model.table_capacitance(table, sample(times, node, edges[1] - BEFORE))
     return {"schedule": schedule, "dead_release": delay, "reset_level": level, "n": counts, "t_last": last,
             "residue": residue, "residue_node": residue_node, "frame_clocks": frame_clocks,
             "first_compare_step": first_step, "clocked_dark_current": capacitance * mean_charge / period,
@@ -497,11 +472,6 @@ def model_figures(path, corner):
     return figures
 
 
-def load_model():
-    spec = importlib.util.spec_from_file_location("ricora_model", MODEL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def main():
@@ -538,7 +508,8 @@ def main():
     schedule = channel["schedule"]
 
     # threshold charge as the node sees it: the bracket counts the photocurrent and junction only
-    first_charge = channel["first_compare_step"] * interpolate(node["node_capacitance"], channel["reset_level"])
+    reset_capacitance = model.table_capacitance(node["node_capacitance"], channel["reset_level"])
+    first_charge = channel["first_compare_step"] * reset_capacitance
     qthr = (bracket_mid(schedule["qthr_low"], schedule["qthr_high"]) + first_charge
             + (channel["clocked_dark_current"] + node["node_leakage_current"]) * schedule["trip_time"])
     dead = channel["dead_release"] + node["column_lag"] / CLOCK_PERIOD
@@ -580,7 +551,6 @@ def main():
     figures = model_figures(path, corner)
 
     # model against the transistors over the same frame
-    model = load_model()
     checked = model.parameters(content, corner)
     frame = model.frame(schedule["frame_current"], checked, channel["frame_clocks"])
     total = schedule["frame_current"] + model.dark_current(checked)

@@ -204,8 +204,12 @@ def check_clocks(tint_clocks):
 # Node capacitance
 
 def capacitance(p, volts):
-    """C(V), linear between the table's levels and held beyond its ends."""
-    table = p.node_capacitance
+    """C(V) of NODE at this corner."""
+    return table_capacitance(p.node_capacitance, volts)
+
+
+def table_capacitance(table, volts):
+    """C(V) from a rising [[volts, farads], ...] table, linear between its levels and held beyond its ends."""
     if volts <= table[0][0]:
         return table[0][1]
     if volts >= table[-1][0]:

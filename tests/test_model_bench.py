@@ -171,9 +171,9 @@ def test_capacitance_table_and_interpolation():
     report("C(V): sorted table, interpolation and held ends")
     table = bench.capacitance_table([(1.45, 39e-15), (0.9, 41e-15)])
     assert table == [[0.9, 41e-15], [1.45, 39e-15]]
-    assert bench.interpolate(table, 1.175) == approx(40e-15)
-    assert bench.interpolate(table, 0.5) == 41e-15
-    assert bench.interpolate(table, 1.6) == 39e-15
+    assert bench.model.table_capacitance(table, 1.175) == approx(40e-15)
+    assert bench.model.table_capacitance(table, 0.5) == 41e-15
+    assert bench.model.table_capacitance(table, 1.6) == 39e-15
     with pytest.raises(bench.MeasurementError, match="twice"):
         bench.capacitance_table([(1.0, 40e-15), (1.0, 41e-15)])
     with pytest.raises(bench.MeasurementError, match="not a node capacitance"):

@@ -33,15 +33,15 @@ def compares_after(resets, release, last_edge):
     return list(range(release + 1, stop)), bool(following)
 
 
-def window_charge(times, volts, edge, tclk):
-    """Node step across the compare at edge, less the ramp over the window, in volts.
+def window_charge(times, volts, edge_time, tclk):
+    """Node step across the compare at the edge at edge_time, less the ramp over the window, in volts.
 
     The ramp's slope is the mean of the idle slopes just before and just after the window,
     each taken between the same two phases of its clock.
     """
     idle = tclk - BEFORE - AFTER
     at = lambda time: sample(times, volts, time)
-    start, end = edge * tclk - BEFORE, edge * tclk + AFTER
+    start, end = edge_time - BEFORE, edge_time + AFTER
     slope_before = (at(start - idle) - at(start)) / idle
     slope_after = (at(end) - at(end + idle)) / idle
     return at(start) - at(end) - (slope_before + slope_after) / 2 * (BEFORE + AFTER)
@@ -96,7 +96,7 @@ def evaluate(folder):
         raise MeasurementError("the fast ramp's second interval did not close with a self-reset")
     figures.append(("clocks_per_reset_fast", self_resets[1] - self_resets[0]))
     for name, edges in (("frame", fast_forced), ("fast", fast_self)):
-        charges = [1e3 * window_charge(times, node, edge, tclk) for edge in edges]
+        charges = [1e3 * window_charge(times, node, edge * tclk, tclk) for edge in edges]
         figures += [(f"compare_charge_{name}_mv_{index}", value) for index, value in enumerate(charges, 1)]
         figures.append((f"compare_spread_{name}_mv", spread(charges)))
         spreads.append(spread(charges))
@@ -106,7 +106,7 @@ def evaluate(folder):
     if len(slow_edges) < 10:
         raise MeasurementError(f"the slow ramp reset after {len(slow_edges)} compares, not 10 or more")
     slow_edges = slow_edges[:10]
-    charges = [1e3 * window_charge(times, node, edge, tclk) for edge in slow_edges]
+    charges = [1e3 * window_charge(times, node, edge * tclk, tclk) for edge in slow_edges]
     figures += [(f"compare_charge_slow_mv_{index}", charges[index - 1]) for index in (1, 2, 10)]
     figures.append(("compare_spread_slow_mv", spread(charges)))
     spreads.append(spread(charges))
@@ -125,7 +125,7 @@ def evaluate(folder):
     dark_edges, closed = compares_after(resets, dark, last_edge)
     if closed or len(dark_edges) < 4:
         raise MeasurementError("the dark interval reset, or is shorter than four compares")
-    charges = [1e3 * window_charge(times, node, edge, tclk) for edge in dark_edges]
+    charges = [1e3 * window_charge(times, node, edge * tclk, tclk) for edge in dark_edges]
     figures += [(f"compare_charge_dark_mv_{index}", charges[index - 1]) for index in (1, 2)]
     figures.append(("compare_spread_dark_mv", spread(charges)))
     spreads.append(spread(charges))
