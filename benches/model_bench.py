@@ -19,7 +19,11 @@ from compare_charge import BEFORE, window_charge  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
 import ricora_model as model  # noqa: E402
 MODEL = ROOT / "model/ricora_model.py"
-LIMITS = ROOT / "signoff/ricora.limits.toml"
+CONFIGURATIONS = (ROOT / "signoff/ricora.limits.toml", ROOT / "signoff/ricora.toml")
+
+# threshold spread rows whose bound the model takes
+SPREAD_FIGURE = "threshold.vthr_mv"
+MINIMUM_SEEDS = 20
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1")
 
@@ -45,6 +49,9 @@ COUNT_READ = 0.55e-6
 # channel run's own clock and the limits it checks its run against
 CLOCK_PERIOD = 1e-6
 BRACKET_LIMIT = 0.02
+
+# frames of the channel run: mid-bin, inside the band under the k = 4 bin's lower edge, no reset
+FRAMES = ("middle", "band", "empty")
 
 
 def progress(text):
@@ -401,11 +408,24 @@ def noise_results(log):
             "noise_capacitance": capacitance}
 
 
+def frame_counts(times, trace, schedule, tag, period):
+    """Counts, residue at COL and NODE at the sample of one frame, read from the channel run's trace."""
+    clocks = round(schedule[f"{tag}_clocks"])
+    close = (schedule[f"{tag}_edge"] + clocks) * period
+    read = close + COUNT_READ
+    return {"clocks": clocks, "current": schedule[f"{tag}_current"],
+            "n": register_value(f"n of the {tag} frame", sample(times, trace["v(n_value)"], read)),
+            "t_last": register_value(f"t_last of the {tag} frame", sample(times, trace["v(t_value)"], read)),
+            "residue": sample(times, trace["v(col)"], close - schedule["sample_lead"]),
+            "residue_node": sample(times, trace["v(node)"], close - schedule["sample_lead"])}
+
+
 def channel_results(folder, table):
-    """Threshold charge, release, reset level, dark compares and the frame's counts and residue."""
+    """Threshold charge, release, reset level, dark compares and each frame's counts and residue."""
     schedule = read_schedule(folder / "channel_schedule.txt")
-    needed = ("tclk", "qthr_low", "qthr_high", "trip_time", "release_edge", "release_time", "frame_edge",
-              "frame_clocks", "frame_current", "sample_lead", "dark_compares", "stop", "junction_dark_current")
+    needed = ("tclk", "qthr_low", "qthr_high", "trip_time", "release_edge", "release_time", "sample_lead",
+              "dark_compares", "stop", "junction_dark_current", "vrst_current", "vthr_current")
+    needed += tuple(f"{tag}_{name}" for tag in FRAMES for name in ("edge", "clocks", "current"))
     missing = [name for name in needed if name not in schedule]
     if missing:
         raise MeasurementError(f"the channel schedule lacks {', '.join(missing)}")
@@ -424,33 +444,60 @@ def channel_results(folder, table):
         raise MeasurementError(f"the release came {delay:.3f} clocks after its edge")
     level = reset_level(times, node, release)
 
-    # frame: counts and residue
-    frame_clocks = round(schedule["frame_clocks"])
-    close = (schedule["frame_edge"] + frame_clocks) * period
-    counts = register_value("n", sample(times, trace["v(n_value)"], close + COUNT_READ))
-    last = register_value("t_last", sample(times, trace["v(t_value)"], close + COUNT_READ))
-    residue = sample(times, trace["v(col)"], close - schedule["sample_lead"])
-    residue_node = sample(times, node, close - schedule["sample_lead"])
+    # frames: counts and residue
+    frames = {tag: frame_counts(times, trace, schedule, tag, period) for tag in FRAMES}
 
-    # dark compares after the closing reset
+    # dark compares after the middle frame's closing reset
+    close = (schedule["middle_edge"] + frames["middle"]["clocks"]) * period
     edges = [close + index * period for index in range(1, round(schedule["dark_compares"]) + 1)]
     charges = [window_charge(times, node, edge, period) for edge in edges]
     first_step, mean_charge = compare_charges(charges)
     capacitance = model.table_capacitance(table, sample(times, node, edges[1] - BEFORE))
-    return {"schedule": schedule, "dead_release": delay, "reset_level": level, "n": counts, "t_last": last,
-            "residue": residue, "residue_node": residue_node, "frame_clocks": frame_clocks,
+    return {"schedule": schedule, "dead_release": delay, "reset_level": level, "frames": frames,
             "first_compare_step": first_step, "clocked_dark_current": capacitance * mean_charge / period,
-            "dark_charges": charges}
+            "dark_charges": charges, "vrst_current": schedule["vrst_current"],
+            "vthr_current": schedule["vthr_current"]}
 
 
-def threshold_sigma_bound():
-    """The threshold_sigma row's limit in volts, from the locked limits."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    rows = [row for row in limits.get("spec", []) if row.get("name") == "threshold_sigma"]
-    if len(rows) != 1 or "max" not in rows[0] or rows[0].get("unit") != "mV":
-        raise MeasurementError("the limits hold no threshold_sigma row with a max in mV")
-    return rows[0]["max"] * 1e-3
+def spread_rows(configurations):
+    """Threshold spread rows of the configurations: [(name, corners, samples, max in volts)].
+
+    A row of samples without corners runs at the typical corner only.
+    """
+    rows = []
+    for path in configurations:
+        if not Path(path).is_file():
+            raise MeasurementError(f"{Path(path).name} is missing")
+        with open(path, "rb") as handle:
+            try:
+                content = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise MeasurementError(f"{Path(path).name} is not TOML: {error}") from None
+        for row in content.get("spec", []):
+            if row.get("figure") != SPREAD_FIGURE or row.get("statistic") != "sigma":
+                continue
+            if row.get("unit") != "mV" or not isinstance(row.get("max"), (int, float)) or row["max"] <= 0:
+                raise MeasurementError(f"the threshold spread row {row.get('name')} has no max in mV")
+            samples = row.get("samples", 0)
+            if not isinstance(samples, int) or isinstance(samples, bool) or samples < 1:
+                raise MeasurementError(f"the threshold spread row {row.get('name')} has no samples")
+            rows.append((row["name"], tuple(row.get("corners", ["tt"])), samples, row["max"] * 1e-3))
+    return rows
+
+
+def threshold_sigma_source(corner, configurations=CONFIGURATIONS):
+    """The threshold sigma at a corner, in volts, and where it comes from.
+
+    It is the tightest bound that a threshold spread row of at least MINIMUM_SEEDS fixed seeds shows at
+    this corner; a row that holds in the same sign-off run shows that the spread lies under its bound.
+    """
+    found = [(bound, name, samples) for name, corners, samples, bound in spread_rows(configurations)
+             if corner in corners and samples >= MINIMUM_SEEDS]
+    if not found:
+        raise MeasurementError(f"no threshold spread row of {MINIMUM_SEEDS} seeds or more holds at corner {corner}")
+    bound, name, samples = min(found)
+    return bound, (f"bound: the {name} row's {bound * 1e3:g} mV, the threshold sigma over {samples} fixed "
+                   f"seeds at {corner}, which the same sign-off run holds it to")
 
 
 def model_figures(path, corner):
@@ -500,7 +547,7 @@ def main():
              + ", ".join(f"{part} {value:.1f} e-" for part, value in noise["readout_noise"].items())
              + f" at {noise['readout_level']:g} V")
 
-    progress("channel run: threshold charge, frame and dark compares")
+    progress("channel run: threshold charge, three frames and dark compares")
     run_ngspice(folder, "model_channel", deck(
         "Model bench channel run", [header] + common + [folder / "counter.spice"],
         ROOT / "benches/model/channel.spice"))
@@ -512,7 +559,17 @@ def main():
     first_charge = channel["first_compare_step"] * reset_capacitance
     qthr = (bracket_mid(schedule["qthr_low"], schedule["qthr_high"]) + first_charge
             + (channel["clocked_dark_current"] + node["node_leakage_current"]) * schedule["trip_time"])
-    dead = channel["dead_release"] + node["column_lag"] / CLOCK_PERIOD
+
+    # d for the counts and the bound, d' = d plus the column's lag for the residue
+    dead = channel["dead_release"]
+    origin = dead + node["column_lag"] / CLOCK_PERIOD
+
+    # kTC: the larger of .noise and kT/C at the reset level
+    ktc_formula = model.ktc_electrons(reset_capacitance, NOISE_TEMPERATURE)
+    ktc = max(noise["ktc_noise"], ktc_formula)
+    sigma, sigma_source = threshold_sigma_source(corner)
+    progress(f"kTC {ktc:.1f} e- ({noise['ktc_noise']:.1f} e- from .noise, {ktc_formula:.1f} e- from kT/C at "
+             f"{reset_capacitance * 1e15:.2f} fF); threshold sigma {sigma * 1e3:g} mV, {sigma_source}")
 
     parameters = {
         "qthr": qthr,
@@ -520,9 +577,10 @@ def main():
         "vrst": channel["reset_level"],
         "vthr": vthr_reference,
         "dead_fraction": dead,
-        "ktc_noise": noise["ktc_noise"],
+        "residue_origin": origin,
+        "ktc_noise": ktc,
         "readout_noise": noise["readout_noise"],
-        "threshold_sigma": threshold_sigma_bound(),
+        "threshold_sigma": sigma,
         "follower_gain": node["follower_gain"],
         "follower_offset": node["follower_offset"],
         "read_step": node["read_step"],
@@ -539,8 +597,12 @@ def main():
         "netlist": "pixel_core from its extracted layout; column_sink, phase_gen and bias_cell as schematics",
         "sources": {
             "vrst": "NODE at the release of a self-reset, the ramp after it taken back to the release",
-            "threshold_sigma": "the threshold_sigma row's limit, a bound; the mismatch runs are the threshold bench's",
-            "ktc_noise": f".noise at {NOISE_TEMPERATURE} C", "readout_noise": f".noise at {NOISE_TEMPERATURE} C",
+            "dead_fraction": "the release of the first narrowing stage's self-reset after its edge",
+            "residue_origin": "the release and the column's lag behind NODE",
+            "threshold_sigma": sigma_source,
+            "ktc_noise": (f"the larger of .noise at {NOISE_TEMPERATURE} C ({noise['ktc_noise']:.2f} e-) and "
+                          f"sqrt(kT C)/q at the reset level ({ktc_formula:.2f} e-)"),
+            "readout_noise": f".noise at {NOISE_TEMPERATURE} C",
         },
         "corners": {corner: parameters},
     }
@@ -550,17 +612,23 @@ def main():
 
     figures = model_figures(path, corner)
 
-    # model against the transistors over the same frame
+    # model against the transistors over each frame; the figures are the worst of the three
     checked = model.parameters(content, corner)
-    frame = model.frame(schedule["frame_current"], checked, channel["frame_clocks"])
-    total = schedule["frame_current"] + model.dark_current(checked)
-    column = column_at_sample(frame.residue_col_v, checked.follower_gain, total,
-                              model.capacitance(checked, frame.residue_node_v), schedule["sample_lead"])
-    counts = count_match(frame.n, channel["n"])
-    residue = residue_match_pct(column, channel["residue"], checked.follower_gain, vrst_reference, vthr_reference)
-    progress(f"frame of {channel['frame_clocks']} clocks at {schedule['frame_current'] * 1e9:.4f} nA: "
-             f"transistors n {channel['n']}, t_last {channel['t_last']}, COL {channel['residue']:.5f} V; "
-             f"model n {frame.n}, t_last {frame.t_last}, COL {column:.5f} V")
+    matches = {}
+    for tag in FRAMES:
+        measured = channel["frames"][tag]
+        frame = model.frame(measured["current"], checked, measured["clocks"])
+        total = measured["current"] + model.dark_current(checked)
+        column = column_at_sample(frame.residue_col_v, checked.follower_gain, total,
+                                  model.capacitance(checked, frame.residue_node_v), schedule["sample_lead"])
+        matches[tag] = (frame, column, count_match(frame.n, measured["n"]),
+                        residue_match_pct(column, measured["residue"], checked.follower_gain, vrst_reference,
+                                          vthr_reference))
+        progress(f"{tag} frame of {measured['clocks']} clocks at {measured['current'] * 1e9:.4f} nA: "
+                 f"transistors n {measured['n']}, t_last {measured['t_last']}, COL {measured['residue']:.5f} V; "
+                 f"model n {frame.n}, t_last {frame.t_last}, COL {column:.5f} V")
+    counts = max(match[2] for match in matches.values())
+    residue = max(match[3] for match in matches.values())
 
     simulated = schedule["stop"] * 1e6 + node["simulated_us"]
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -568,11 +636,14 @@ def main():
     print(f"qthr_e = {qthr / ELECTRON:.1f}")
     print(f"reset_level_v = {channel['reset_level']:.5f}")
     print(f"dead_fraction = {dead:.5f}")
-    print(f"release_clocks = {channel['dead_release']:.5f}")
+    print(f"residue_origin_clocks = {origin:.5f}")
     print(f"column_lag_ns = {node['column_lag'] * 1e9:.3f}")
-    print(f"ktc_e = {noise['ktc_noise']:.2f}")
+    print(f"ktc_noise_e = {noise['ktc_noise']:.2f}")
+    print(f"ktc_formula_e = {ktc_formula:.2f}")
+    print(f"ktc_e = {ktc:.2f}")
     for part, value in noise["readout_noise"].items():
         print(f"readout_{part}_e = {value:.2f}")
+    print(f"threshold_sigma_mv = {sigma * 1e3:.3f}")
     print(f"follower_gain = {node['follower_gain']:.5f}")
     print(f"follower_offset_v = {node['follower_offset']:.5f}")
     print(f"read_step_mv = {node['read_step'] * 1e3:.4f}")
@@ -580,12 +651,18 @@ def main():
     print(f"first_compare_step_mv = {channel['first_compare_step'] * 1e3:.4f}")
     print(f"junction_dark_pa = {node['junction_dark_current'] * 1e12:.5f}")
     print(f"node_leakage_fa = {node['node_leakage_current'] * 1e15:.3f}")
-    print(f"frame_n = {channel['n']}")
-    print(f"frame_t_last = {channel['t_last']}")
-    print(f"model_n = {frame.n}")
-    print(f"model_t_last = {frame.t_last}")
-    print(f"frame_residue_v = {channel['residue']:.5f}")
-    print(f"model_residue_v = {column:.5f}")
+    print(f"vrst_current_na = {channel['vrst_current'] * 1e9:.4f}")
+    print(f"vthr_current_na = {channel['vthr_current'] * 1e9:.4f}")
+    for tag, (frame, column, count, match) in matches.items():
+        measured = channel["frames"][tag]
+        print(f"{tag}_current_na = {measured['current'] * 1e9:.5f}")
+        print(f"{tag}_n = {measured['n']}")
+        print(f"{tag}_t_last = {measured['t_last']}")
+        print(f"{tag}_model_n = {frame.n}")
+        print(f"{tag}_model_t_last = {frame.t_last}")
+        print(f"{tag}_residue_v = {measured['residue']:.5f}")
+        print(f"{tag}_model_residue_v = {column:.5f}")
+        print(f"{tag}_residue_match_pct = {match:.3f}")
     for name in ("dr_db", "dark_limited_dr_db", "snr_min_db"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"n_match_counts = {counts}")

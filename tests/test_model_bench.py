@@ -117,9 +117,16 @@ def test_channel_run_known_answer():
     result = channel()
     assert result["dead_release"] == approx(0.05)
     assert result["reset_level"] == approx(1.44)
-    assert result["n"] == 3
-    assert result["t_last"] == 21
-    assert result["residue"] == approx(0.55)
+    frames = result["frames"]
+    assert (frames["middle"]["n"], frames["middle"]["t_last"]) == (3, 21)
+    assert frames["middle"]["residue"] == approx(0.55)
+    assert (frames["band"]["n"], frames["band"]["t_last"], frames["band"]["clocks"]) == (1, 5, 5)
+    assert frames["band"]["residue"] == approx(0.7)
+    assert frames["band"]["current"] == approx(4e-9)
+    assert (frames["empty"]["n"], frames["empty"]["t_last"]) == (0, 0)
+    assert frames["empty"]["residue"] == approx(0.9)
+    assert result["vrst_current"] == approx(2.5e-9)
+    assert result["vthr_current"] == approx(1.2e-10)
     # compares of 0.3, 0.1 and 0.1 mV on a ramp of 1 mV/us
     assert result["dark_charges"] == [approx(3e-4), approx(1e-4), approx(1e-4)]
     assert result["first_compare_step"] == approx(2e-4)
@@ -149,7 +156,7 @@ def test_channel_run_garbled_count_fails(tmp_path):
 
 def test_channel_run_short_trace_fails(tmp_path):
     report("channel run: a trace that stops before the schedule's end must fail")
-    schedule = (CASES / "channel/channel_schedule.txt").read_text().replace("stop 3e-05", "stop 4e-05")
+    schedule = (CASES / "channel/channel_schedule.txt").read_text().replace("stop 4.26e-05", "stop 5e-05")
     (tmp_path / "channel_schedule.txt").write_text(schedule)
     (tmp_path / "channel_trace.txt").write_text((CASES / "channel/channel_trace.txt").read_text())
     with pytest.raises(bench.MeasurementError, match="ends at"):
@@ -285,6 +292,56 @@ def test_model_refusal_fails():
         bench.model_figures(CASES / "parameters_refused.json", "tt")
 
 
-def test_threshold_sigma_bound():
-    report("threshold sigma: the locked row's 8 mV, in volts")
-    assert bench.threshold_sigma_bound() == approx(8e-3)
+def write_rows(path, rows):
+    """A configuration of threshold spread rows: (name, corners or None, samples, max in mV)."""
+    lines = []
+    for name, corners, samples, bound in rows:
+        lines += ["[[spec]]", f'name = "{name}"', 'figure = "threshold.vthr_mv"', f"samples = {samples}",
+                  'statistic = "sigma"', f"max = {bound}", 'unit = "mV"']
+        if corners is not None:
+            lines.append("corners = [" + ", ".join(f'"{corner}"' for corner in corners) + "]")
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_threshold_sigma_source_takes_the_tightest_bound(tmp_path):
+    report("threshold sigma: the tightest bound of the rows at the corner, either order of the files")
+    locked = write_rows(tmp_path / "locked.toml", [("threshold_sigma", None, 40, 8)])
+    own = write_rows(tmp_path / "own.toml", [("typical", ["tt"], 40, 6.5), ("slow", ["slow"], 20, 7),
+                                             ("few", ["fast"], 10, 3)])
+    for files in ((locked, own), (own, locked)):
+        sigma, source = bench.threshold_sigma_source("tt", files)
+        assert sigma == approx(6.5e-3)
+        assert source.startswith("bound: the typical row's 6.5 mV") and "40 fixed seeds at tt" in source
+        assert bench.threshold_sigma_source("slow", files)[0] == approx(7e-3)
+    # a row without corners holds at tt only, and ten seeds are too few to show a bound
+    only_locked = bench.threshold_sigma_source("tt", (locked,))
+    assert only_locked[0] == approx(8e-3)
+    with pytest.raises(bench.MeasurementError, match="corner slow"):
+        bench.threshold_sigma_source("slow", (locked,))
+    with pytest.raises(bench.MeasurementError, match="corner fast"):
+        bench.threshold_sigma_source("fast", (locked, own))
+
+
+def test_threshold_sigma_source_bad_input_fails(tmp_path):
+    report("threshold sigma: a missing file, garbled TOML or a row without a bound must fail")
+    with pytest.raises(bench.MeasurementError, match="missing"):
+        bench.threshold_sigma_source("tt", (tmp_path / "none.toml",))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    with pytest.raises(bench.MeasurementError, match="not TOML"):
+        bench.threshold_sigma_source("tt", (garbled,))
+    unbounded = tmp_path / "unbounded.toml"
+    unbounded.write_text('[[spec]]\nname = "x"\nfigure = "threshold.vthr_mv"\nsamples = 40\n'
+                         'statistic = "sigma"\nunit = "mV"\n')
+    with pytest.raises(bench.MeasurementError, match="no max"):
+        bench.threshold_sigma_source("tt", (unbounded,))
+
+
+def test_threshold_sigma_source_of_the_project():
+    report("threshold sigma: the project's rows give a bound at tt, slow and fast")
+    for corner in ("tt", "slow", "fast"):
+        sigma, source = bench.threshold_sigma_source(corner)
+        assert 0 < sigma <= 8e-3
+        assert source.startswith("bound: ") and f"at {corner}," in source

@@ -1,10 +1,12 @@
 * Model bench channel run
 
 * One transient of the whole channel with the counter in d_cosim. It narrows the threshold charge, then
-* runs one frame at a current of about 6.65 clocks a reset (k = 7, between the bins of the other benches)
-* with READ and the residue sample as in a frame, then a dark interval of compares after the frame's
-* closing reset. The caller includes the header, the netlist, ricora_channel, the testbed, the
-* photodiode, the counter library and the standard cells ahead of this file.
+* runs three short frames, each with READ and the residue sample as in a frame: the middle frame at about
+* 6.65 clocks a reset (k = 7, between the bins of the other benches), with a dark interval of compares
+* after its closing reset; the band frame inside the band under the k = 4 bin's lower edge, where the
+* release makes each reset take 5 clocks; and the empty frame, with no reset. The caller includes the
+* header, the netlist, ricora_channel, the testbed, the photodiode, the counter library and the standard
+* cells ahead of this file.
 * Writes channel_schedule.txt (name value) and channel_trace.txt (wrdata), and echoes its progress.
 
 .param tclk=1u e0=5 ifirst={15.6e-15/5.5e-6}
@@ -25,7 +27,8 @@ XCOUNTER CLK RST_N DECBUF EN PD N_VALUE T_VALUE OVER VDRIVE 0 counter
 
 .control
 set num_threads=1
-save v(vdrive) v(node) v(col) v(xdut.xcore.rstb) v(n_value) v(t_value) i(v.xdark.vdark)
+save v(vdrive) v(node) v(col) v(xdut.xcore.rstb) v(n_value) v(t_value) i(v.xdark.vdark) i(vrstsource)
++ i(vthrsource)
 
 * schedule
 let edge0 = 5
@@ -39,8 +42,14 @@ let bracket_target = 0.01
 * the bench's own limit on the bracket (BRACKET_LIMIT in model_bench.py)
 let bracket_limit = 0.02
 let crossing = 6
-let frame_clocks = 26
-let frame_target = 6.65
+let middle_clocks = 19
+let middle_target = 6.65
+* band frame: Qthr/(I Tclk) half the release delay under 4, so each reset takes 5 clocks
+let band_clocks = 17
+let band_bin = 4
+* empty frame: 14 clocks a reset, closed before the first
+let empty_clocks = 10
+let empty_target = 14
 let dark_compares = 5
 let lead = 21e-9
 echo "model channel: forced resets up to edge $&edge0"
@@ -164,47 +173,100 @@ end
 let qthr = (low + high)/2
 let delay = (release_stage1 - edge_stage1)*1e6
 
-* frame: forced reset at edge frame_edge, EN taken high at the next edge (index 1), closed at index frame_clocks
-let frame_edge = decided*1e6 + 1
-let frame_total = qthr/((frame_target - delay)*1e-6)
-let frame_current = frame_total - idark
+* middle frame: forced reset at edge middle_edge, EN taken high at the next edge (index 1), closed at index middle_clocks
+let middle_edge = decided*1e6 + 1
+let middle_total = qthr/((middle_target - delay)*1e-6)
+let middle_current = middle_total - idark
 let now = time[length(time)-1]
 let back = now + 0.01e-6
 let back2 = back + 1e-9
-let close = (frame_edge + frame_clocks)*1e-6
+let close = (middle_edge + middle_clocks)*1e-6
 let close2 = close + 1e-9
-let close3 = close + 2e-9
-alter @iph[pwl] = [ 0 $&islow $&back $&islow $&back2 $&frame_current $&close2 $&frame_current $&close3 0 ]
-let enlow = (edge0 + 0.5)*1e-6
-let enlow2 = enlow + 1e-9
-let forced = (frame_edge - 0.5)*1e-6
-let forced2 = forced + 1e-9
-let opened = (frame_edge + 0.5)*1e-6
-let opened2 = opened + 1e-9
-let closing = close - 0.5e-6
-let closing2 = closing + 1e-9
-let reopened = close + 0.5e-6
-let reopened2 = reopened + 1e-9
-alter @ven[pwl] = [ 0 $&supply $&enlow $&supply $&enlow2 0 $&forced 0 $&forced2 $&supply $&opened $&supply $&opened2 0 $&closing 0 $&closing2 $&supply $&reopened $&supply $&reopened2 0 ]
 
-* READ and the sample switch 3.5 clocks before the closing edge; the switch opens 20 ns before it
+* The band and empty frames start two clocks after the dark compares, clear of the last compare's window.
+let band_edge = middle_edge + middle_clocks + dark_compares + 2
+let band_total = qthr/((band_bin - delay/2)*1e-6)
+let band_current = band_total - idark
+let band_on = band_edge*1e-6 + 0.01e-6
+let band_on2 = band_on + 1e-9
+let band_close = (band_edge + band_clocks)*1e-6
+let empty_edge = band_edge + band_clocks + 1
+let empty_total = qthr/(empty_target*1e-6)
+let empty_current = empty_total - idark
+let empty_on = empty_edge*1e-6 + 0.01e-6
+let empty_on2 = empty_on + 1e-9
+let empty_close = (empty_edge + empty_clocks)*1e-6
+alter @iph[pwl] = [ 0 $&islow $&back $&islow $&back2 $&middle_current $&close $&middle_current $&close2 0 $&band_on 0 $&band_on2 $&band_current $&empty_on $&band_current $&empty_on2 $&empty_current ]
+
+* EN high from each on time to the next off time (the pin's driver inverts EN_N); low for the forced
+* reset before each frame and at each closing edge, high through the dark compares
+let on_first = (edge0 + 0.5)*1e-6
+let off_middle = (middle_edge - 0.5)*1e-6
+let on_middle = (middle_edge + 0.5)*1e-6
+let off_close = close - 0.5e-6
+let on_dark = close + 0.5e-6
+let off_band = (band_edge - 0.5)*1e-6
+let on_band = (band_edge + 0.5)*1e-6
+let off_band_close = band_close - 0.5e-6
+let on_empty = (empty_edge + 0.5)*1e-6
+let off_empty_close = empty_close - 0.5e-6
+compose en_on values $&on_first $&on_middle $&on_dark $&on_band $&on_empty
+compose en_off values $&off_middle $&off_close $&off_band $&off_band_close $&off_empty_close
+set en_pwl = "0 $&supply"
+let index = 0
+while index < length(en_on)
+  let rise = en_on[index]
+  let rise2 = rise + 1e-9
+  let fall = en_off[index]
+  let fall2 = fall + 1e-9
+  set en_pwl = "$en_pwl $&rise $&supply $&rise2 0 $&fall 0 $&fall2 $&supply"
+  let index = index + 1
+end
+alter @ven[pwl] = [ $en_pwl ]
+
+* READ and the sample switch 3.5 clocks before each closing edge; the switch opens 20 ns before it
 * READ falls 10 ns before the closing edge, after the sample, so that its step on NODE is cleared by the
 * closing reset and does not fall into the idle slope before the first dark compare.
-let read = close - 3.5e-6
-let read2 = read + 1e-9
-let sample_open = close - 20e-9
-let sample_open1 = sample_open - 1e-9
-let read_fall = close - 10e-9
-let read_fall2 = read_fall + 1e-9
-alter @vread[pwl] = [ 0 $&supply $&read $&supply $&read2 0 $&read_fall 0 $&read_fall2 $&supply ]
-alter @vsample[pwl] = [ 0 $&supply $&read $&supply $&read2 0 $&sample_open1 0 $&sample_open $&supply ]
+compose closes values $&close $&band_close $&empty_close
+set read_pwl = "0 $&supply"
+set sample_pwl = "0 $&supply"
+let index = 0
+while index < length(closes)
+  let edge = closes[index]
+  let read = edge - 3.5e-6
+  let read2 = read + 1e-9
+  let sample_open = edge - 20e-9
+  let sample_open1 = sample_open - 1e-9
+  let read_fall = edge - 10e-9
+  let read_fall2 = read_fall + 1e-9
+  set read_pwl = "$read_pwl $&read $&supply $&read2 0 $&read_fall 0 $&read_fall2 $&supply"
+  set sample_pwl = "$sample_pwl $&read $&supply $&read2 0 $&sample_open1 0 $&sample_open $&supply"
+  let index = index + 1
+end
+alter @vread[pwl] = [ $read_pwl ]
+alter @vsample[pwl] = [ $sample_pwl ]
 
-* frame, then dark compares after the closing reset
-let stop_time = close + (dark_compares + 1)*1e-6
-echo "model channel: frame from edge $&frame_edge, $&frame_clocks clocks at $&frame_current A"
+* three frames, the dark compares after the first; the counter is read 0.55 clocks after each closing edge
+let stop_time = empty_close + 0.6e-6
+echo "model channel: middle frame from edge $&middle_edge, $&middle_clocks clocks at $&middle_current A"
+echo "model channel: band frame from edge $&band_edge, $&band_clocks clocks at $&band_current A"
+echo "model channel: empty frame from edge $&empty_edge, $&empty_clocks clocks at $&empty_current A"
 stop when time > $&stop_time
 resume
 delete all
+
+* current drawn from each reference over the dark compares, no photocurrent
+let quiet_from = close + 0.6e-6
+let quiet_to = close + (dark_compares + 0.6)*1e-6
+let vrst_current = 1
+let vthr_current = 1
+meas tran vrst_current avg i(vrstsource) from=$&quiet_from to=$&quiet_to
+meas tran vthr_current avg i(vthrsource) from=$&quiet_from to=$&quiet_to
+if vrst_current = 1 or vthr_current = 1
+  echo "Error: model channel: no reference current over the dark compares"
+end
+let vrst_drawn = -vrst_current
+let vthr_drawn = -vthr_current
 
 * schedule and trace for the bench
 let qthr_low = low
@@ -219,12 +281,19 @@ echo "qthr_high $&qthr_high" >> channel_schedule.txt
 echo "trip_time $&trip_time" >> channel_schedule.txt
 echo "release_edge $&edge_stage1" >> channel_schedule.txt
 echo "release_time $&release_stage1" >> channel_schedule.txt
-echo "frame_edge $&frame_edge" >> channel_schedule.txt
-echo "frame_clocks $&frame_clocks" >> channel_schedule.txt
-echo "frame_current $&frame_current" >> channel_schedule.txt
-echo "read_time $&read" >> channel_schedule.txt
+echo "middle_edge $&middle_edge" >> channel_schedule.txt
+echo "middle_clocks $&middle_clocks" >> channel_schedule.txt
+echo "middle_current $&middle_current" >> channel_schedule.txt
+echo "band_edge $&band_edge" >> channel_schedule.txt
+echo "band_clocks $&band_clocks" >> channel_schedule.txt
+echo "band_current $&band_current" >> channel_schedule.txt
+echo "empty_edge $&empty_edge" >> channel_schedule.txt
+echo "empty_clocks $&empty_clocks" >> channel_schedule.txt
+echo "empty_current $&empty_current" >> channel_schedule.txt
 echo "sample_lead $&lead" >> channel_schedule.txt
 echo "dark_compares $&dark_compares" >> channel_schedule.txt
+echo "vrst_current $&vrst_drawn" >> channel_schedule.txt
+echo "vthr_current $&vthr_drawn" >> channel_schedule.txt
 echo "stop $&stop_time" >> channel_schedule.txt
 set wr_singlescale
 set wr_vecnames
