@@ -13,7 +13,10 @@ POINTS_PER_DECADE = 50
 
 
 def sweep_currents(p, tint_clocks, per_decade=POINTS_PER_DECADE):
-    """Photocurrents from the dark-limited floor to the lowest one at 4 clocks a reset."""
+    """Photocurrents from the dark-limited floor to the lowest one at 4 clocks a reset.
+
+    The top takes the release d alone, as the counts do.
+    """
     frame_seconds = tint_clocks * p.clock_period
     low = model.ELECTRON * model.dark_floor_electrons(p, tint_clocks) / frame_seconds
     # lowest total current that trips at edge 4, nudged inside its bin
@@ -48,15 +51,19 @@ def rows(p, tint_clocks, per_decade=POINTS_PER_DECADE):
 
 def summary(content, corners):
     """Figures of each corner and the worst, as 'name = value' lines."""
-    lines = [f"# origin: {content['origin']}", f"# run: {content['run']}"]
+    lines = [f"# origin: {content['origin']}", f"# run: {content['run']}",
+             f"# threshold sigma: {model.threshold_source(content)}"]
     for corner in corners:
         p = model.parameters(content, corner)
+        clocks = model.frame_clocks(p)
         current, snr = model.snr_min_db(p)
         lines += [f"{corner}.dr_db = {model.dr_db(p):.6g}",
                   f"{corner}.dark_limited_dr_db = {model.dark_limited_dr_db(p):.6g}",
                   f"{corner}.snr_min_db = {snr:.6g}",
                   f"{corner}.snr_min_current_a = {current:.6g}",
                   f"{corner}.read_floor_e = {model.read_floor_electrons(p):.6g}",
+                  f"{corner}.dark_resets = {model.dark_resets(p, clocks)}",
+                  f"{corner}.dark_floor_e = {model.dark_floor_electrons(p, clocks):.6g}",
                   f"{corner}.ktc_noise_e = {p.ktc_noise:.6g}",
                   f"{corner}.ktc_theory_e = {model.ktc_electrons(model.capacitance(p, p.vrst), p.temperature):.6g}"]
     worst, value = model.worst_corner(content)
@@ -96,6 +103,7 @@ def main(arguments):
             raise model.ParameterError(f"{arguments[0]} comes from {content['origin']!r}, not from a simulation run; "
                                        "the table takes the parameters that a model bench run wrote")
         print(f"model-frame: parameters from the {content['origin']} run {content['run']}")
+        print(f"model-frame: threshold sigma: {model.threshold_source(content)}")
         paths = write_table(content, arguments[1])
     except model.ParameterError as error:
         print(f"Error: model-frame: {error}")

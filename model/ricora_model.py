@@ -33,6 +33,9 @@ ORIGINS = SIMULATION_ORIGINS + ("test",)
 # term kinds
 NOISE, PATTERN, CORRECTION = "noise", "pattern", "correction"
 
+# kinds of threshold sigma source: a fixed-seed mismatch run at the corner, or a bound such a run shows there
+THRESHOLD_SOURCES = ("run:", "bound:")
+
 
 class ParameterError(Exception):
     pass
@@ -40,23 +43,27 @@ class ParameterError(Exception):
 
 @dataclass(frozen=True)
 class Parameters:
-    """One corner's parameters, each from the bench named beside it."""
+    """One corner's parameters, each from the model bench's run named beside it."""
     corner: str
-    qthr: float                    # C, threshold charge (count bench, model bench)
-    node_capacitance: tuple        # ((V, F), ...), C(V) of NODE (noise bench)
-    vrst: float                    # V, reset level at a release (model bench)
-    vthr: float                    # V, threshold (bench reference)
-    dead_fraction: float           # clocks, d': release delay and column lag (model bench)
-    ktc_noise: float               # e- rms a reset (noise bench)
-    readout_noise: dict            # e- rms: follower, sink, sample (noise bench)
-    threshold_sigma: float         # V, 40-seed mismatch (threshold bench)
-    follower_gain: float           # COL against NODE (readout bench)
-    follower_offset: float         # V, COL at NODE = 0 on the line (readout bench)
-    read_step: float               # V, NODE change as READ rises (readout bench)
-    clocked_dark_current: float    # A, compares in the dark (compare_charge bench)
-    first_compare_step: float      # V a reset, NODE fall at the first compare (compare_charge bench)
-    junction_dark_current: float   # A, photodiode junction (compare_charge bench)
-    node_leakage_current: float    # A, the IP's leakage and column creep (column_creep bench)
+    threshold_sigma_source: str    # "run: ..." or "bound: ...", the file's sources.threshold_sigma
+    qthr: float                    # C, threshold charge (channel run)
+    node_capacitance: tuple        # ((V, F), ...), C(V) of NODE (node run)
+    vrst: float                    # V, reset level at a release (channel run)
+    vthr: float                    # V, threshold (the corner's reference level)
+    dead_fraction: float           # clocks, d: release after the deciding edge (channel run)
+    residue_origin: float          # clocks, d': d and the lag of COL behind NODE (channel and node runs)
+    # e- rms a reset, the larger of .noise in a reset and sqrt(kT C)/q at vrst, since .noise with the
+    # channel powered down reads 6 to 7 % under kT/C (noise run at 85 C)
+    ktc_noise: float
+    readout_noise: dict            # e- rms: follower, sink, sample (noise run at 85 C)
+    threshold_sigma: float         # V, mismatch run or its bound at the corner (threshold_sigma_source)
+    follower_gain: float           # COL against NODE (node run, follower line)
+    follower_offset: float         # V, COL at NODE = 0 on the line (node run, follower line)
+    read_step: float               # V, NODE change as READ rises (node run)
+    clocked_dark_current: float    # A, compares in the dark (channel run)
+    first_compare_step: float      # V a reset, NODE fall at the first compare (channel run)
+    junction_dark_current: float   # A, photodiode junction (node run, 30 ms)
+    node_leakage_current: float    # A, the IP's leakage and column creep (node run, 30 ms)
     temperature: float             # C (corner)
     clock_period: float            # s (corner)
 
@@ -113,6 +120,7 @@ CHECKS = {
     "vrst": within(0.1, 3.0, "V"),
     "vthr": within(0.1, 3.0, "V"),
     "dead_fraction": within(0.0, 0.49, "clocks"),
+    "residue_origin": within(0.0, 0.99, "clocks"),
     "ktc_noise": within(1.0, 1e4, "e-"),
     "readout_noise": readout_parts,
     "threshold_sigma": within(0.0, 0.1, "V"),
@@ -148,7 +156,22 @@ def read_file(path):
         raise ParameterError(f"{path.name}: run must name the run that made the parameters")
     if not isinstance(content["corners"], dict) or not content["corners"]:
         raise ParameterError(f"{path.name} holds no corner")
+    threshold_source(content, path.name)
     return content
+
+
+def threshold_source(content, name="the parameter file"):
+    """The file's sources.threshold_sigma: 'run: ...' or 'bound: ...' with its text."""
+    sources = content.get("sources")
+    if not isinstance(sources, dict) or "threshold_sigma" not in sources:
+        raise ParameterError(f"{name} gives no sources.threshold_sigma: say whether threshold_sigma comes from "
+                             f"a fixed-seed mismatch run ('run: ...') or a bound such a run shows ('bound: ...')")
+    source = sources["threshold_sigma"]
+    if not isinstance(source, str) or not any(
+            source.startswith(kind) and source[len(kind):].strip() for kind in THRESHOLD_SOURCES):
+        raise ParameterError(f"{name}: sources.threshold_sigma {source!r} does not start with 'run:' or "
+                             f"'bound:' followed by the run or the bound")
+    return source.strip()
 
 
 def parameters(content, corner):
@@ -164,9 +187,12 @@ def parameters(content, corner):
     if unknown := sorted(set(raw) - set(CHECKS)):
         raise ParameterError(f"corner {corner} holds unknown terms {', '.join(unknown)}")
     values = {name: check(corner, name, raw[name]) for name, check in CHECKS.items()}
-    result = Parameters(corner=corner, **values)
+    result = Parameters(corner=corner, threshold_sigma_source=threshold_source(content), **values)
 
     # consistency of the terms
+    if result.residue_origin < result.dead_fraction:
+        raise ParameterError(f"corner {corner}: residue_origin {result.residue_origin:g} clocks is less than "
+                             f"dead_fraction {result.dead_fraction:g}; COL cannot lead the release")
     if not result.vrst > result.vthr:
         raise ParameterError(f"corner {corner}: vrst {result.vrst:g} V is not above vthr {result.vthr:g} V")
     levels = [level for level, _ in result.node_capacitance]
@@ -252,7 +278,7 @@ def mean_capacitance(p):
 
 
 def first_compare_charge(p):
-    """Charge the first compare after a release takes, at the swing's mean C (compare_charge bench)."""
+    """Charge the first compare after a release takes, at the swing's mean C (channel run)."""
     return p.first_compare_step * mean_capacitance(p)
 
 
@@ -266,9 +292,9 @@ def dark_current(p):
 def clocks_per_reset(total_current, p):
     """Clocks from one deciding edge to the next at a steady current, or None with no trip.
 
-    The node is released d' after the edge and trips at the first edge where the charge since the
-    release reaches Qthr: k = ceil(Qthr/(I T) + d'). The first compare after a release takes its extra
-    charge after it decides, so that charge counts from the second edge on.
+    The node is released d after the edge and trips at the first edge where the charge since the
+    release reaches Qthr: k = ceil(Qthr/(I T) + d). The first compare after a release takes its extra
+    charge after it decides, so that charge counts from the second edge on. The lag of COL plays no part.
     """
     period = p.clock_period
     if total_current * period * (1 - p.dead_fraction) >= p.qthr:
@@ -300,12 +326,12 @@ class Term:
 
 
 def readout_electrons(p):
-    """Follower, sink and sample noise together, e- rms (noise bench)."""
+    """Follower, sink and sample noise together, e- rms (noise run)."""
     return math.sqrt(sum(part ** 2 for part in p.readout_noise.values()))
 
 
 def offset_charge(p):
-    """Threshold charge sigma: threshold sigma times C at vthr (threshold bench)."""
+    """Threshold charge sigma: threshold sigma times C at vthr (run or bound of threshold_sigma_source)."""
     return p.threshold_sigma * capacitance(p, p.vthr)
 
 
@@ -349,7 +375,10 @@ def dominant_term(terms):
 # Estimate and bound (benches/post/residue.py)
 
 def bound(p, n, t_last, tint_clocks):
-    """Total current bound from the counts: Qthr/((k - d')T) to Qthr/((k - 1 - d')T), k = t_last/n."""
+    """Total current bound from the counts: Qthr/((k - d)T) to Qthr/((k - 1 - d)T), k = t_last/n.
+
+    The node integrates from its release, so the bound takes d alone, as residue.py's bound() does.
+    """
     period, dead = p.clock_period, p.dead_fraction
     if n == 0:
         return 0.0, p.qthr / ((tint_clocks - 1 - dead) * period)
@@ -365,9 +394,9 @@ class Frame:
     n: int
     t_last: int
     over_range: bool
-    residue_node_v: float         # NODE at the sample, READ step included
+    residue_node_v: float         # NODE as COL shows it at the sample, lag and READ step included
     residue_col_v: float          # COL at the sample
-    residue_charge: float         # C, charge NODE lost since its last release, READ step included
+    residue_charge: float         # C, charge NODE lost from d' after its last edge, READ step included
     estimate: float               # A, residue charge over (tint - t_last - d') clocks, as residue.py
     photocurrent_estimate: float  # A, the estimate less the dark current and first-compare part
     bound: tuple                  # A, total current, as residue.py
@@ -382,13 +411,14 @@ def frame(current, p, tint_clocks):
     """One frame at a steady photocurrent: counts, residue, estimate, bound and terms."""
     current = check_current(current)
     tint_clocks = check_clocks(tint_clocks)
-    period, dead = p.clock_period, p.dead_fraction
+    # counts take d; the residue, the estimate and its dead_fraction correction take d'
+    period, origin = p.clock_period, p.residue_origin
     total_current = current + dark_current(p)
     n, t_last, last_edge, over_range = counts(total_current, p, tint_clocks)
 
-    # residue at the sample
+    # residue at the sample, as COL shows it d' - d behind NODE
     first_part_node = first_compare_charge(p) if tint_clocks - last_edge >= 2 else 0.0
-    charge = total_current * (tint_clocks - last_edge - dead) * period + first_part_node
+    charge = total_current * (tint_clocks - last_edge - origin) * period + first_part_node
     read_after_node = tint_clocks - READ_LEAD_CLOCKS > last_edge
     node = node_voltage(p, charge) + (p.read_step if read_after_node else 0.0)
     column = p.follower_gain * node + p.follower_offset
@@ -398,7 +428,7 @@ def frame(current, p, tint_clocks):
     step_removed = p.read_step if tint_clocks - READ_LEAD_CLOCKS > t_last else 0.0
     node_corrected = node_read - step_removed
     charge_read = charge_below_reset(p, node_corrected)
-    residue_seconds = (tint_clocks - t_last - dead) * period
+    residue_seconds = (tint_clocks - t_last - origin) * period
     estimate = charge_read / residue_seconds
     first_part = first_compare_charge(p) if tint_clocks - t_last >= 2 else 0.0
     photocurrent_estimate = (charge_read - first_part) / residue_seconds - dark_current(p)
@@ -460,14 +490,23 @@ def dynamic_range_db(threshold_e, floor_e, tint_clocks):
 
 
 def read_floor_electrons(p):
-    """Read noise floor: kTC and readout together, e- rms (noise bench)."""
+    """Read noise floor: kTC and readout together, e- rms (noise run)."""
     return math.hypot(p.ktc_noise, readout_electrons(p))
 
 
+def dark_resets(p, tint_clocks):
+    """Resets the dark current alone forces into a frame, n_dark."""
+    return counts(dark_current(p), p, tint_clocks)[0]
+
+
 def dark_floor_electrons(p, tint_clocks):
-    """Read noise floor with the dark current's shot noise over the frame, e- rms."""
-    dark_charge = (abs(p.junction_dark_current) + abs(p.node_leakage_current)) * tint_clocks * p.clock_period
-    return math.sqrt(read_floor_electrons(p) ** 2 + dark_charge / ELECTRON)
+    """The model's own noise at zero photocurrent over the frame, e- rms.
+
+    The kTC of the n_dark + 1 resets, the readout, the threshold offset over the n_dark resets and the
+    dark current's shot noise, all referred back to charge over the whole frame.
+    """
+    variance = total_noise(noise_terms(0.0, dark_resets(p, tint_clocks), p, tint_clocks))
+    return math.sqrt(variance) * tint_clocks * p.clock_period / ELECTRON
 
 
 def dr_db(p):
@@ -554,6 +593,7 @@ def main(arguments=None):
     except ParameterError as error:
         print(f"Error: model: {error}")
         return 1
+    print(f"threshold sigma: {p.threshold_sigma_source}")
     for name, value in results:
         print(f"{name} = {value:.6g}")
     return 0

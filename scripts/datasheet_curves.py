@@ -10,7 +10,10 @@ Reads the parameter files that the model bench wrote at each corner of a sign-of
   datasheet_snr.png         SNR against photocurrent, each corner
   datasheet_read_noise.png  read noise by term, each corner
 
-A file whose origin is not a simulation run is refused.
+A file whose origin is not a simulation run is refused, and so is a file that does not say whether its
+threshold sigma comes from a mismatch run or a bound ("sources": {"threshold_sigma": "run: ..." or
+"bound: ..."}). The counts and the bound take the release d (dead_fraction), the estimate the residue's
+origin d' (residue_origin).
 """
 
 import math
@@ -144,7 +147,8 @@ def draw(out, sets, runs):
     for path in written:
         print(f"datasheet_curves: wrote {path}")
     for corner in corners:
-        print(f"datasheet_curves: {corner} from {runs[corner]}")
+        print(f"datasheet_curves: {corner} from {runs[corner]}; threshold sigma: "
+              f"{sets[corner].threshold_sigma_source}")
     return written
 
 

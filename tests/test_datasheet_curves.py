@@ -50,12 +50,24 @@ def test_refuses_garbled_file(tmp_path):
         curves.corner_sets([path])
 
 
+def test_refuses_file_without_threshold_source(tmp_path):
+    print("datasheet curves: a file that does not say where its threshold sigma comes from is refused")
+    path = simulated_copy(tmp_path, "no_source")
+    content = json.loads(path.read_text())
+    del content["sources"]
+    path.write_text(json.dumps(content))
+    with pytest.raises(curves.model.ParameterError, match="sources.threshold_sigma"):
+        curves.corner_sets([path])
+
+
 def test_corners_from_separate_files(tmp_path):
     print("datasheet curves: one corner a file, as the model bench writes them")
     paths = [simulated_copy(tmp_path, corner, [corner]) for corner in ("fast", "tt", "slow")]
     sets, runs = curves.corner_sets(paths)
     assert sorted(sets) == ["fast", "slow", "tt"]
     assert runs["fast"] == "test copy fast"
+    assert sets["tt"].threshold_sigma_source.startswith("bound: ")
+    assert (sets["tt"].dead_fraction, sets["tt"].residue_origin) == (0.054, 0.1425)
 
 
 def test_corner_order_both_ways():

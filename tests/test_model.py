@@ -25,6 +25,7 @@ PARAMETERS = CASES / "parameters.json"
 Q = model.ELECTRON
 PERIOD = 1e-6
 TINT = 30000
+SOURCES = {"threshold_sigma": "bound: typed-in test value; no mismatch run"}
 
 
 def approx(value, rel=1e-6):
@@ -44,13 +45,18 @@ def corner(name, **changes):
 
 
 def plain(**changes):
-    """A corner with a constant 40 fF, no dark current and no first-compare part, changed as given."""
+    """A corner with a constant 40 fF, no dark current and no first-compare part, changed as given.
+
+    The release d = 0.05 and the residue's origin d' = 0.15 differ, so a test sees which one a step takes.
+    """
     raw = copy.deepcopy(content()["corners"]["tt"])
     raw.update({"node_capacitance": [[0.9, 40e-15], [1.45, 40e-15]], "qthr": 16e-15, "dead_fraction": 0.05,
-                "follower_gain": 0.8, "follower_offset": -0.3, "read_step": -0.001, "first_compare_step": 0.0,
-                "clocked_dark_current": 0.0, "junction_dark_current": 0.0, "node_leakage_current": 0.0})
+                "residue_origin": 0.15, "follower_gain": 0.8, "follower_offset": -0.3, "read_step": -0.001,
+                "first_compare_step": 0.0, "clocked_dark_current": 0.0, "junction_dark_current": 0.0,
+                "node_leakage_current": 0.0})
     raw.update(changes)
-    return model.parameters({"origin": "test", "run": "test", "corners": {"plain": raw}}, "plain")
+    return model.parameters({"origin": "test", "run": "test", "sources": SOURCES, "corners": {"plain": raw}},
+                            "plain")
 
 
 def write(tmp_path, data, name="parameters.json"):
@@ -100,12 +106,54 @@ def test_range_of_a_corner_combines_ktc_and_readout():
     assert model.dr_db(p) == pytest.approx(135.0, abs=0.01)
 
 
-def test_dark_limited_range_adds_dark_shot_noise():
-    # 1 pA over 30 ms is 187,245 e-; with 120 e- the floor is 449.0 e-: 123.54 dB
+def test_dark_limited_range_adds_dark_shot_noise_without_a_reset():
+    # 0.3 pA trips after 48,065 clocks, so no dark reset; 0.3 pA over 30 ms is 56,173.6 e-; with 120 e-
+    # of kTC and readout the floor is sqrt(14,400 + 56,173.6) = 265.66 e-: 20 log10(7500 90,000 / 265.66) = 128.10 dB
     p = plain(qthr=90000 * Q, node_capacitance=[[0.9, 90000 * Q / 0.4], [1.45, 90000 * Q / 0.4]], ktc_noise=96.0,
-              readout_noise={"follower": 72.0, "sink": 0.0, "sample": 0.0}, junction_dark_current=1e-12)
-    assert model.dark_limited_dr_db(p) == pytest.approx(123.54, abs=0.01)
+              readout_noise={"follower": 72.0, "sink": 0.0, "sample": 0.0}, junction_dark_current=0.3e-12)
+    assert model.dark_resets(p, TINT) == 0
+    assert model.dark_floor_electrons(p, TINT) == pytest.approx(265.657, abs=0.002)
+    assert model.dark_limited_dr_db(p) == pytest.approx(128.100, abs=0.002)
     assert model.dr_db(p) == pytest.approx(135.0, abs=0.01)
+
+
+def dark_corner(**changes):
+    """The channel at fast: 5.72 pA of junction dark current, Qthr 14.03 fC, 8 mV on 36 fF."""
+    values = {"qthr": 14.03e-15, "node_capacitance": [[0.9, 36e-15], [1.45, 36e-15]], "threshold_sigma": 0.008,
+              "junction_dark_current": 5.72e-12, "ktc_noise": 84.0, "dead_fraction": 0.044, "residue_origin": 0.12,
+              "readout_noise": {"follower": 26.0, "sink": 12.0, "sample": 10.0}}
+    return plain(**(values | changes))
+
+
+def test_dark_limited_floor_counts_the_offset_over_the_dark_resets():
+    # Qthr/(I T) = 14.03 fC / 5.72 aC = 2452.797 clocks; k = ceil(2452.797 + 0.044) = 2453,
+    # n_dark = floor(29,999 / 2453) = 12 (13 resets would need 31,889 clocks)
+    # offset: 12 x 8 mV x 36 fF / q = 21,570.66 e-
+    # kTC of 13 resets: 13 x 84^2 = 91,728 e-^2; readout: 26^2 + 12^2 + 10^2 = 920 e-^2
+    # dark shot: 5.72 pA x 30 ms / q = 1,071,043.0 e-^2
+    # floor: sqrt(21,570.66^2 + 91,728 + 920 + 1,071,043.0) = 21,597.61 e-
+    # range: 20 log10(7500 x (14.03 fC / q) / 21,597.61) = 89.660 dB, against 116.02 dB without the resets
+    p = dark_corner()
+    assert model.dark_resets(p, TINT) == 12
+    assert model.offset_charge(p) * 12 / Q == approx(21570.655, rel=1e-6)
+    assert model.dark_floor_electrons(p, TINT) == approx(21597.612, rel=1e-6)
+    assert model.dark_limited_dr_db(p) == pytest.approx(89.6601, abs=1e-3)
+    # the specification's range leaves the dark current out
+    assert model.dr_db(p) == approx(20 * math.log10(7500 * 14.03e-15 / Q / math.sqrt(84.0 ** 2 + 920)))
+    # the floor is the model's own noise at zero photocurrent
+    terms = model.noise_terms(0.0, 12, p, TINT)
+    assert model.dark_floor_electrons(p, TINT) == approx(math.sqrt(model.total_noise(terms)) * TINT * PERIOD / Q)
+
+
+def test_dark_resets_take_the_whole_dark_current():
+    # 0.6 pA more from the compares: 14.03 fC / 6.32 aC = 2219.94, k = 2220, n_dark = floor(29,999 / 2220) = 13
+    p = dark_corner(clocked_dark_current=0.6e-12)
+    assert model.dark_resets(p, TINT) == 13
+    assert model.dark_floor_electrons(p, TINT) > model.dark_floor_electrons(dark_corner(), TINT)
+    # no dark current: no reset, and the floor is kTC and readout alone
+    quiet = dark_corner(junction_dark_current=0.0)
+    assert model.dark_resets(quiet, TINT) == 0
+    assert model.dark_floor_electrons(quiet, TINT) == approx(math.sqrt(84.0 ** 2 + 920))
 
 
 def test_ktc_of_40_ff_at_85_c():
@@ -113,7 +161,7 @@ def test_ktc_of_40_ff_at_85_c():
     assert round(model.ktc_electrons(40e-15, 85)) == 88
 
 
-# Counts against k = ceil(Qthr/(I T) + d')
+# Counts against k = ceil(Qthr/(I T) + d), d the release alone
 
 @pytest.mark.parametrize("k", [4, 10, 40])
 @pytest.mark.parametrize("side", [1.001, 0.999])
@@ -164,16 +212,43 @@ def test_counter_saturates_at_8191():
     assert not model.frame(p.qthr / (3.9 * PERIOD), p, TINT).over_range
 
 
+def test_counts_take_the_release_and_not_the_residue_origin():
+    # Qthr/(I T) = 3.90 in a 200-clock frame, compares at edges 1 to 199:
+    # with d = 0.05, k = ceil(3.90 + 0.05) = 4, n = floor(199 / 4) = 49, t_last = 196;
+    # had d' = 0.15 counted, k = ceil(3.90 + 0.15) = 5, n = floor(199 / 5) = 39, t_last = 195
+    p = plain()
+    current = p.qthr / (3.90 * PERIOD)
+    result = model.frame(current, p, 200)
+    assert (result.n, result.t_last) == (49, 196)
+    assert model.clocks_per_reset(current, p) == 4
+    assert (model.frame(current, plain(dead_fraction=0.15), 200).n,
+            model.frame(current, plain(dead_fraction=0.15), 200).t_last) == (39, 195)
+    # the residue counts from d' after edge 196: 3.85 clocks of the 3.90 that make Qthr
+    assert result.residue_charge == approx(16e-15 * 3.85 / 3.90, rel=1e-9)
+    assert result.estimate == approx(current, rel=1e-9)
+
+
+def test_bound_takes_the_release():
+    # k = 196 / 49 = 4 with d = 0.05: Qthr/(3.95 T) to Qthr/(2.95 T), around Qthr/(3.90 T);
+    # with d' = 0.15 its low end Qthr/(3.85 T) would lie above the current
+    p = plain()
+    current = p.qthr / (3.90 * PERIOD)
+    result = model.frame(current, p, 200)
+    assert result.bound == (approx(16e-15 / 3.95e-6), approx(16e-15 / 2.95e-6))
+    assert result.bound[0] < current < result.bound[1]
+    assert model.bound(p, 0, 0, 200) == (0.0, approx(16e-15 / 198.95e-6))
+
+
 # Residue, estimate and bound
 
 def test_residue_at_col_known_answer():
-    # 0.1 nA for 99.95 clocks on 40 fF: 0.249875 V; the READ step lowers NODE by 1 mV more
+    # 0.1 nA for 100 - d' = 99.85 clocks on 40 fF: 0.249625 V; the READ step lowers NODE by 1 mV more
     p = plain()
     result = model.frame(1e-10, p, 100)
     assert result.n == 0
-    assert result.residue_node_v == pytest.approx(1.45 - 0.249875 - 0.001, abs=1e-9)
-    assert result.residue_col_v == pytest.approx(0.8 * 1.199125 - 0.3, abs=1e-9)
-    assert result.residue_charge == approx(40e-15 * (0.249875 + 0.001), rel=1e-9)
+    assert result.residue_node_v == pytest.approx(1.45 - 0.249625 - 0.001, abs=1e-9)
+    assert result.residue_col_v == pytest.approx(0.8 * 1.199375 - 0.3, abs=1e-9)
+    assert result.residue_charge == approx(40e-15 * (0.249625 + 0.001), rel=1e-9)
     assert result.estimate == approx(1e-10, rel=1e-9)
 
 
@@ -183,7 +258,8 @@ def test_read_step_left_out_after_a_reset_inside_read():
     current = p.qthr / ((33 - p.dead_fraction) * PERIOD) * 1.0001
     result = model.frame(current, p, 100)
     assert (result.n, result.t_last) == (3, 99)
-    assert result.residue_node_v == pytest.approx(1.45 - current * 0.95 * PERIOD / 40e-15, abs=1e-9)
+    # the residue counts from d' = 0.15 after edge 99
+    assert result.residue_node_v == pytest.approx(1.45 - current * 0.85 * PERIOD / 40e-15, abs=1e-9)
     assert result.terms["read_step"].error == 0
 
 
@@ -236,10 +312,10 @@ def test_capacitance_nonlinearity_known_answer():
     p = linear()
     charge = model.charge_below_reset(p, 1.25)
     assert charge == approx(8.16e-15)
-    current = charge / ((100 - p.dead_fraction) * PERIOD)
+    current = charge / ((100 - 0.15) * PERIOD)
     result = model.frame(current, dataclasses.replace(p, read_step=0.0), 100)
     assert result.residue_node_v == pytest.approx(1.25, abs=1e-9)
-    assert result.terms["capacitance_nonlinearity"].error == approx(0.16e-15 / ((100 - 0.05) * PERIOD), rel=1e-6)
+    assert result.terms["capacitance_nonlinearity"].error == approx(0.16e-15 / ((100 - 0.15) * PERIOD), rel=1e-6)
     # constant C: no error
     assert model.frame(current, plain(read_step=0.0), 100).terms["capacitance_nonlinearity"].error == pytest.approx(0, abs=1e-20)
 
@@ -247,10 +323,10 @@ def test_capacitance_nonlinearity_known_answer():
 def test_corrections_have_their_signs():
     p = plain()
     result = model.frame(1e-10, p, 100)
-    seconds = (100 - 0.05) * PERIOD
-    # gain 0.8 read as 1 reads 80 % of the swing, 0.249875 V and the 1 mV step
+    seconds = (100 - 0.15) * PERIOD
+    # gain 0.8 read as 1 reads 80 % of the swing, 0.249625 V and the 1 mV step
     charge = 1e-10 * seconds
-    assert result.terms["follower_gain_offset"].error == approx(40e-15 * (0.8 * 0.250875 - 0.001 - 0.249875) / seconds)
+    assert result.terms["follower_gain_offset"].error == approx(40e-15 * (0.8 * 0.250625 - 0.001 - 0.249625) / seconds)
     # a falling READ step left in reads more charge
     assert result.terms["read_step"].error == approx(40e-15 * 0.001 / seconds, rel=1e-6)
     # d' left out spreads the charge over a longer time
@@ -286,10 +362,10 @@ def test_offset_takes_c_at_the_threshold():
 
 
 def test_compare_charge_known_answer():
-    # 0.5 pA of compares and a 2 mV first compare on 40 fF over 99.95 clocks
+    # 0.5 pA of compares and a 2 mV first compare on 40 fF over 99.85 clocks
     p = plain(clocked_dark_current=0.5e-12, first_compare_step=0.002)
     result = model.frame(1e-10, p, 100)
-    seconds = (100 - 0.05) * PERIOD
+    seconds = (100 - 0.15) * PERIOD
     assert result.terms["compare_charge"].error == approx(0.5e-12 + 0.002 * 40e-15 / seconds)
     assert result.photocurrent_estimate == approx(1e-10, rel=1e-9)
 
@@ -378,7 +454,7 @@ def test_a_missing_term_is_refused(tmp_path, term):
 
 @pytest.mark.parametrize("term, value", [
     ("qthr", "15.85e-15 C"), ("qthr", True), ("follower_gain", True), ("qthr", None), ("vrst", float("nan")), ("ktc_noise", -5.0),
-    ("dead_fraction", 0.7), ("follower_gain", 0.0), ("threshold_sigma", 8.0), ("junction_dark_current", -1e-12),
+    ("dead_fraction", 0.7), ("residue_origin", 1.2), ("residue_origin", "0.15"), ("follower_gain", 0.0), ("threshold_sigma", 8.0), ("junction_dark_current", -1e-12),
     ("node_capacitance", [[1.05, 40e-15]]), ("node_capacitance", [[0.9, -40e-15], [1.45, 40e-15]]),
     ("node_capacitance", [[0.9, 40e-15], [0.9, 41e-15], [1.45, 40e-15]]), ("node_capacitance", "40 fF"),
     ("readout_noise", 35.0), ("readout_noise", {"follower": 30.0, "sink": 15.0}),
@@ -400,6 +476,48 @@ def test_terms_that_disagree_are_refused(tmp_path):
         data["corners"]["tt"].update(changes)
         with pytest.raises(model.ParameterError, match=word):
             model.load(write(tmp_path, data), "tt")
+
+
+def test_a_residue_origin_before_the_release_is_refused(tmp_path):
+    data = content()
+    data["corners"]["tt"].update({"dead_fraction": 0.08, "residue_origin": 0.06})
+    path = write(tmp_path, data)
+    with pytest.raises(model.ParameterError, match="residue_origin 0.06 clocks is less than dead_fraction 0.08"):
+        model.load(path, "tt")
+    result = run_model(path, "--corner", "tt")
+    assert result.returncode != 0 and "residue_origin" in result.stdout
+    # equal is allowed: no lag
+    data["corners"]["tt"]["residue_origin"] = 0.08
+    assert model.load(write(tmp_path, data), "tt").residue_origin == 0.08
+
+
+@pytest.mark.parametrize("sources", [None, {}, "bound: 8 mV", {"threshold_sigma": None},
+                                     {"threshold_sigma": "the limit, 8 mV"}, {"threshold_sigma": "bound:"},
+                                     {"threshold_sigma": "Run: seed 1"}, {"threshold_sigma": ["run: seed 1"]}])
+def test_a_file_without_its_threshold_source_is_refused(tmp_path, sources):
+    data = content()
+    if sources is None:
+        del data["sources"]
+    else:
+        data["sources"] = sources
+    path = write(tmp_path, data)
+    with pytest.raises(model.ParameterError, match="sources.threshold_sigma"):
+        model.read_file(path)
+    with pytest.raises(model.ParameterError, match="sources.threshold_sigma"):
+        model.parameters(data, "tt")
+    result = run_model(path, "--corner", "tt")
+    assert result.returncode != 0 and "Error: model" in result.stdout and "sources.threshold_sigma" in result.stdout
+    assert "dr_db" not in result.stdout
+
+
+@pytest.mark.parametrize("source", ["run: threshold bench at slow, seeds 1 to 40", "bound: 8 mV over 40 seeds at fast"])
+def test_either_threshold_source_is_taken_and_printed(tmp_path, source):
+    data = content() | {"sources": {"threshold_sigma": source}}
+    path = write(tmp_path, data)
+    assert model.load(path, "tt").threshold_sigma_source == source
+    result = run_model(path, "--corner", "tt")
+    assert result.returncode == 0, result.stdout
+    assert f"threshold sigma: {source}" in result.stdout.splitlines()
 
 
 def test_an_unknown_term_is_refused(tmp_path):
@@ -444,7 +562,8 @@ def test_a_missing_or_broken_file_is_refused(tmp_path):
 
 
 def test_case_files_are_refused():
-    for name, word in (("missing_term.json", "threshold_sigma"), ("garbled_value.json", "ktc_noise")):
+    for name, word in (("missing_term.json", "lacks threshold_sigma"), ("garbled_value.json", "ktc_noise"),
+                       ("no_threshold_source.json", "gives no sources.threshold_sigma")):
         result = run_model(CASES / name, "--corner", "tt")
         assert result.returncode != 0 and word in result.stdout
 
@@ -457,6 +576,7 @@ def test_command_line_prints_the_three_figures():
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert list(figures) == ["dr_db", "dark_limited_dr_db", "snr_min_db"]
     assert float(figures["dr_db"]) == pytest.approx(137.88, abs=0.01)
+    assert f"threshold sigma: {content()['sources']['threshold_sigma']}" in result.stdout.splitlines()
     assert float(figures["dark_limited_dr_db"]) < float(figures["dr_db"])
 
 
@@ -473,7 +593,19 @@ def test_table_covers_the_range(tmp_path):
     assert int(rows[0]["n"]) == 0
     assert float(rows[0]["current_a"]) == approx(Q * model.dark_floor_electrons(p, TINT) / (TINT * PERIOD), rel=1e-5)
     assert all(abs(float(row["estimate_error_pct"])) < 1e-6 for row in rows)
-    assert "tt.dr_db = 137.88" in summary.read_text()
+    lines = summary.read_text().splitlines()
+    assert "tt.dr_db = 137.88" in "\n".join(lines)
+    assert f"# threshold sigma: {data['sources']['threshold_sigma']}" in lines
+    assert "tt.dark_resets = 0" in lines
+    assert f"tt.dark_floor_e = {model.dark_floor_electrons(p, TINT):.6g}" in lines
+
+
+def test_table_top_takes_the_release(tmp_path):
+    # the sweep's last current resets every 4 clocks with d, where d' would give 5
+    p = plain(dead_fraction=0.02, residue_origin=0.4)
+    top = frame_table.sweep_currents(p, TINT)[-1]
+    assert model.clocks_per_reset(top, p) == 4
+    assert top == approx(16e-15 / (3.98 * PERIOD), rel=1e-8)
 
 
 def test_table_refuses_test_input(tmp_path):
