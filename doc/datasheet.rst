@@ -66,7 +66,7 @@ Pins
    * - COL
      - analog output
      - 0.2 to 0.9 V
-     - column line, the follower's output while READ is high
+     - column line, the follower's source; it follows NODE while READ turns the column sink on
    * - DEC
      - output
      - VDD logic
@@ -96,6 +96,10 @@ Operating conditions
    * - Column load
      - 1 pF of column wire and a sample capacitor behind a transmission gate
 
+The current that one channel draws from VRST and VTHR is not yet given, because no run of the project
+measures it yet. The idle comparator returns current into VTHR, so an array loads each reference with
+the sum over its channels.
+
 A frame
 -------
 
@@ -117,36 +121,75 @@ than 4 clocks a reset can reach that within a 30 ms frame.
 The readout
 -----------
 
-The follower in the pixel drives COL only while READ is high: READ turns on the column sink, about 1 uA
-from the bias cell, and COL then follows NODE with a gain of 0.87 and an offset of about -0.5 V, linear
-within 0.3 % of its span from NODE 0.90 to 1.45 V (readout bench, run S1). COL settles within the 3.5
-clocks between READ and the sample; the model bench measures a lag of about 89 ns. Turning the sink on
-would take charge from NODE through the follower's channel; a PMOS overlap on NODE gives it back, and what
+COL is the follower's source. READ turns on the column sink, about 1 uA from the bias cell, and COL
+then follows NODE with a gain of 0.87 and an offset of about -0.5 V, linear within 0.3 % of its span
+from NODE 0.90 to 1.45 V (readout bench, run S1). COL settles within the 3.5 clocks between READ and the
+sample, and the model bench measures a lag of about 89 ns. Turning the sink on would take charge from NODE through the follower's channel; a PMOS overlap on NODE gives it back, and what
 remains, within 1 mV, is the READ step that the estimate removes. Load COL with the column wire and a
 sample capacitor behind a transmission gate, as the benches do (1 pF and a 16 x 16 um MIM).
+
+The follower has no select switch, so it stays on COL while READ is low. On a column shared by several
+channels COL would follow the highest node of the column, so each channel needs a column of its own.
 
 The estimate
 ------------
 
-With k = t_last/n clocks a reset, the photocurrent lies between Qthr/((k - d') T) and
-Qthr/((k - 1 - d') T), where T is the clock period, Qthr the threshold charge of the node and d' the
-release delay of the reset after its edge (in clocks). The residue places the current inside that
-bound: the node has integrated since the last release, over (tint - t_last - d') clocks, so
+With k = t_last/n clocks a reset, the photocurrent lies between Qthr/((k - d) T) and
+Qthr/((k - 1 - d) T), where T is the clock period, Qthr the threshold charge of the node and d the
+release delay of the reset switch after its edge (in clocks): each interval integrates from its release,
+and the node trips at the first edge after it has taken Qthr. The residue places the current inside that
+bound. The node has integrated since the last release, from the reset level V_R that the release left
+on it down to the level V_node that the column shows at the sample, so
 
-    I = C (VRST - V_node) / ((tint - t_last - d') T)
+    I = Q(V_R to V_node) / ((tint - t_last - d') T),    Q(V_R to V_node) = C (V_R - V_node)
 
-with V_node read back from COL through the follower's line, and the READ step removed where READ came
-after the last reset. The camera's estimator then clamps the result into the bound, and subtracts the
-dark current and the compare charge measured for the corner. With no reset in the frame the residue
-alone gives the current, over the whole frame.
+where C is the node's capacitance over that span (the node's C(V) grows as the node falls, so the
+charge is the integral of C(V) from V_node to V_R), and d' is d plus the column's lag behind the node
+and the sample's lead before tint, in clocks. V_R is the node's level just after a release, not VRST: the release leaves the node
+1.4585 to 1.4663 V by corner, 8.5 to 16.3 mV above VRST (model bench, run S1), more than a one-clock
+residue at k = 40. With no reset in the frame, t_last is 0 and the interval runs from the release of the
+last forced reset before EN.
 
-You calibrate Qthr, d', the follower's line, the READ step and the dark current for your process corner
-and temperature; the model bench prints each of them for the sign-off corners.
+The estimate bench forms the charge in one step. A calibration run at the corner discharges the node at a
+known current from a self-reset's release, with READ high, and gives a table of charge against the column
+level: at each column level read at the frames' quiet phase of the clock, the charge is the current times
+the time since the release, less the column's lag. The table's zero is therefore the reset level at a
+release, and it carries C(V) of the node and the follower's line together. For a frame the bench looks up
+the charge at the sampled column level, removes the READ step where READ rose after the last reset, and
+divides by (tint - t_last - d') T, with d taken from the release of the table's own interval. The
+camera's estimator then clamps the result into the bound and subtracts the dark current and the compare
+charge measured for the corner.
+
+You calibrate, for your process corner and temperature:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Term
+     - What it is
+   * - Qthr
+     - charge from a self-reset's release to the comparator's trip
+   * - d
+     - release of the reset switch after its edge, in clocks; for the counts and the bound
+   * - d'
+     - d plus the column's lag and the sample's lead before tint, in clocks; for the residue
+   * - V_R
+     - the node's reset level just after a self-reset's release
+   * - Charge against column level
+     - C(V) of the node and the follower's line from V_R down, or one table of both
+   * - READ step
+     - charge that turning the column sink on takes from the node
+   * - Dark current and compare charge
+     - the junction's dark current and the clocked dark current of the comparator
+
+The model bench prints each of them for the sign-off corners, and the estimate bench takes its own
+table, d' and READ step in the run that judges its frames.
 
 How a camera uses it
 --------------------
 
-Each column reads its channels in turn. For each channel you take n, t_last and the over-range flag from
+Each channel has a column of its own. For each channel you take n, t_last and the over-range flag from
 the counter and one sample of COL, and you form the estimate above. Below one reset a frame (n = 0) the
 residue alone carries the light, so the low end of the range is the read noise: kTC of the frame's first
 reset and the noise of the follower, the sink and the sample. Above it, the counts extend the range to 4
@@ -240,7 +283,7 @@ parameters that the model bench measured on that same netlist at the corner.
      - 16.07
      - 18.30
      - fC
-     - extracted, model bench (87,800 to 114,200 e-)
+     - extracted, model bench (87,800 to 114,200 e-); the count bench takes its own, within 0.4 %
    * - Node capacitance, comparator idle
      -
      - 39.3
@@ -253,7 +296,7 @@ parameters that the model bench measured on that same netlist at the corner.
      - 1.4663
      - V
      - extracted, model bench
-   * - Release delay d' with the column's lag
+   * - Release delay d with the column's lag (d' less the sample's lead)
      - 0.1425
      - 0.1425
      - 0.1560
@@ -375,5 +418,7 @@ parameters that the model bench measured on that same netlist at the corner.
      - flow bench: 2,542 um2 of cells in a 6,495 um2 core; setup slack 296.3 ns and hold slack 0.24 ns at the
        slow and fast corners with a 5 % derate, no route violation
 
-At the crossings of the ranges outside the three corners (doc/crossings.rst, run D2) the decision time
-reaches 34.6 ns (ss, 1.62 V, -20 C, low passives) and the READ step -1.25 mV there; the other rows hold.
+At the crossings of the ranges outside the three corners (doc/crossings.rst, run D2, extracted core) the
+decision time at one walk step of overdrive reaches 34.6 ns at ss, 1.62 V, -20 C with low passives and
+31.7 ns at tt, 1.98 V, -20 C, and the READ step reaches -1.25 mV at the first of them. The other rows
+hold there.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design by readers who had no part in it. Each finding
-below was worked as a concrete failing case, and the plan carries its fix. The last column names the
-bench, test or run of this project that covers the case, or says plainly that it comes with a later
-part. No limit of the specification was eased.
+The channel's design was reviewed before each phase of work by readers who had no part in it. Each
+finding below was worked as a concrete failing case, and the design carries its fix or the reason for
+none. The last column names the bench, test or run of this project that covers the case, or says
+plainly that it comes with later work. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ part. No limit of the specification was eased.
      - kTC with the switch closed; readout terms with the node held at 0.95, 1.25 and 1.45 V.
      - noise bench, which prints the node level and the follower current and fails outside 0.5 to 2 uA.
    * - R8
-     - At Qthr/(2.95 Tclk) the node reaches 0.91 V, below the planned 0.95 V floor.
+     - At Qthr/(2.95 Tclk) the node reaches 0.91 V, below the 0.95 V floor first set.
      - moderate
      - Node range 0.90 to 1.45 V, with linear readout at the slow corner.
      - readout bench at every corner: a DC sweep from 0.90 to 1.45 V gives the gain (0.849 to 0.879 at
@@ -102,7 +102,7 @@ part. No limit of the specification was eased.
        comparator reports that it has resolved.
      - threshold bench prints the decision time, 18.6 to 23.6 ns over 40 seeds at the typical corner.
        At the slow corner, with the node walking 0.9 mV a clock, a design run of the threshold bench
-       gives 31.5 ns since the pair's source is clamped between compares, over the plan's 30 ns; it
+       gives 31.5 ns since the pair's source is clamped between compares, over the 30 ns budget; it
        stands in the pending list.
 
 Cases of a second review
@@ -237,3 +237,160 @@ Cases of the review of the second phase
        taken with the comparator running, one compare a clock as in a frame, so each compare's charge is
        inside the table's charge at a level; what a frame at another current keeps of it is the clocked
        dark current times the share of its rate, under 0.07 pA.
+
+Cases of the review of the drawn channel
+----------------------------------------
+
+The landed channel (drawn core, model, flow and datasheet) was reviewed against its runs and
+documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The residue has no reference of the pixel's own. The follower's offset spreads by about 9 mV at
+       COL over mismatch at tt (a device-level deck of 60 followers, two seeds), more than a one-clock
+       residue at k = 40 (about 9 mV), so an array pixel 1 sigma off misreads that residue by about 100
+       %.
+     - serious
+     - Double sampling on the residue: a reset sample after the frame's first release, the end sample,
+       and their difference.
+     - Not yet built. Later work adds the double-sampling mode and a fixed-seed readout mismatch run with
+       one sample and with two.
+   * - V2
+     - The model counted with the release plus the column's lag (0.1425 clocks at tt against a release of
+       0.054), so at Qthr/(I T) = 3.90 it gave n = 40 in 200 clocks where the release alone gives 50. The
+       model was compared with the transistors at one current only.
+     - serious
+     - d alone for the counts and the bound, d' = d plus the lag for the residue's time origin.
+     - The model bench compares the model with the transistors at three currents at every corner
+       (mid-bin, inside the band under a bin's lower edge, n = 0). tests/test_model.py shows d and d'
+       apart.
+   * - V3
+     - kTC from .noise in power-down read 6 to 7 % under kT/C of the node at 1.45 V and 85 C at every
+       corner, so the read noise read low by about 5 e-.
+     - serious
+     - kTC in the state of a real reset, checked against kT/C at the reset level; the larger is used.
+     - The noise bench and the model bench print kTC from .noise beside sqrt(kT C)/q at the reset level
+       and take the larger.
+   * - V4
+     - The node integrates from the release, so within d under a bin's lower edge the reset takes k + 1
+       clocks (at tt, n = 40 against 50 for k = 4). The count rows were given as met without that band.
+     - moderate
+     - The band is stated at each corner, and the bin-edge sweep runs on the present core.
+     - make bin-edges on the present core. Its band at each corner is in doc/crossings.rst, the README
+       and the datasheet.
+   * - V5
+     - The model took the threshold sigma at the 8 mV limit at every corner, and the spread was measured
+       at tt only.
+     - moderate
+     - The offset at each corner from a fixed-seed mismatch run, or a bound that such a run shows there.
+     - Project rows threshold_sigma_slow and threshold_sigma_fast, 20 fixed seeds each. The model's
+       offset is the bound that each row shows at its corner.
+   * - V6
+     - At fast the junction's 5.72 pA at 85 C forces 12 to 13 resets a frame, and the model's offset over
+       them gives a floor of about 90 dB, where the datasheet gave 116 dB.
+     - moderate
+     - The dark-limited floor is the model's own noise at zero photocurrent.
+     - The model's dark-limited floor is its own noise at zero photocurrent, with a test of known answer.
+   * - V7
+     - The comparator's third attempt (decision 23.9 ns at slow) reset NODE about 180 mV above VTHR at
+       fast in the ripple bench, and the cause was not traced. No ripple frame brings NODE near VTHR.
+     - moderate
+     - Trace the false reset in a waveform, then a fourth attempt, and a ripple frame that crosses VTHR.
+     - Not yet built. Later work is the comparator's fourth attempt.
+   * - V8
+     - A one-clock residue at k = 40 at fast leaves half its bound at about 0.11 mV, against 0.7 mV
+       between two runs of a quiet frame. The estimate bench at fast with reltol 1e-5 moved the residue
+       and the calibration table alike, and the least margin went from 10.6 % to 12.8 % of the bound.
+     - none
+     - None needed: the calibration and the frames share the simulator's error.
+     - Checked in review, no change.
+   * - V9
+     - The datasheet's estimate formula named VRST, while the reset level is 1.4585 to 1.4663 V by
+       corner, 8.5 to 16.3 mV above VRST, more than a one-clock residue at k = 40.
+     - moderate
+     - The formula and the calibration list name the measured reset level.
+     - The datasheet's estimate section. The estimate bench reads against a table whose zero is the reset
+       level at a release.
+   * - V10
+     - The layout guide gave READ step, ripple and threshold sigma of earlier design runs beside the
+       README's figures of the whole run. Two block decks held the kit's path, and comments cited the
+       documents outside the project.
+     - minor
+     - Each figure once, from the run that it names. The decks reach the kit through PDK_ROOT.
+     - The layout guide and the datasheet refer to the README's results table for the whole run. The
+       block decks run with PDK_ROOT.
+   * - V11
+     - An array loads VRST and VTHR with the sum of its channels' currents, and the datasheet gave no
+       current for either.
+     - minor
+     - The current of one channel from VRST and from VTHR in the datasheet.
+     - The model bench prints the current that one channel draws from VRST and VTHR at each corner, and
+       the datasheet gives it.
+   * - V12
+     - The follower's source is COL itself, and READ only turns on the sink, so on a shared column every
+       follower stays on and COL follows the highest node. A channel can only have a column of its own.
+     - serious
+     - A select switch between the follower and COL, driven by READ.
+     - Not yet built. Later work adds the select switch and a bench with two channels on one column. The
+       datasheet asks for a column a channel.
+
+Cases of the review of the double-sampling phase
+------------------------------------------------
+
+The next phase (double sampling on the residue, the model's corrections, the comparator) was
+reviewed before its work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A reset sample at the end of the first clock cancels the residue of frames that end one clock
+       after their last reset (1/k of all frames).
+     - serious
+     - The reset sample about 0.3 clocks after the edge of the first release, with its time in the
+       estimate.
+     - Not yet built. Later work adds double-sampling frames at m = 1 and m = 2 at k = 4, 10 and 40.
+   * - W2
+     - READ falling leaves NODE low by a step that decays with the column's creep (4.9 mV after 0.1 us,
+       0.3 mV after 30 ms in a clock-still run at tt on the extracted core), so short frames do not
+       calibrate it.
+     - serious
+     - COL settles under the forced resets, and READ's fall is made quick or is measured against time;
+       the sample under reset is the fallback.
+     - Not yet built. Later work adds a clock-still bench of NODE's shift at 1 us, 30 us and 30 ms after
+       READ falls.
+   * - W3
+     - A dark frame at fast and 85 C always holds resets, and a two-sample spread of 0.9 mV at NODE would
+       be three times the double-sampling floor.
+     - serious
+     - The range by the specification's definition with the dark-limited range beside it, and a
+       two-sample spread of at most 0.25 mV at NODE, carried by the model.
+     - The model bench prints the dark-limited range beside the dynamic range. The readout mismatch run
+       is later work.
+   * - W4
+     - A 30 ns decision releases at about 65 ns at slow (d = 0.065), and the offset split needs a larger
+       input pair than the node's capacitance leaves room for.
+     - moderate
+     - The release within 60 ns is the target, and the offset is budgeted anew before the next attempt.
+     - Not yet built. Later work is the comparator's fourth attempt, judged by decision_time and the
+       threshold spread rows.
+   * - W5
+     - The runs of the double-sampling phase, as channel frames, would take CI to 51 to 56 minutes on 8
+       cores.
+     - moderate
+     - Clock-still runs for the readout mismatch and the READ fall, short frames, spread runs first.
+     - CI wall time and the README's cost table.

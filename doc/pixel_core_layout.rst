@@ -138,73 +138,57 @@ How devices are drawn
 Results
 -------
 
-Every figure below comes from the extracted core (Magic, capacitance only). Rows that name a clean-clone
-CI run come from that whole sign-off run; the others come from design runs of ``signoff sim`` at one
-corner each on the layout of commit 8cd6c98, before the reset switch became a thick-oxide device in its
-own well, with the pixel core's schematic figures of earlier runs given where they compare. The README's
-results table has every row from the last whole run.
+Every row that the whole sign-off run judges on the drawn core (decision time, decision count, node
+capacitance, READ step, power, threshold sigma, ripple in both configurations, compare spread and clocked
+dark current) stands in the README's results table, from the clean-clone CI run of commit 36b36c4. The
+table below gives only what the layout adds to it. Every figure comes from the extracted core (Magic,
+capacitance only) and names its run. A design run is one ``signoff sim`` at one corner on the layout of
+the commit named.
 
 .. list-table::
    :header-rows: 1
    :widths: 36 34 30
 
    * - Figure
-     - Value
+     - Value and run
      - Command
    * - Size
-     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it)
+     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it), layout of commit 36b36c4
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc) and Magic's full rules
-     - 0 and 0
+     - 0 and 0, clean-clone CI run of commit 36b36c4
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - LVS
-     - match
+     - match, clean-clone CI run of commit 36b36c4
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 342 fF with the thick-oxide switch in its own well (340 fF before it, 401 fF before the comparator was placed again); netlist of the clean-clone CI run of commit 36b36c4
+     - 342 fF, netlist of the clean-clone CI run of commit 36b36c4
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
-     - 7.9 fF in the clean-clone CI run of commit 36b36c4 (7.4 fF with the thin-oxide switch)
+     - 7.9 fF, netlist of the clean-clone CI run of commit 36b36c4
      - ``signoff extract``
-   * - Decision time, CLK to DEC, tt / slow / fast (limit 30 ns)
-     - 29.3 / 45.7 / 18.1 ns at 0.66 / 0.58 / 0.91 mV of overdrive, in the clean-clone CI run of commit
-       36b36c4 (28.7 / 46.4 / 18.5 ns in that of commit e13d47c, with the thin-oxide switch; 29.2 / 51.2 / 18.4 ns in the design runs of the layout, before the benches
-       ran with gmin at 1e-15; 36.6 and 58.9 ns at tt and slow before the comparator was placed again)
+   * - Overdrive of the decision time's walk, tt / slow / fast
+     - 0.66 / 0.58 / 0.91 mV, clean-clone CI run of commit 36b36c4
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
-     - 56.4 / 80.9 / 44.6 ns in the run of commit 36b36c4, a dead fraction of 0.056 / 0.081 / 0.045
-       (55.8 / 81.8 / 45.0 ns in that of commit e13d47c; 67.8 and 101.1 ns at tt and slow before the comparator was placed again)
+     - 56.4 / 80.9 / 44.6 ns, a dead fraction of 0.056 / 0.081 / 0.045, clean-clone CI run of commit
+       36b36c4
      - ``decision_time``
-   * - Node capacitance at 85 C, tt / slow
-     - 39.3 / 44.5 fF in the run of commit 36b36c4 (38.8 / 44.0 fF with the thin-oxide switch)
-     - ``noise``
-   * - READ step, tt / slow / fast (limit 1 mV)
-     - -0.10 to +0.46 / -0.29 to +0.35 / +0.52 to +0.78 mV
-     - ``readout``
-   * - Supply power while integrating, tt (limit 1.8 uW)
-     - 1.439 uW (1.742 uW before)
-     - ``power``
-   * - Threshold sigma, 8 seeds at tt (limit 8 mV)
-     - 4.38 mV, mean 1046.0 mV
-     - ``threshold --samples 8``
-   * - Ripple on the residue, tt / slow / fast (limit 2 mV)
-     - 0.57 / 0.54 / 0.65 mV
-     - ``ripple`` in signoff/pixel_core.toml
-   * - Compare charge, tt / slow / fast (limits 0.1 mV and 1 pA)
-     - spread 0.040 / 0.021 / 0.065 mV, clocked dark -0.034 / -0.020 / -0.018 pA
-     - ``compare_charge``
-   * - Decision count, tt (limit 0)
-     - 0 counts
-     - ``decision``
+   * - Decision time with the thin-oxide switch, tt / slow / fast
+     - 28.7 / 46.4 / 18.5 ns, release 55.8 / 81.8 / 45.0 ns, clean-clone CI run of commit e13d47c
+     - ``decision_time``
    * - Planted fault node_via_missing
-     - LVS fails (NODE lacks the switch's drain)
+     - LVS fails (NODE lacks the switch's drain), design run on the layout of commit 8cd6c98
      - ``git apply`` on a copy, ``make layout``, ``signoff extract``
    * - Planted fault dec_cleared_by_precharge
-     - decision_count 24 counts
+     - decision_count 24 counts at tt, design run on the layout of commit 8cd6c98
      - ``git apply`` on a copy, ``make layout``, ``decision``
 
-Wiring capacitance of the comparator's nets, summed over the extraction's C lines of each net (fF),
-before and after the comparator was placed again:
+Placing the comparator again shortened most of its nets. The table gives the wiring capacitance of
+each comparator net, summed over the extraction's C lines of that net (fF), before the comparator was
+placed again and after it, on the layout of commit 8cd6c98 with the earlier thin-oxide reset switch. In
+design runs on those two layouts, before the benches ran with gmin at 1e-15, the decision time fell from
+36.6 to 29.2 ns at tt and from 58.9 to 51.2 ns at slow, and the wiring of all nets from 401 to 340 fF.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +222,7 @@ before and after the comparator was placed again:
      - 15.3, 17.6
      - 12.8, 13.8
 
-The decision time is met at tt and fast but not at slow, where the plan's budget is set. At slow the
+The decision time is met at tt and fast but not at slow, where its 30 ns budget is set. At slow the
 integration takes most of it: the pair's common source needs about 12 ns to fall from VTHR to its
 working level, and the timer then falls for about 30 ns before the detector trips. A design run with
 the wiring of every comparator net, FIRE, RSTB, CMP, CMPB, DEC and READY scaled to 0.3 of an earlier
@@ -247,4 +231,5 @@ slow corner to 30 ns.
 The figure also moves by a few ns from run to run with where the walk lands against the threshold,
 because the overdrive lies anywhere between zero and one step.
 
-The threshold's mean moved with the wiring, from 12 mV above VTHR to about 4 mV below it at tt.
+The threshold's mean moved with the wiring, from 12 mV above VTHR to about 4 mV below it at tt (design
+runs of the threshold bench over 8 seeds on the same two layouts).

@@ -1,11 +1,11 @@
 * Ricora bias cell block test
 * Run it from a run folder, because ngspice leaves bsim4v5.out in the working folder.
 * The kit's typical corner at 27 C and 1.8 V; change the section, .temp and vdd for another corner.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8 vrst=1.45 vthr=1.05
 .include ../../circuits/bias_cell.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * timeline (us): 0-1 supply ramp; 10 sink gate onto VBR; 20 sink gate to VSS;
 * 25 supply +50 mV; 35 back; 40 power-down; 60 measure power-down; 61 release; 75 end

@@ -1,11 +1,11 @@
 * Comparator block bench
 * The kit's typical corner at 27 C and 1.8 V; change the section, .temp and vdd for another corner
 * (ss, 1.62 V, -20 C; ff, 1.98 V, 85 C), or use tt_mm with .option seed=N for mismatch.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8 vrst=1.45 vthr=1.05
 .include ../../circuits/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Timing: windows of the 1 MHz clock at 0.1, 1.1, 2.1 and 3.1 us
 .param window=39n period=1u first=100n

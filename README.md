@@ -115,7 +115,7 @@ runs at once on 8 cores, so the seconds stand for CPU time. That run took 38.8 m
 (budget 40): 28.5 minutes for the channel's rows, 9.4 for its planted faults. Its decks took 212
 CPU-minutes, the model bench 16 more (293, 336 and 313 s at tt, slow and fast), and the planted faults
 about 17 (the model bench again at each corner with the faulty switch, 879 s), against a budget of 210
-for the whole. The estimate runs take 20 to 24 minutes and the frame run 16, against the plan's 12 for
+for the whole. The estimate runs take 20 to 24 minutes and the frame run 16, against the budget of 12 for
 every run but count. All of it stands in signoff/pending. The column creep bench simulates two 30 ms
 frames with the clock still, in about 10 seconds. The flow bench ran the counter's whole flow in 202 s
 on two threads.
@@ -173,7 +173,7 @@ Icarus Verilog, Magic, KLayout, the SKY130 kit under `PDK_ROOT` and OpenROAD-flo
 
 | Command | What it does |
 |---|---|
-| `make demo` | draws the core, then runs four short runs at the typical corner at once on the extracted core (the threshold charge and frames at about 4, 10 and 40 clocks a reset) and prints n, t_last, the bound and the sampled column level of each (about 4 minutes) |
+| `make demo` | draws the core, then runs four short runs at the typical corner at once on the extracted core (the estimate bench's readout calibration with the threshold charge, and frames at about 4, 10 and 40 clocks a reset) and prints n, t_last, the bound, the sampled column level and the estimate of each beside the photocurrent that it ran (about 3 minutes) |
 | `make test` | builds the counter's co-simulation library and runs the measurement and logic tests |
 
 | Further command | What it does |
