@@ -423,7 +423,8 @@ def frame_counts(times, trace, schedule, tag, period):
 def channel_results(folder, table):
     """Threshold charge, release, reset level, dark compares and each frame's counts and residue."""
     schedule = read_schedule(folder / "channel_schedule.txt")
-    needed = ("tclk", "qthr_low", "qthr_high", "trip_time", "release_edge", "release_time", "sample_lead",
+    needed = ("tclk", "qthr_low", "qthr_high", "trip_time", "release_edge", "release_time", "first_release",
+              "forced_edge", "count_dead", "count_dead_step", "sample_lead",
               "dark_compares", "stop", "junction_dark_current", "vrst_current", "vthr_current")
     needed += tuple(f"{tag}_{name}" for tag in FRAMES for name in ("edge", "clocks", "current"))
     missing = [name for name in needed if name not in schedule]
@@ -444,6 +445,19 @@ def channel_results(folder, table):
         raise MeasurementError(f"the release came {delay:.3f} clocks after its edge")
     level = reset_level(times, node, release)
 
+    # release and level of the forced reset before the narrowing, where a frame's first interval starts
+    forced = schedule["first_release"]
+    forced_delay = forced / period - schedule["forced_edge"]
+    if not 0 < forced_delay < 0.49:
+        raise MeasurementError(f"the forced reset released {forced_delay:.3f} clocks after its edge")
+    forced_level = reset_level(times, node, forced)
+
+    # the counts' dead time from the edge probes, between 0 and the release, to a step of d/16 or finer
+    count_dead = schedule["count_dead"]
+    if not 0 < count_dead < delay or not 0 < schedule["count_dead_step"] <= delay / 8:
+        raise MeasurementError(f"the counts' dead time {count_dead:.4f} clocks (step "
+                               f"{schedule['count_dead_step']:.4f}) is no measure inside 0 to the release {delay:.4f}")
+
     # frames: counts and residue
     frames = {tag: frame_counts(times, trace, schedule, tag, period) for tag in FRAMES}
 
@@ -453,7 +467,8 @@ def channel_results(folder, table):
     charges = [window_charge(times, node, edge, period) for edge in edges]
     first_step, mean_charge = compare_charges(charges)
     capacitance = model.table_capacitance(table, sample(times, node, edges[1] - BEFORE))
-    return {"schedule": schedule, "dead_release": delay, "reset_level": level, "frames": frames,
+    return {"schedule": schedule, "dead_release": delay, "reset_level": level, "forced_release": forced_delay,
+            "forced_level": forced_level, "count_dead": count_dead, "frames": frames,
             "first_compare_step": first_step, "clocked_dark_current": capacitance * mean_charge / period,
             "dark_charges": charges, "vrst_current": schedule["vrst_current"],
             "vthr_current": schedule["vthr_current"]}
@@ -577,7 +592,10 @@ def main():
         "vrst": channel["reset_level"],
         "vthr": vthr_reference,
         "dead_fraction": dead,
+        "count_dead_fraction": channel["count_dead"],
         "residue_origin": origin,
+        "forced_release": channel["forced_release"],
+        "forced_level": channel["forced_level"],
         "ktc_noise": ktc,
         "readout_noise": noise["readout_noise"],
         "threshold_sigma": sigma,
@@ -598,7 +616,10 @@ def main():
         "sources": {
             "vrst": "NODE at the release of a self-reset, the ramp after it taken back to the release",
             "dead_fraction": "the release of the first narrowing stage's self-reset after its edge",
+            "count_dead_fraction": "probes of one interval each that halve the band under the k = 4 bin's lower edge",
             "residue_origin": "the release and the column's lag behind NODE",
+            "forced_release": "the release of the forced reset before the narrowing after its edge",
+            "forced_level": "NODE at that release, the ramp after it taken back to the release",
             "threshold_sigma": sigma_source,
             "ktc_noise": (f"the larger of .noise at {NOISE_TEMPERATURE} C ({noise['ktc_noise']:.2f} e-) and "
                           f"sqrt(kT C)/q at the reset level ({ktc_formula:.2f} e-)"),
@@ -636,7 +657,11 @@ def main():
     print(f"qthr_e = {qthr / ELECTRON:.1f}")
     print(f"reset_level_v = {channel['reset_level']:.5f}")
     print(f"dead_fraction = {dead:.5f}")
+    print(f"count_dead_fraction = {channel['count_dead']:.5f}")
+    print(f"aperture_clocks = {dead - channel['count_dead']:.5f}")
     print(f"residue_origin_clocks = {origin:.5f}")
+    print(f"forced_release_clocks = {channel['forced_release']:.5f}")
+    print(f"forced_level_v = {channel['forced_level']:.5f}")
     print(f"column_lag_ns = {node['column_lag'] * 1e9:.3f}")
     print(f"ktc_noise_e = {noise['ktc_noise']:.2f}")
     print(f"ktc_formula_e = {ktc_formula:.2f}")

@@ -20,7 +20,7 @@ def sweep_currents(p, tint_clocks, per_decade=POINTS_PER_DECADE):
     frame_seconds = tint_clocks * p.clock_period
     low = model.ELECTRON * model.dark_floor_electrons(p, tint_clocks) / frame_seconds
     # lowest total current that trips at edge 4, nudged inside its bin
-    top_total = (p.qthr - model.first_compare_charge(p)) / ((model.TOP_CLOCKS_PER_RESET - p.dead_fraction) * p.clock_period)
+    top_total = (p.qthr - model.first_compare_charge(p)) / ((model.TOP_CLOCKS_PER_RESET - p.count_dead_fraction) * p.clock_period)
     high = top_total * (1 + 1e-9) - model.dark_current(p)
     if model.clocks_per_reset(high + model.dark_current(p), p) != model.TOP_CLOCKS_PER_RESET:
         raise model.ParameterError(f"corner {p.corner}: the sweep's top current does not reset every "

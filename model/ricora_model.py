@@ -51,7 +51,10 @@ class Parameters:
     vrst: float                    # V, reset level at a release (channel run)
     vthr: float                    # V, threshold (the corner's reference level)
     dead_fraction: float           # clocks, d: release after the deciding edge (channel run)
+    count_dead_fraction: float     # clocks, d_c: d less the comparator's aperture, as the counts see it (channel run)
     residue_origin: float          # clocks, d': d and the lag of COL behind NODE (channel and node runs)
+    forced_release: float          # clocks, d_f: release of the frame's forced reset after its edge (channel run)
+    forced_level: float            # V, NODE at that release, the frame's first interval starts there (channel run)
     # e- rms a reset, the larger of .noise in a reset and sqrt(kT C)/q at vrst, since .noise with the
     # channel powered down reads 6 to 7 % under kT/C (noise run at 85 C)
     ktc_noise: float
@@ -120,7 +123,10 @@ CHECKS = {
     "vrst": within(0.1, 3.0, "V"),
     "vthr": within(0.1, 3.0, "V"),
     "dead_fraction": within(0.0, 0.49, "clocks"),
+    "count_dead_fraction": within(0.0, 0.49, "clocks"),
     "residue_origin": within(0.0, 0.99, "clocks"),
+    "forced_release": within(0.0, 0.49, "clocks"),
+    "forced_level": within(0.1, 3.0, "V"),
     "ktc_noise": within(1.0, 1e4, "e-"),
     "readout_noise": readout_parts,
     "threshold_sigma": within(0.0, 0.1, "V"),
@@ -190,6 +196,10 @@ def parameters(content, corner):
     result = Parameters(corner=corner, threshold_sigma_source=threshold_source(content), **values)
 
     # consistency of the terms
+    if result.count_dead_fraction > result.dead_fraction:
+        raise ParameterError(f"corner {corner}: count_dead_fraction {result.count_dead_fraction:g} clocks is more "
+                             f"than dead_fraction {result.dead_fraction:g}; the comparator cannot take the node's "
+                             f"level before its edge")
     if result.residue_origin < result.dead_fraction:
         raise ParameterError(f"corner {corner}: residue_origin {result.residue_origin:g} clocks is less than "
                              f"dead_fraction {result.dead_fraction:g}; COL cannot lead the release")
@@ -289,31 +299,64 @@ def dark_current(p):
 
 # Counts
 
+def aperture(p):
+    """Clocks after its edge at which the comparator takes the node's level, d - d_c."""
+    return p.dead_fraction - p.count_dead_fraction
+
+
 def clocks_per_reset(total_current, p):
     """Clocks from one deciding edge to the next at a steady current, or None with no trip.
 
-    The node is released d after the edge and trips at the first edge where the charge since the
-    release reaches Qthr: k = ceil(Qthr/(I T) + d). The first compare after a release takes its extra
-    charge after it decides, so that charge counts from the second edge on. The lag of COL plays no part.
+    The node is released d after the edge, and the comparator takes its level an aperture after each edge,
+    so it trips at the first edge where the charge from the release to that instant reaches Qthr:
+    k = ceil(Qthr/(I T) + d_c) with d_c = d less the aperture, which the channel run measures at the k = 4
+    bin's lower edge. The first compare after a release takes its extra charge after it decides, so that
+    charge counts from the second edge on. The lag of COL plays no part.
     """
     period = p.clock_period
-    if total_current * period * (1 - p.dead_fraction) >= p.qthr:
+    if total_current * period * (1 - p.count_dead_fraction) >= p.qthr:
         return 1
     if total_current <= 0:
         return None
-    return max(2, math.ceil((p.qthr - first_compare_charge(p)) / (total_current * period) + p.dead_fraction))
+    return max(2, math.ceil((p.qthr - first_compare_charge(p)) / (total_current * period) + p.count_dead_fraction))
+
+
+def first_dead_fraction(p):
+    """The dead time that the frame's first interval sees: the forced release less the aperture."""
+    return p.forced_release - aperture(p)
+
+
+def first_interval_clocks(total_current, p):
+    """Clocks from the frame's forced reset to its first self-reset, or None with no trip.
+
+    The frame starts at a forced reset, which releases the node d_f after its edge (earlier than a
+    self-reset, which waits for the decision) and at its own level, so the first interval needs the
+    charge from that level to the threshold: k1 = ceil((Qthr - Q(forced level))/(I T) + d_f - aperture).
+    """
+    period = p.clock_period
+    needed = p.qthr - charge_below_reset(p, p.forced_level)
+    dead = first_dead_fraction(p)
+    if total_current <= 0:
+        return None
+    if total_current * period * (1 - dead) >= needed:
+        return 1
+    return max(2, math.ceil((needed - first_compare_charge(p)) / (total_current * period) + dead))
 
 
 def counts(total_current, p, tint_clocks):
     """n, t_last, the node's last deciding edge and over-range, for a frame of tint_clocks.
 
-    Compares at edges 1 to tint - 1 count; the residue is sampled just before edge tint. The counter
-    saturates at 8191 and t_last stops with it, while the node goes on resetting.
+    Compares at edges 1 to tint - 1 count; the residue is sampled just before edge tint. The first reset
+    comes k1 clocks after the frame's forced reset and each later one k clocks after the one before. The
+    counter saturates at 8191 and t_last stops with it, while the node goes on resetting.
     """
     k = clocks_per_reset(total_current, p)
-    resets = 0 if k is None else (tint_clocks - 1) // k
+    first = first_interval_clocks(total_current, p)
+    if k is None or first is None or first > tint_clocks - 1:
+        return 0, 0, 0, False
+    resets = 1 + (tint_clocks - 1 - first) // k
     n = min(resets, COUNTER_FULL)
-    return n, n * (k or 0), resets * (k or 0), resets > COUNTER_FULL
+    return n, first + (n - 1) * k, first + (resets - 1) * k, resets > COUNTER_FULL
 
 
 # Noise terms (Quantitative Study of High Dynamic Range Image Sensor Architectures, Section 6)
@@ -375,11 +418,12 @@ def dominant_term(terms):
 # Estimate and bound (benches/post/residue.py)
 
 def bound(p, n, t_last, tint_clocks):
-    """Total current bound from the counts: Qthr/((k - d)T) to Qthr/((k - 1 - d)T), k = t_last/n.
+    """Total current bound from the counts: Qthr/((k - d_c)T) to Qthr/((k - 1 - d_c)T), k = t_last/n.
 
-    The node integrates from its release, so the bound takes d alone, as residue.py's bound() does.
+    The node integrates from its release and trips as the comparator takes its level an aperture after
+    the edge, so the bound takes the counts' dead time d_c, d less that aperture.
     """
-    period, dead = p.clock_period, p.dead_fraction
+    period, dead = p.clock_period, p.count_dead_fraction
     if n == 0:
         return 0.0, p.qthr / ((tint_clocks - 1 - dead) * period)
     k = t_last / n
@@ -411,14 +455,20 @@ def frame(current, p, tint_clocks):
     """One frame at a steady photocurrent: counts, residue, estimate, bound and terms."""
     current = check_current(current)
     tint_clocks = check_clocks(tint_clocks)
-    # counts take d; the residue, the estimate and its dead_fraction correction take d'
+    # counts take d_c; the residue, the estimate and its dead_fraction correction take d'
     period, origin = p.clock_period, p.residue_origin
     total_current = current + dark_current(p)
     n, t_last, last_edge, over_range = counts(total_current, p, tint_clocks)
 
-    # residue at the sample, as COL shows it d' - d behind NODE
+    # residue at the sample, as COL shows it d' - d behind NODE; with no reset the node has integrated
+    # from the forced reset's own release and level
     first_part_node = first_compare_charge(p) if tint_clocks - last_edge >= 2 else 0.0
-    charge = total_current * (tint_clocks - last_edge - origin) * period + first_part_node
+    if last_edge == 0:
+        start = charge_below_reset(p, p.forced_level)
+        integrated = tint_clocks - p.forced_release - (origin - p.dead_fraction)
+    else:
+        start, integrated = 0.0, tint_clocks - last_edge - origin
+    charge = start + total_current * integrated * period + first_part_node
     read_after_node = tint_clocks - READ_LEAD_CLOCKS > last_edge
     node = node_voltage(p, charge) + (p.read_step if read_after_node else 0.0)
     column = p.follower_gain * node + p.follower_offset
@@ -542,19 +592,23 @@ def log_sweep(low, high, per_decade):
 
 
 def count_edges(p, tint_clocks, low, high):
-    """Lowest photocurrent of each count of resets between low and high."""
+    """Photocurrents between low and high at which the count of resets steps up.
+
+    A count steps where the later intervals (k) or the first (k1) shorten by a clock; each candidate is
+    nudged above its edge, where rounding could leave it one clock longer, and kept where the count there
+    differs from the count just below it.
+    """
     dark = dark_current(p)
-    first = max(1, counts(low + dark, p, tint_clocks)[0])
-    for n in range(first, counts(high + dark, p, tint_clocks)[0] + 1):
-        k = (tint_clocks - 1) // n
-        if k >= 2:
-            total = (p.qthr - first_compare_charge(p)) / ((k - p.dead_fraction) * p.clock_period)
-        else:
-            total = p.qthr / ((1 - p.dead_fraction) * p.clock_period)
-        # nudged above the edge, where rounding could leave it one clock longer
-        total *= 1 + 1e-12
-        if low <= total - dark <= high and counts(total, p, tint_clocks)[0] == n:
-            yield total - dark
+    period = p.clock_period
+    longest = clocks_per_reset(low + dark, p) or tint_clocks
+    shortest = clocks_per_reset(high + dark, p) or tint_clocks
+    needed_first = p.qthr - charge_below_reset(p, p.forced_level)
+    for clocks in range(max(2, shortest), min(longest, tint_clocks) + 1):
+        for needed, release in ((p.qthr, p.count_dead_fraction), (needed_first, first_dead_fraction(p))):
+            total = (needed - first_compare_charge(p)) / ((clocks - release) * period) * (1 + 1e-12)
+            if low <= total - dark <= high and (counts(total, p, tint_clocks)[0]
+                                                != counts(total * (1 - 1e-9), p, tint_clocks)[0]):
+                yield total - dark
 
 
 def snr_min_db(p, per_decade=SNR_POINTS_PER_DECADE):

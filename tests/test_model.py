@@ -33,6 +33,10 @@ def approx(value, rel=1e-6):
     return pytest.approx(value, rel=rel, abs=0)
 
 
+def report(text):
+    print(f"test_model: {text}", flush=True)
+
+
 def content():
     return json.loads(PARAMETERS.read_text())
 
@@ -40,7 +44,14 @@ def content():
 def corner(name, **changes):
     """A corner of the test input, changed as given."""
     data = content()
-    data["corners"][name].update(changes)
+    raw = data["corners"][name]
+    raw.update(changes)
+    if "forced_release" not in changes:
+        raw["forced_release"] = raw["dead_fraction"]
+    if "count_dead_fraction" not in changes:
+        raw["count_dead_fraction"] = raw["dead_fraction"]
+    if "forced_level" not in changes:
+        raw["forced_level"] = raw["vrst"]
     return model.parameters(data, name)
 
 
@@ -55,6 +66,13 @@ def plain(**changes):
                 "first_compare_step": 0.0, "clocked_dark_current": 0.0, "junction_dark_current": 0.0,
                 "node_leakage_current": 0.0})
     raw.update(changes)
+    # the frame's forced reset releases as a self-reset does, at the reset level, unless a test says otherwise
+    if "forced_release" not in changes:
+        raw["forced_release"] = raw["dead_fraction"]
+    if "count_dead_fraction" not in changes:
+        raw["count_dead_fraction"] = raw["dead_fraction"]
+    if "forced_level" not in changes:
+        raw["forced_level"] = raw["vrst"]
     return model.parameters({"origin": "test", "run": "test", "sources": SOURCES, "corners": {"plain": raw}},
                             "plain")
 
@@ -210,6 +228,66 @@ def test_counter_saturates_at_8191():
     result = model.frame(p.qthr / (2.5 * PERIOD), p, TINT)
     assert (result.n, result.t_last, result.over_range) == (8191, 8191 * 3, True)
     assert not model.frame(p.qthr / (3.9 * PERIOD), p, TINT).over_range
+
+
+def test_counts_take_the_release_less_the_aperture():
+    report("counts: the comparator takes the node's level an aperture after the edge, so the counts see d_c")
+    # Qthr/(I T) = 3.96 with d = 0.05 and an aperture of 0.02 (d_c = 0.03): ceil(3.99) = 4 clocks a reset,
+    # where d alone gives ceil(4.01) = 5; 17 clocks hold resets at 4, 8, 12 and 16
+    early = plain(count_dead_fraction=0.03)
+    current = 16e-15 / (3.96 * PERIOD)
+    assert model.aperture(early) == approx(0.02)
+    assert model.clocks_per_reset(current, early) == 4
+    assert model.counts(current, early, 17)[:2] == (4, 16)
+    assert model.counts(current, plain(), 17)[:2] == (3, 15)
+    # the bound takes d_c: Qthr/((4 - 0.03) T) to Qthr/((3 - 0.03) T)
+    low, high = model.bound(early, 4, 16, 17)
+    assert (low, high) == (approx(16e-15 / (3.97 * PERIOD)), approx(16e-15 / (2.97 * PERIOD)))
+    assert low <= current < high
+
+
+def test_a_count_dead_time_past_the_release_is_refused(tmp_path):
+    report("parameters: d_c above d must be refused")
+    data = content()
+    data["corners"]["tt"]["count_dead_fraction"] = data["corners"]["tt"]["dead_fraction"] + 0.01
+    with pytest.raises(model.ParameterError, match="count_dead_fraction"):
+        model.load(write(tmp_path, data), "tt")
+
+
+def test_first_interval_from_the_forced_release():
+    report("counts: the frame's first interval starts at the forced reset's own release and level")
+    # Qthr/(I T) = 3.96: a self-reset takes ceil(3.96 + 0.05) = 5 clocks. The forced reset releases at
+    # 0.02 and 1 mV (40 aC) under the reset level, so the first takes ceil(3.96 x 15.96/16 + 0.02) =
+    # ceil(3.9701) = 4: in 17 clocks the resets come at 4, 9 and 14.
+    forced = plain(forced_release=0.02, forced_level=plain().vrst - 0.001)
+    current = 16e-15 / (3.96 * PERIOD)
+    assert model.first_interval_clocks(current, forced) == 4
+    assert model.clocks_per_reset(current, forced) == 5
+    assert model.counts(current, forced, 17)[:3] == (3, 14, 14)
+    # released as a self-reset is, every interval takes 5: resets at 5, 10 and 15
+    assert model.counts(current, plain(), 17)[:3] == (3, 15, 15)
+    # a first interval longer than the frame leaves no reset
+    assert model.counts(current, forced, 4)[:3] == (0, 0, 0)
+    # the aperture shortens the first interval too: with d_f - 0.02 = 0 and a level 2 mV low (80 aC) the
+    # first interval needs Qthr x 15.92/16, so Qthr/(I T) = 4.01 gives ceil(3.98995) = 4 and 4.03 gives
+    # ceil(4.00985) = 5
+    both = plain(forced_release=0.02, forced_level=plain().vrst - 0.002, count_dead_fraction=0.03)
+    assert abs(model.first_dead_fraction(both)) < 1e-12
+    assert model.first_interval_clocks(16e-15 / (4.01 * PERIOD), both) == 4
+    assert model.first_interval_clocks(16e-15 / (4.03 * PERIOD), both) == 5
+
+
+def test_empty_frame_residue_from_the_forced_release():
+    report("residue: with no reset the node integrates from the forced reset's release and level")
+    forced = plain(forced_release=0.02, forced_level=plain().vrst - 0.001)
+    current = 16e-15 / (14 * PERIOD)
+    result = model.frame(current, forced, 10)
+    assert (result.n, result.t_last) == (0, 0)
+    # 1 mV below the reset level, then 10 - 0.02 - (0.15 - 0.05) = 9.88 clocks on 40 fF, READ step -1 mV
+    expected = forced.vrst - 0.001 - current * 9.88 * PERIOD / 40e-15 - 0.001
+    assert result.residue_node_v == approx(expected, rel=1e-9)
+    assert model.frame(current, plain(), 10).residue_node_v == approx(
+        plain().vrst - current * 9.85 * PERIOD / 40e-15 - 0.001, rel=1e-9)
 
 
 def test_counts_take_the_release_and_not_the_residue_origin():

@@ -117,6 +117,10 @@ def test_channel_run_known_answer():
     result = channel()
     assert result["dead_release"] == approx(0.05)
     assert result["reset_level"] == approx(1.44)
+    # the forced reset's release 30 ns after edge 5, on the written trace's straight line from 1.45 V
+    assert result["forced_release"] == approx(0.03)
+    assert result["forced_level"] == approx(1.45 - 0.01 * 5.03 / 10.05)
+    assert result["count_dead"] == approx(0.03)
     frames = result["frames"]
     assert (frames["middle"]["n"], frames["middle"]["t_last"]) == (3, 21)
     assert frames["middle"]["residue"] == approx(0.55)
@@ -151,6 +155,18 @@ def test_channel_run_garbled_count_fails(tmp_path):
     trace = (CASES / "channel/channel_trace.txt").read_text().replace(" 3 21 ", " 2.5 21 ")
     (tmp_path / "channel_trace.txt").write_text(trace)
     with pytest.raises(bench.MeasurementError, match="whole count"):
+        bench.channel_results(tmp_path, [[0.9, 41e-15], [1.5, 39e-15]])
+
+
+@pytest.mark.parametrize("dead, step", [("0.06", "0.003"), ("0", "0.003"), ("0.03", "0.02")])
+def test_channel_run_count_dead_time_out_of_range_fails(tmp_path, dead, step):
+    report(f"channel run: a counts' dead time of {dead} clocks in steps of {step} against a release of 0.05 must fail")
+    schedule = (CASES / "channel/channel_schedule.txt").read_text()
+    schedule = schedule.replace("count_dead 0.03\n", f"count_dead {dead}\n").replace(
+        "count_dead_step 0.003", f"count_dead_step {step}")
+    (tmp_path / "channel_schedule.txt").write_text(schedule)
+    (tmp_path / "channel_trace.txt").write_text((CASES / "channel/channel_trace.txt").read_text())
+    with pytest.raises(bench.MeasurementError, match="dead time"):
         bench.channel_results(tmp_path, [[0.9, 41e-15], [1.5, 39e-15]])
 
 

@@ -44,12 +44,14 @@ let bracket_limit = 0.02
 let crossing = 6
 let middle_clocks = 19
 let middle_target = 6.65
-* band frame: Qthr/(I Tclk) half the release delay under 4, so each reset takes 5 clocks
+* band frame: Qthr/(I Tclk) just under 4, so each self-reset takes 5 clocks
 let band_clocks = 17
 let band_bin = 4
 * empty frame: 14 clocks a reset, closed before the first
 let empty_clocks = 10
 let empty_target = 14
+* band edge probes, each halving the range of the count's dead time
+let edge_probes = 4
 let dark_compares = 5
 let lead = 21e-9
 echo "model channel: forced resets up to edge $&edge0"
@@ -172,6 +174,97 @@ while stage <= most_stages
 end
 let qthr = (low + high)/2
 let delay = (release_stage1 - edge_stage1)*1e6
+let forced_delay = (start - edge0*1e-6)*1e6
+
+* reset levels at the forced release of edge0 and at stage 1's self-reset release, each ramp taken back
+let level_points = 0
+foreach release start release_stage1
+  let early = -1
+  let late = -1
+  let at_early = $release + 0.1e-6
+  let at_late = $release + 0.35e-6
+  meas tran early find v(node) at=$&at_early
+  meas tran late find v(node) at=$&at_late
+  if early < 0 or late < 0
+    echo "Error: model channel: no reset level after the release $release"
+  end
+  let level = early + (early - late)*0.1/0.25
+  if level_points = 0
+    let forced_level = level
+  else
+    let self_level = level
+  end
+  let level_points = level_points + 1
+end
+
+* count's dead time d_c at the k = 4 bin's lower edge: a reset takes 5 clocks where Qthr/(I Tclk) lies
+* within d_c under 4. d_c is the release less the comparator's aperture, so it lies between 0 and d. One
+* interval at the middle of that range settles the release, then each probe's interval halves the range.
+let lower = 0
+let upper = delay
+let probe = 0
+let icurrent = islow
+let previous = decided
+while probe <= edge_probes
+  let position = (lower + upper)/2
+  let total = qthr/((band_bin - position)*1e-6)
+  let iprobe = total - idark
+  let now = time[length(time)-1]
+  let change = now + 0.01e-6
+  let change2 = change + 1e-9
+  alter @iph[pwl] = [ 0 $&icurrent $&change $&icurrent $&change2 $&iprobe ]
+  let icurrent = iprobe
+  * the settling interval may first finish a narrowing stage's slow interval
+  let limit = now + 8e-6
+  if probe = 0
+    let limit = now + 20e-6
+  end
+  stop when v(xdut.xcore.rstb) > $half
+  resume
+  delete all
+  stop when v(xdut.xcore.rstb) < $half
+  stop when time > $&limit
+  resume
+  delete all
+  let now = time[length(time)-1]
+  if now > limit - 0.01e-6
+    echo "Error: model channel: edge probe $&probe made no decision in time"
+    break
+  end
+  let edge = floor(now*1e6 + 0.5)*1e-6
+  let clocks = floor((edge - previous)*1e6 + 0.5)
+  if probe > 0
+    if clocks = band_bin + 1
+      let lower = position
+    else
+      if clocks = band_bin
+        let upper = position
+      else
+        echo "Error: model channel: edge probe $&probe took $&clocks clocks, neither $&band_bin nor one more"
+      end
+    end
+  end
+  echo "model channel: edge probe $&probe at $&position clocks under the edge took $&clocks clocks"
+  let previous = edge
+  let probe = probe + 1
+end
+let count_dead = (lower + upper)/2
+let count_dead_step = upper - lower
+let decided = previous
+let islow = icurrent
+
+* band frame's place: inside the band of the later intervals (4 - d_c to 4) and, where the frame's first
+* interval sees a shorter dead time (its earlier release less the same aperture, and its lower level), below
+* the band of the first, halfway between the two edges; 0.41 V is about the swing, close enough here
+let first_dead = forced_delay - (delay - count_dead) - band_bin*(self_level - forced_level)/0.41
+if first_dead < 0
+  let first_dead = 0
+end
+if first_dead > count_dead
+  let first_dead = count_dead
+end
+let band_clocks_per_reset = band_bin - (count_dead + first_dead)/2
+echo "model channel: forced release $&forced_delay clocks at $&forced_level V, self-reset release $&delay clocks at $&self_level V, count's dead time $&count_dead clocks"
 
 * middle frame: forced reset at edge middle_edge, EN taken high at the next edge (index 1), closed at index middle_clocks
 let middle_edge = decided*1e6 + 1
@@ -185,7 +278,7 @@ let close2 = close + 1e-9
 
 * The band and empty frames start two clocks after the dark compares, clear of the last compare's window.
 let band_edge = middle_edge + middle_clocks + dark_compares + 2
-let band_total = qthr/((band_bin - delay/2)*1e-6)
+let band_total = qthr/(band_clocks_per_reset*1e-6)
 let band_current = band_total - idark
 let band_on = band_edge*1e-6 + 0.01e-6
 let band_on2 = band_on + 1e-9
@@ -275,6 +368,9 @@ echo "tclk 1e-6" > channel_schedule.txt
 echo "half_supply $&half" >> channel_schedule.txt
 echo "junction_dark_current $&idark" >> channel_schedule.txt
 echo "first_release $&start" >> channel_schedule.txt
+echo "forced_edge $&edge0" >> channel_schedule.txt
+echo "count_dead $&count_dead" >> channel_schedule.txt
+echo "count_dead_step $&count_dead_step" >> channel_schedule.txt
 echo "first_bracket $&first_bracket" >> channel_schedule.txt
 echo "qthr_low $&qthr_low" >> channel_schedule.txt
 echo "qthr_high $&qthr_high" >> channel_schedule.txt

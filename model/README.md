@@ -14,9 +14,14 @@ times enter the channel, both in clocks after a deciding edge:
 |---|---|---|---|
 | d | dead_fraction | release of the reset switch after its deciding edge | the counts and the bound |
 | d' | residue_origin | d and the lag of COL behind NODE | the residue at COL, the estimate and its dead_fraction correction |
+| d_f | forced_release | release of the frame's forced reset after its edge | the first interval and, with no reset, the residue |
 
-The frame opens with a forced reset released d·T after edge 0, at the phase of a self-reset. NODE starts
-at VRST and falls as the photocurrent, the junction's dark current, the IP's leakage and the clocked dark
+The frame opens with a forced reset released d_f·T after edge 0. A forced reset does not wait for a
+decision, so it releases earlier than a self-reset (0.036 against 0.054 clocks at tt in the model bench's
+design run), and at its own level (forced_level, about 1.5 mV under a self-reset's at tt). The first
+interval therefore needs the charge from that level to the threshold and takes
+k1 = ceil((Qthr - Q(forced_level) - first-compare part)/(I·T) + d_f) clocks, which is one clock less than
+the later intervals in a narrow part of the band under each bin's lower edge. NODE starts there and falls as the photocurrent, the junction's dark current, the IP's leakage and the clocked dark
 current discharge it. At each rising edge m from 1 to tint - 1 the comparator trips if the charge since
 the last release has reached Qthr; a trip counts (n += 1, t_last = m) and releases the node d·T after
 the edge. The first compare after a release takes an extra charge, the first-compare part, after it
@@ -76,6 +81,8 @@ itself, in three runs: the node run (clock still), the noise run (.noise at 85 C
 | vthr | V | threshold | the corner's reference level |
 | dead_fraction | clocks | d: release of the reset switch after its deciding edge, 0 to 0.49 | channel |
 | residue_origin | clocks | d': d and the lag of COL behind NODE, dead_fraction to 0.99 | channel (d) and node (lag) |
+| forced_release | clocks | d_f: release of the forced reset before the narrowing after its edge, 0 to 0.49 | channel |
+| forced_level | V | NODE at that release, the ramp after it taken back | channel |
 | ktc_noise | e- rms | kTC of one reset: the larger of .noise in the state of a reset and sqrt(kT·C)/q at the reset level, since .noise with the channel powered down reads 6 to 7 % under kT/C | noise |
 | readout_noise | e- rms | follower, sink and sample, as an object of three | noise |
 | threshold_sigma | V | sigma of the reset threshold: a fixed-seed mismatch run at the corner, or a bound such a run shows there, as sources.threshold_sigma says | the mismatch run named there |
