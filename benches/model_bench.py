@@ -373,12 +373,28 @@ def node_results(log):
 
 
 def noise_results(log):
-    """kTC and the readout parts in electrons, from the noise run at 85 C."""
+    """kTC and the readout parts in electrons, from the noise run at 85 C.
+
+    kTC comes two ways, since the kit's thick-oxide reset switch reads low in .noise: the .noise figure,
+    converted with the node's capacitance in the state that .noise ran in, and kT/C of the node at the
+    reset level with the comparator idle.
+    """
     rows = tagged_lines(log, "noise")
     capacitance = one_value(rows, "capacitance", "noise run")
-    if not 1e-15 < capacitance < 1e-12:
-        raise MeasurementError(f"the noise run's node capacitance is {capacitance:.4g} F")
-    ktc = one_value(rows, "ktc_volts", "noise run") * capacitance / ELECTRON
+    ktc_capacitance = one_value(rows, "ktc_capacitance", "noise run")
+    reset_capacitance = one_value(rows, "reset_capacitance", "noise run")
+    for name, value in (("node capacitance", capacitance), ("capacitance in the kTC state", ktc_capacitance),
+                        ("capacitance at the reset level", reset_capacitance)):
+        if not 1e-15 < value < 1e-12:
+            raise MeasurementError(f"the noise run's {name} is {value:.4g} F")
+    temperature = one_value(rows, "temperature", "noise run")
+    if abs(temperature - NOISE_TEMPERATURE) > 0.01:
+        raise MeasurementError(f"the noise run ran at {temperature:g} C, not at {NOISE_TEMPERATURE} C")
+    ktc_volts = one_value(rows, "ktc_volts", "noise run")
+    if not ktc_volts > 0:
+        raise MeasurementError(f"the noise run's kTC is {ktc_volts:.4g} V")
+    ktc = ktc_volts * ktc_capacitance / ELECTRON
+    formula = model.ktc_electrons(reset_capacitance, temperature)
     levels = {row[1]: row for row in rows if row and row[0] == "level"}
     uppers = {row[1]: row for row in rows if row and row[0] == "upper"}
     blocks = noise_blocks(log)
@@ -397,8 +413,8 @@ def noise_results(log):
         total = math.sqrt(sum(value ** 2 for value in parts.values()))
         if worst is None or total > worst[0]:
             worst = (total, level, parts)
-    return {"ktc_noise": ktc, "readout_noise": worst[2], "readout_level": float(worst[1]),
-            "noise_capacitance": capacitance}
+    return {"ktc_noise": ktc, "ktc_formula": formula, "reset_capacitance": reset_capacitance,
+            "readout_noise": worst[2], "readout_level": float(worst[1]), "noise_capacitance": capacitance}
 
 
 def channel_results(folder, table):

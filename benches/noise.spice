@@ -12,6 +12,12 @@
 * ngspice has no periodic noise, so this is an estimate from .noise at two static states:
 * the reset switch closed (kTC), and the node held by a source with READ high (readout).
 * Holding the node leaves out the photodiode's dark-current shot noise, which the model carries as its own term.
+* The kit's pfet_g5v0d10v5 reset switch makes less channel noise in .noise than its conductance does: the
+* node's noise power is about 0.88 of kT/C at every corner, where a resistor in its place gives kT/C. So kTC
+* is the larger of the .noise figure and sqrt(kT C)/q of the node at the reset level, and both are printed.
+* The switch is closed by power-down in the kTC run. With PD low, only the channel's forced reset (CLK high,
+* EN low) closes it, and that state is static only with the comparator's latch at its balanced, metastable
+* point: ngspice's operating point reaches it from .nodeset values at some corners and not at others.
 .param pd=1 read=0 vhold=1.25 rhold=1e18 rholdl=1e18
 VSUPPLYSOURCE VSUPPLY 0 {vdd}
 VCLK CLK_N 0 {vdd}
@@ -27,6 +33,9 @@ BSINKGATE SINKCOPYGATE 0 V = v(xdut.xsink.filter)
 BCOLUMN COLUMNCOPY 0 V = v(xdut.xsink.sinkdrain)
 XSINKCOPY SINKCOPY SINKCOPYGATE 0 0 sky130_fd_pr__nfet_01v8 w=7 l=4 as=2.03 ad=2.03 ps=14.58 pd=14.58 nf=1 $ the size of column_sink XM1
 VSINKCOPY COLUMNCOPY SINKCOPY 0
+
+* measurement only: the run's temperature
+BTEMPERATURE TEMPERATURE 0 V = temper
 
 * hold of the node: direct for the readout terms, through a DC-only path for the capacitance, open (1e18 Ohm) for kTC
 VHOLD HOLDS 0 {vhold}
@@ -53,14 +62,62 @@ alterparam pd = 1
 alterparam rholdl = 1e18
 reset
 op
-echo "op_node_reset_v = $&v(node)"
+let reset_level = v(node)
+set reset_level = "$&reset_level"
+let rstb = v(xdut.xcore.rstb)
+let kelvin = v(temperature) + 273.15
+set kelvin = "$&kelvin"
+echo "op_node_reset_v = $reset_level"
+echo "op_rstb_reset_v = $&rstb"
+if rstb > 0.1
+  echo "Error: RSTB sits at $&rstb V in power-down, the reset switch is not closed"
+end
+if abs($reset_level - v(vrst)) > 0.01
+  echo "Error: the node sits at $reset_level V with the switch closed, not at VRST $&v(vrst) V"
+end
+* C of this state: the closed switch is in parallel, so C comes from the imaginary part of the admittance
+ac lin 1 1e6 1e6
+let cstate = abs(imag(1/v(node)))/(2*3.14159265*1e6)
+set cstate = "$&cstate"
+let cstate_ff = cstate*1e15
+echo "ktc_capacitance_ff = $&cstate_ff"
+if cstate < 1e-15 or cstate > 1e-12
+  echo "Error: the node's capacitance in the kTC state is $&cstate F"
+end
 noise v(node) iph dec 20 1 1e12
-let ktc_e = onoise_total*$cnode/$echarge
-set ktc_e = "$&ktc_e"
+let ktc_noise_e = onoise_total*$cstate/$echarge
+set ktc_noise_e = "$&ktc_noise_e"
+echo "ktc_noise_e = $ktc_noise_e"
+
+* node capacitance at the reset level, switch open and comparator idle
+alterparam pd = 0
+alterparam rholdl = 1
+alterparam vhold = $reset_level
+reset
+op
+if abs(v(node) - $reset_level) > 0.001
+  echo "Error: the node sits at $&v(node) V, not at the reset level $reset_level V"
+end
+ac lin 1 1e6 1e6
+let creset = 1/(2*3.14159265*1e6*abs(v(node)))
+let creset_ff = creset*1e15
+echo "node_capacitance_reset_ff = $&creset_ff"
+
+* kT/C at the reset level and the run's temperature
+let ktc_formula_e = sqrt(1.380649e-23*$kelvin*creset)/$echarge
+set ktc_formula_e = "$&ktc_formula_e"
+echo "ktc_formula_e = $ktc_formula_e"
+set ktc_e = $ktc_noise_e
+if $ktc_formula_e > $ktc_noise_e
+  set ktc_e = $ktc_formula_e
+end
 echo "ktc_e = $ktc_e"
+if $ktc_noise_e <= 0 or $ktc_formula_e <= 0
+  echo "Error: kTC of $ktc_noise_e e- from .noise and $ktc_formula_e e- from kT/C"
+end
 
 * follower, sink and sample at three node levels
-alterparam pd = 0
+alterparam rholdl = 1e18
 alterparam read = 1
 alterparam rhold = 1
 set follower_e = 0

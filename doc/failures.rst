@@ -462,3 +462,19 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - A stage past the first that makes no decision within its window now ends the narrowing when the
        stage before left a bracket within the bench's 2 % limit, which then stands; the frame's forced
        reset starts from there. Otherwise it is still an error.
+   * - noise bench
+     - kTC from .noise read 6 to 7 % under sqrt(kT C)/q of the node at every corner. The kit's thick-oxide
+       pfet_g5v0d10v5 reset switch makes less channel noise than its conductance: with the switch closed by
+       power-down, the node's noise power times the capacitance of that same state was 0.884, 0.885 and
+       0.886 of kT (tt, slow, fast). With C taken at 10 GHz, where kT/C holds for any passive network, a
+       resistor in the switch's place gave 1.006, the pfet_g5v0d10v5 0.862 and a thin-oxide pfet_01v8
+       0.891 (design runs of a copy of the deck at tt, extracted core). Converting volts with C at 1.25 V
+       and the comparator idle, in place of C in power-down at 1.45 V, made 0.7, 0.3 and 1.2 % of the
+       6 to 7 %. The
+       forced reset with PD low (CLK high, EN low) is static only with the comparator's latch at its
+       balanced, metastable point; there .noise read the same (0.892 at tt, 0.897 at fast), and the
+       operating point reaches that state from .nodeset values at some corners only.
+     - kTC is the larger of the .noise figure (power-down, converted with that state's capacitance) and
+       sqrt(kT C)/q of the node at the reset level with the comparator idle; the noise bench and the model
+       bench print both. With kT/C, read_noise is 99.5, 107.6 and 92.4 e- (tt, slow, fast; noise bench
+       design runs on the extracted core, .noise estimate at 85 C).

@@ -77,8 +77,12 @@ def test_node_run_rising_charge_fails():
 def test_noise_run_takes_the_worst_level(name):
     report(f"noise run: worst level of {name}")
     result = bench.noise_results(log(name))
-    # kTC: 0.3 mV on 40 fF
-    assert result["ktc_noise"] == approx(3e-4 * 40e-15 / Q)
+    # kTC: 0.3 mV on the 41 fF of the state that .noise ran in, not on the 40 fF at 1.25 V
+    assert result["ktc_noise"] == approx(3e-4 * 41e-15 / Q)
+    # kT/C of the 39.5 fF at the reset level, 85 C: 87.2 e-
+    assert result["reset_capacitance"] == approx(39.5e-15)
+    assert result["ktc_formula"] == approx(math.sqrt(1.380649e-23 * 358.15 * 39.5e-15) / Q)
+    assert result["ktc_formula"] == pytest.approx(87.23, abs=0.01)
     # the worst level is 1.25 V, 0.1 mV at a gain of 0.8, whatever the order of the levels
     assert result["readout_level"] == 1.25
     parts = result["readout_noise"]
@@ -93,6 +97,30 @@ def test_noise_run_bad_input_fails(name, words):
     report(f"noise run: {name} must fail")
     with pytest.raises(bench.MeasurementError, match=words):
         bench.noise_results(log(name))
+
+
+@pytest.mark.parametrize("line, words", [("noise: ktc_capacitance 4.1e-14", "ktc_capacitance"),
+                                         ("noise: reset_capacitance 3.95e-14", "reset_capacitance"),
+                                         ("noise: temperature 85", "temperature")])
+def test_noise_run_missing_ktc_line_fails(line, words):
+    report(f"noise run: a log without {words} must fail")
+    text = log("noise.log").replace(line + "\n", "")
+    with pytest.raises(bench.MeasurementError, match=words):
+        bench.noise_results(text)
+
+
+@pytest.mark.parametrize("line, replacement, words", [
+    ("noise: reset_capacitance 3.95e-14", "noise: reset_capacitance nan", "not a number"),
+    ("noise: reset_capacitance 3.95e-14", "noise: reset_capacitance 3.95e-14 1.45", "expected a name"),
+    ("noise: ktc_capacitance 4.1e-14", "noise: ktc_capacitance 4.1e-11", "kTC state"),
+    ("noise: temperature 85", "noise: temperature 27", "not at 85 C"),
+    ("noise: ktc_volts 0.0003", "noise: ktc_volts -0.0003", "kTC is")])
+def test_noise_run_garbled_ktc_line_fails(line, replacement, words):
+    report(f"noise run: {replacement!r} must fail")
+    text = log("noise.log").replace(line, replacement)
+    assert text != log("noise.log")
+    with pytest.raises(bench.MeasurementError, match=words):
+        bench.noise_results(text)
 
 
 def test_readout_parts_count_each_source_once():

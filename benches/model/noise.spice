@@ -5,6 +5,10 @@
 * (follower, sink and sample, each device's part listed). The caller includes a header at 85 C, the
 * netlist, ricora_channel, the testbed, the photodiode and the standard cells ahead of this file.
 * Prints 'name value' lines behind the word 'noise:', and the integrated noise of every source.
+* The kit's pfet_g5v0d10v5 reset switch makes less channel noise in .noise than its conductance does, so
+* the kTC run prints the capacitance that converts it and the node's capacitance at the reset level, for
+* kT/C beside it. The switch is closed by power-down: with PD low, the forced reset's state is static only
+* with the comparator's latch at its metastable point, which the operating point does not reliably reach.
 
 * KLU breaks .noise, so this deck goes back to the Sparse solver that the testbed's options replace.
 .option sparse
@@ -18,6 +22,9 @@ VREAD READ_N 0 {(1-read)*vdd}
 VSAMPLE SAMPLE_N 0 0
 VRESET RESET_N 0 0
 IPH NODE 0 dc 0 ac 1
+
+* measurement only: the run's temperature
+BTEMPERATURE TEMPERATURE 0 V = temper
 
 * hold of the node: direct for the readout terms, through a DC-only path for the capacitance, open for kTC
 VHOLD HOLDS 0 {vhold}
@@ -44,12 +51,37 @@ alterparam pd = 1
 alterparam rholdl = 1e18
 reset
 op
-echo "noise: reset_level $&v(node)"
+let reset_level = v(node)
+set reset_level = "$&reset_level"
+let rstb = v(xdut.xcore.rstb)
+echo "noise: reset_level $reset_level"
+echo "noise: temperature $&v(temperature)"
+if rstb > 0.1
+  echo "Error: RSTB sits at $&rstb V in power-down, the reset switch is not closed"
+end
+* C of this state: the closed switch is in parallel, so C comes from the imaginary part of the admittance
+ac lin 1 1e6 1e6
+let cstate = abs(imag(1/v(node)))/(2*pi*1e6)
+echo "noise: ktc_capacitance $&cstate"
 noise v(node) iph dec 20 1 1e12
 echo "noise: ktc_volts $&onoise_total"
 
-* follower, sink and sample at three node levels, each source listed
+* node capacitance at the reset level, switch open and comparator idle
+echo "model noise: node capacitance at the reset level"
 alterparam pd = 0
+alterparam rholdl = 1
+alterparam vhold = $reset_level
+reset
+op
+if abs(v(node) - $reset_level) > 0.001
+  echo "Error: the node sits at $&v(node) V, not at the reset level $reset_level V"
+end
+ac lin 1 1e6 1e6
+let creset = 1/(2*pi*1e6*abs(v(node)))
+echo "noise: reset_capacitance $&creset"
+
+* follower, sink and sample at three node levels, each source listed
+alterparam rholdl = 1e18
 alterparam read = 1
 alterparam rhold = 1
 foreach level 0.95 1.25 1.45
