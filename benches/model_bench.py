@@ -596,11 +596,11 @@ def main():
     origin = dead + node["column_lag"] / CLOCK_PERIOD
 
     # kTC: the larger of .noise and kT/C at the reset level
-    ktc_formula = model.ktc_electrons(reset_capacitance, NOISE_TEMPERATURE)
+    ktc_formula = noise["ktc_formula"]
     ktc = max(noise["ktc_noise"], ktc_formula)
     sigma, sigma_source = threshold_sigma_source(corner)
     progress(f"kTC {ktc:.1f} e- ({noise['ktc_noise']:.1f} e- from .noise, {ktc_formula:.1f} e- from kT/C at "
-             f"{reset_capacitance * 1e15:.2f} fF); threshold sigma {sigma * 1e3:g} mV, {sigma_source}")
+             f"{noise['reset_capacitance'] * 1e15:.2f} fF); threshold sigma {sigma * 1e3:g} mV, {sigma_source}")
 
     parameters = {
         "qthr": qthr,
