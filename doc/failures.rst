@@ -478,3 +478,26 @@ Each entry is a failure met while designing the channel, with its cause and the 
        sqrt(kT C)/q of the node at the reset level with the comparator idle; the noise bench and the model
        bench print both. With kT/C, read_noise is 99.5, 107.6 and 92.4 e- (tt, slow, fast; noise bench
        design runs on the extracted core, .noise estimate at 85 C).
+   * - model bench
+     - The model counted with d' (the release and the lag of COL, 0.1425 clocks at tt), where a reset
+       interval sees only the release: at Qthr/(I Tclk) = 3.90 it gave n = 40 in 200 clocks where the
+       transistors give 50. It was compared with the transistors at one mid-bin current only, which could
+       not show it.
+     - The counts and the bound take the release, d' stays the residue's time origin, and the model is
+       compared with three transistor frames: mid-bin, inside the band under the k = 4 bin's lower edge,
+       and with no reset.
+   * - model bench
+     - With the release d = 0.054 clocks alone, the frame placed inside the band under the k = 4 bin's
+       lower edge (Qthr/(I Tclk) = 3.973) still missed by 25 % of full scale at tt (design run): its
+       first reset came after 4 clocks and the later ones after 5, where the model gave 5 throughout.
+       A forced reset does not wait for a decision, so it releases earlier than a self-reset (0.036
+       against 0.054 clocks at tt) and about 1.5 mV lower, and the frame's first interval needs less
+       time. Placed 0.038 clocks under 4, every interval of the next design run took 4 clocks: the
+       comparator still takes the node's level about 20 ns after the edge (its aperture), so the counts
+       see d less that aperture. The sweep of the bin's edges had found the same (doc/crossings.rst).
+     - The model's first interval starts at the forced reset's own release and level, measured in the
+       channel run, and the counts and the bound take the counts' dead time d_c, which the channel run
+       measures with probes of one interval each at the k = 4 bin's lower edge. The band frame is placed
+       from that measure. The estimate bench's bound still takes the release d, so near a bin's lower
+       edge its low end stands up to (d - d_c)/k too high (0.5 % at k = 4); its rows are judged at
+       mid-bin currents.
