@@ -66,7 +66,7 @@ row is missed or a bench gives no figure, and the log in build/crossings.log nam
      - at most 5 clocks
    * - comparator, reset_driver, pixel_node
      - threshold
-     - decision_time (the plan's budget)
+     - decision_time (the budget of the decision time)
      - at most 30 ns
    * - follower, column_sink
      - noise
@@ -81,9 +81,9 @@ Note three things before you read the results:
 
 - The threshold row of the lock is a sigma over 40 mismatch seeds. At three crossings that would cost
   hours, so ``make crossings`` passes ``--samples 0``, which leaves that row out, and the threshold bench
-  runs once without mismatch. Its decision time is judged against the plan's 30 ns budget. The walk
-  moves the node by one step of 2.9 to 3.4 mV a clock, so the overdrive at the decision is up to one
-  step, more than the budget's 1 mV.
+  runs once without mismatch. Its decision time is judged against the 30 ns budget of the decision
+  time. The walk moves the node by one step of 2.9 to 3.4 mV a clock, so the overdrive at the decision is
+  up to one step, more than the budget's 1 mV.
 - The read-noise row states 85 C, so the noise bench runs at 85 C at every crossing, with the crossing's
   process, supply and passives.
 - signoff prints "on the schematic" for every row, because the sink, the phase generator and the bias
@@ -260,8 +260,8 @@ Results
 
 The committed channel (run C1, the sink as one w=7 device) misses three rows at the crossings: the
 column's margin above the sink's knee at the slow, cold crossing with low passives, the READ step at the
-fast, hot crossing at 1.62 V, and the plan's decision-time budget at the two cold crossings. A sink of
-ten copies of its reference diode (run C2) mends both readout rows, but it moves the estimate row at
+fast, hot crossing at 1.62 V, and the 30 ns budget of the decision time at the two cold crossings. A sink
+of ten copies of its reference diode (run C2) mends both readout rows, but it moves the estimate row at
 the lock's fast corner out of its bound, so it was not kept (see What was tried). Every other row is met
 at the three crossings.
 
@@ -269,9 +269,9 @@ bias_cell
 ~~~~~~~~~
 
 Start-up holds at every crossing. The slowest is the fast, hot crossing at 1.62 V, where the high
-resistors give the least bias current, and at 2.95 us it is still inside the plan's 3 us budget. The
-loop's margin is least there too. The bias cell was not changed, and runs C1 and C2 give the same
-figures.
+resistors give the least bias current, and at 2.95 us it is still inside the 3 us budget of bias
+settling. The loop's margin is least there too. The bias cell was not changed, and runs C1 and C2 give
+the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -355,9 +355,9 @@ comparator, reset_driver and pixel_node
 
 The drawn comparator decides at every crossing, and the reset driver resets the node at the decision. It
 is slow at the two cold crossings: 47.7 ns at ss with low passives and 39.3 ns at tt and 1.98 V, against
-the plan's 30 ns budget, with one walk step (2.9 to 3.4 mV) of overdrive. The lock has no row on the
-decision time, and signoff/pending lists it at the slow corner as well. The threshold is the node at the
-deciding edge, so it is known to one walk step. It sits 3 to 19 mV above VTHR.
+the 30 ns budget of the decision time, with one walk step (2.9 to 3.4 mV) of overdrive. The lock has no
+row on the decision time, and signoff/pending lists it at the slow corner as well. The threshold is the
+node at the deciding edge, so it is known to one walk step. It sits 3 to 19 mV above VTHR.
 
 .. list-table::
    :header-rows: 1
@@ -581,7 +581,7 @@ What is left
   of the ten-copy sink in build/x275_estimate_fast), but the power bench then trips the simulator's
   false latch solution at tt, which must be cured first.
 
-- The drawn comparator misses the plan's 30 ns decision time at the two cold crossings (47.7 and
+- The drawn comparator misses the 30 ns budget of the decision time at the two cold crossings (47.7 and
   39.3 ns). The fix lies in the pixel core's wiring, and signoff/pending lists it.
 - The threshold sigma (40 seeds) has not been run at any crossing.
 - The simulator can accept a false solution of a latch (doc/failures.rst, power bench). A netlist change
@@ -591,18 +591,19 @@ What is left
 Bin edges at k = 4
 ------------------
 
-The count rows expect n = floor(200/ceil(Qthr/(I Tclk))) resets in 200 clocks. Each interval integrates
-only from the release of the reset switch, which comes a dead time d' after the deciding edge, so the
-channel needs one clock more than the formula wherever I (k - d') Tclk falls short of Qthr. At the lower
-edge of the k = 4 bin that is 5 clocks a reset in place of 4, and n = 40 in place of 50. The same shift
-moves the upper edge past the formula's: just above Qthr/(3 Tclk), where the formula gives 3 clocks, the
-channel still takes 4. This section tells you how far into the bin the count holds within 1 count at the
-lock's three corners.
+The count rows expect n = floor(200/ceil(Qthr/(I Tclk))) resets in 200 clocks. After a decision the node
+starts its next interval only when the reset switch releases, a release delay d after the deciding edge.
+The comparator takes the node's level up to a short time after its edge (its aperture), so an interval
+integrates for k - d_c clocks, where the counts' dead time d_c is the release delay less the aperture.
+The channel therefore needs one clock more than the formula wherever Qthr/(I Tclk) lies between k - d_c
+and k. In that band under the lower edge of the k = 4 bin an interval takes 5 clocks in place of 4, and n
+falls short of the formula by up to n/(k + 1), 10 counts in 200 clocks (40 in place of 50). The same
+shift moves the upper edge past the formula's. Just above Qthr/(3 Tclk), where the formula gives 3
+clocks, the channel still takes 4. This section tells you how wide the band is at the lock's three
+corners and where a 200-clock frame holds within 1 count.
 
-The sweep ran on the drawn core of commit de3020f, before the comparator was placed again and given its
-faster tail and larger input pair. Those changes brought the release at slow from 89 to 109 ns down to
-about 59 ns, so on the present core both edges lie nearer the formula's than the figures below; the
-sweep has not been run again on it.
+Every measured figure here comes from run W, on the present drawn core. An earlier sweep (runs S to V)
+ran on an older core and is superseded.
 
 A position p in the bin places the photocurrent (photodiode and junction together) at
 I = (Qthr/Tclk) (1/4 + p/12), so p = 0 is Qthr/(4 Tclk) and p = 1 is Qthr/(3 Tclk). Every run measures Qthr
@@ -625,8 +626,8 @@ extracted pixel core as signoff/ricora.toml does. CI does not run it. It has two
      - After Qthr, halves a range of 0.2 of the bin five times around ``centre``. Each probe holds its
        current for two intervals that start at a self-reset, without a new frame, and judges the second,
        because the first follows a release set by the previous probe's decision.
-     - edge_position (within half of edge_step, 0.00625), the dead time that the edge implies, the release
-       delay of each interval, and a line for each probe
+     - edge_position (within half of edge_step, 0.00625), the dead time that the edge implies (d_c at the
+       lower edge), the release delay of each interval, and a line for each probe
    * - bin_edges (benches/bin_edges.spice)
      - After Qthr, one frame of ``clocks`` clocks (200) at ``position``, as count.spice runs it.
      - n, n_formula, n_error, t_last and clocks_per_reset (t_last/n)
@@ -640,427 +641,509 @@ step alone with ``make bin-edges-scan``, ``make bin-edges-frames-tt`` (or ``-slo
 ``signoff sim crossings/bin_edges.toml bin_edges --corner slow --at position=0.08 --out
 build/bin_edges/frames_slow_0.08``.
 
-Two intervals that agree do not prove that a current is steady. At slow, the probe at 0.06 took 4 clocks
-twice, but the 200-clock frame there alternated and missed (run U), so a further frame at 0.08 was run
-(run V). Only the frames show where the count holds.
+Two intervals that agree do not prove that a current is steady. At tt in run W the probes at 0.02875 and
+0.035 took 4 clocks twice, but the 200-clock frame at 0.03 between them missed by 3 counts. Only the
+frames show where the count holds.
 
 Runs
 ~~~~
 
-Every figure below is from the extracted core (pixel_core with parasitics = "c", the other blocks
-schematic), in build/bin_edges. The CPU times are those of scripts/cost_table.py.
+Run W is ``make bin-edges`` on commit 9f0c61b, the present drawn core with the thick-oxide reset switch
+and the comparator as it stands. Every figure below is from run W, on the extracted pixel core
+(pixel_core with parasitics = "c") with the other blocks schematic, in build/bin_edges. The benches,
+circuits, layout script, configuration and scripts that it reads are the same in the commits that landed
+while it ran. The CPU times are those of scripts/cost_table.py, with one ngspice thread a run and two
+runs at once.
 
-.. list-table::
+.. list-table:: Run W
    :header-rows: 1
 
-   * - Run
-     - Command
-     - Commit
+   * - Step
+     - Make target and folder
      - CPU time
-   * - S
-     - ``make bin-edges``, its searches, into build/bin_edges/scan
-     - 139a2a2
-     - 26 minutes, six runs of 3.5 to 5.4 minutes (84 to 103 us simulated)
-   * - T
-     - the tt frames of the same ``make bin-edges``, into build/bin_edges/frames_tt
-     - 139a2a2
-     - 20 minutes, two runs of 243 us
-   * - U
-     - ``make -j 2 bin-edges-frames-slow bin-edges-frames-fast``, into build/bin_edges/frames_slow and
+   * - Searches
+     - ``bin-edges-scan``, into build/bin_edges/scan
+     - 11.2 minutes, six runs of 1.6 to 2.1 minutes (83 to 107 us simulated)
+   * - tt frames at 0.02 and 0.03
+     - ``bin-edges-frames-tt``, into build/bin_edges/frames_tt
+     - 9.9 minutes, two runs of 5.0 minutes (245 us each)
+   * - slow frame at 0.05, fast frame at 0.04
+     - ``bin-edges-frames-slow`` and ``bin-edges-frames-fast``, into build/bin_edges/frames_slow and
        frames_fast
-     - 3ccb395
-     - 27 minutes, two runs of 246 and 242 us
-   * - V
-     - ``signoff sim crossings/bin_edges.toml bin_edges --corner slow --at position=0.08 --out
-       build/bin_edges/frames_slow_0.08``
-     - 3ccb395
-     - 13 minutes, one run of 246 us
-   * - table
-     - ``make bin-edges-table``
-     - 48131d5
+     - 10.0 minutes, runs of 5.3 and 4.7 minutes (253 and 242 us)
+   * - Table
+     - ``bin-edges-table``, into build/bin_edges/table.md
      - under a second
 
-The benches and the configuration are the same in the three commits. Commit 3ccb395 places the frames
-beyond the last probe whose intervals agree instead of beyond the bisection's bracket, which gives the
-same positions at tt and moves the fast frame from 0.03 to 0.04. The whole sweep took 86 CPU-minutes. The
-frame runs took 10 to 14 minutes each, over the plan's 12 minutes a run at slow and fast, because each
-simulates 200 clocks after the threshold charge, as the count bench does.
+Run W took 31 CPU-minutes in all and about 16 minutes on two cores. Every run stayed inside the budget of
+12 minutes a run.
 
 Results
 ~~~~~~~
 
 The tables below give, for each corner, the probes of both searches and the 200-clock frames in order of
-position. A probe gives the clocks of its two intervals against the formula's clocks a reset; a frame
-gives n against the formula's n. Between the probes that take 5 (or 3) clocks twice and those that take
-4 twice, the intervals can alternate: a decision with little overdrive is slower, so its release comes
-later (at tt 0.066 to 0.069 clocks against 0.061 to 0.062 after a large overdrive) and the next interval
-takes the longer count.
+position. A probe gives the clocks of its two intervals in order, against the formula's clocks a reset,
+and the release delays that start them. A frame gives n against the formula's n. Between the probes that
+take 5 (or 3) clocks twice and those that take 4 twice, the intervals can alternate. A decision with
+little overdrive is slower, so its release comes later and the next interval takes the longer count. At
+tt the decision that closes a 4-clock interval just inside the lower edge releases 0.056 clocks after
+its edge, against 0.052 after a 5-clock interval. At p = 1 the current sits on the formula's own edge,
+so the formula's clocks there (4 at tt and fast, 3 at slow) are a matter of rounding.
 
-.. list-table:: tt, runs S and T
+.. list-table:: tt, run W (extracted core)
    :header-rows: 1
 
    * - Position
      - Clocks a reset
      - Formula's clocks
+     - Release delays (clocks)
      - n
      - Formula's n
      - Error
    * - -0.04
      - 5, 5 (probe)
      - 5
+     - 0.0564, 0.0517
      -
      -
      -
    * - 0.01
      - 5, 5 (probe)
      - 4
+     - 0.0554, 0.0516
      -
      -
      -
    * - 0.02
      - 4.975 (frame, t_last/n)
      - 4
+     -
      - 40
      - 50
      - 10, missed
    * - 0.0225
      - 5, 5 (probe)
      - 4
+     - 0.0561, 0.0515
      -
      -
      -
    * - 0.02875
-     - 4, 5 (probe)
+     - 4, 4 (probe)
+     - 4
+     - 0.0515, 0.0561
+     -
+     -
+     -
+   * - 0.03
+     - 4.255 (frame, t_last/n)
      - 4
      -
-     -
-     -
+     - 47
+     - 50
+     - 3, missed
    * - 0.035
      - 4, 4 (probe)
      - 4
+     - 0.0515, 0.0559
      -
      -
      -
-   * - 0.04
-     - 4.000 (frame, t_last/n)
-     - 4
-     - 50
-     - 50
-     - 0, met
    * - 0.06
      - 4, 4 (probe)
      - 4
+     - 0.0543, 0.0554
      -
      -
      -
    * - 0.16
      - 4, 4 (probe)
      - 4
+     - 0.0517, 0.0542
      -
      -
      -
    * - 1
      - 4, 4 (probe)
-     - 3
-     -
-     -
-     -
-   * - 1.025
-     - 4, 4 (probe)
-     - 3
-     -
-     -
-     -
-   * - 1.0375
-     - 4, 4 (probe)
-     - 3
-     -
-     -
-     -
-   * - 1.04375
-     - 4, 4 (probe)
-     - 3
+     - 4
+     - 0.0564, 0.0513
      -
      -
      -
    * - 1.05
-     - 4, 3 (probe)
+     - 3, 4 (probe)
      - 3
+     - 0.0553, 0.0565
+     -
+     -
+     -
+   * - 1.05625
+     - 3, 3 (probe)
+     - 3
+     - 0.0559, 0.0561
+     -
+     -
+     -
+   * - 1.0625
+     - 3, 3 (probe)
+     - 3
+     - 0.0557, 0.0559
+     -
+     -
+     -
+   * - 1.075
+     - 3, 3 (probe)
+     - 3
+     - 0.0512, 0.0556
      -
      -
      -
    * - 1.1
      - 3, 3 (probe)
      - 3
+     - 0.0544, 0.0553
      -
      -
      -
    * - 1.2
      - 3, 3 (probe)
      - 3
+     - 0.0513, 0.0544
      -
      -
      -
 
-.. list-table:: slow, runs S, U and V
+.. list-table:: slow, run W (extracted core)
    :header-rows: 1
 
    * - Position
      - Clocks a reset
      - Formula's clocks
+     - Release delays (clocks)
      - n
      - Formula's n
      - Error
    * - -0.04
      - 5, 5 (probe)
      - 5
+     - 0.0818, 0.0734
      -
      -
      -
    * - 0.01
      - 5, 5 (probe)
      - 4
+     - 0.0801, 0.0733
      -
      -
      -
    * - 0.035
-     - 5, 5 (probe)
+     - 4, 5 (probe)
      - 4
+     - 0.0732, 0.0813
+     -
+     -
+     -
+   * - 0.04125
+     - 4, 4 (probe)
+     - 4
+     - 0.0807, 0.0816
      -
      -
      -
    * - 0.0475
-     - 4, 5 (probe)
-     - 4
-     -
-     -
-     -
-   * - 0.05375
-     - 4, 5 (probe)
-     - 4
-     -
-     -
-     -
-   * - 0.06
      - 4, 4 (probe)
      - 4
+     - 0.0732, 0.0803
      -
      -
      -
-   * - 0.06
-     - 4.304 (frame, t_last/n)
-     - 4
-     - 46
-     - 50
-     - 4, missed
-   * - 0.08
+   * - 0.05
      - 4.000 (frame, t_last/n)
      - 4
+     -
      - 50
      - 50
      - 0, met
+   * - 0.06
+     - 4, 4 (probe)
+     - 4
+     - 0.0779, 0.0800
+     -
+     -
+     -
    * - 0.16
      - 4, 4 (probe)
      - 4
+     - 0.0734, 0.0778
      -
      -
      -
    * - 1
      - 4, 4 (probe)
      - 3
+     - 0.0818, 0.0729
+     -
+     -
+     -
+   * - 1.05
+     - 4, 4 (probe)
+     - 3
+     - 0.0800, 0.0728
+     -
+     -
+     -
+   * - 1.05625
+     - 4, 3 (probe)
+     - 3
+     - 0.0809, 0.0728
+     -
+     -
+     -
+   * - 1.0625
+     - 4, 3 (probe)
+     - 3
+     - 0.0809, 0.0728
+     -
+     -
+     -
+   * - 1.075
+     - 3, 3 (probe)
+     - 3
+     - 0.0728, 0.0803
      -
      -
      -
    * - 1.1
-     - 3, 4 (probe)
-     - 3
-     -
-     -
-     -
-   * - 1.10625
      - 3, 3 (probe)
      - 3
-     -
-     -
-     -
-   * - 1.1125
-     - 3, 3 (probe)
-     - 3
-     -
-     -
-     -
-   * - 1.125
-     - 3, 3 (probe)
-     - 3
-     -
-     -
-     -
-   * - 1.15
-     - 3, 3 (probe)
-     - 3
+     - 0.0782, 0.0799
      -
      -
      -
    * - 1.2
      - 3, 3 (probe)
      - 3
+     - 0.0729, 0.0781
      -
      -
      -
 
-.. list-table:: fast, runs S and U
+.. list-table:: fast, run W (extracted core)
    :header-rows: 1
 
    * - Position
      - Clocks a reset
      - Formula's clocks
+     - Release delays (clocks)
      - n
      - Formula's n
      - Error
    * - -0.04
      - 5, 5 (probe)
      - 5
+     - 0.0449, 0.0426
      -
      -
      -
    * - 0.01
      - 5, 5 (probe)
      - 4
+     - 0.0444, 0.0425
      -
      -
      -
    * - 0.01625
      - 5, 5 (probe)
      - 4
+     - 0.0454, 0.0425
      -
      -
      -
    * - 0.0225
      - 5, 4 (probe)
      - 4
+     - 0.0447, 0.0425
      -
      -
      -
    * - 0.035
      - 4, 4 (probe)
      - 4
+     - 0.0425, 0.0446
      -
      -
      -
    * - 0.04
      - 4.000 (frame, t_last/n)
      - 4
+     -
      - 50
      - 50
      - 0, met
    * - 0.06
      - 4, 4 (probe)
      - 4
+     - 0.0440, 0.0444
      -
      -
      -
    * - 0.16
      - 4, 4 (probe)
      - 4
+     - 0.0426, 0.0440
      -
      -
      -
    * - 1
      - 4, 4 (probe)
-     - 3
+     - 4
+     - 0.0449, 0.0423
      -
      -
      -
    * - 1.025
      - 4, 4 (probe)
      - 3
+     - 0.0448, 0.0423
      -
      -
      -
    * - 1.0375
      - 4, 4 (probe)
      - 3
+     - 0.0423, 0.0423
      -
      -
      -
    * - 1.04375
      - 3, 4 (probe)
      - 3
+     - 0.0423, 0.0449
      -
      -
      -
    * - 1.05
      - 3, 3 (probe)
      - 3
+     - 0.0444, 0.0448
      -
      -
      -
    * - 1.1
      - 3, 3 (probe)
      - 3
+     - 0.0440, 0.0444
      -
      -
      -
    * - 1.2
      - 3, 3 (probe)
      - 3
+     - 0.0423, 0.0440
      -
      -
      -
 
 The edges and the dead time that puts each where it was found, 4 - 1/(1/4 + p/12) at the lower edge and
 3 - 1/(1/4 + p/12) at the upper, are summed up below. The bisection's edge is the mid-point of its last
-bracket, within 0.003 of the bin. The column "Count within 1 count from" is the lowest frame that held,
-with the frame below it that missed.
+bracket, within 0.003 of the bin, and the dead time at the lower edge is d_c. The steady probes are the
+last below the edge and the first above it whose two intervals agree.
 
-.. list-table:: Edges of the k = 4 bin (runs S, T, U and V)
+.. list-table:: Edges of the k = 4 bin (run W, extracted core)
    :header-rows: 1
 
    * - Corner
      - Qthr
-     - Lower edge, bisection
-     - d' there
-     - Count within 1 count from
-     - Upper edge, bisection
-     - d' there
+     - Lower edge
+     - d_c
+     - Steady probes either side
+     - Upper edge
+     - Dead time there
+     - Steady probes either side
      - Release delay of the probes
    * - tt
-     - 15.21 fC
-     - 0.032
-     - 0.042 clocks
-     - 0.04 (0.02 missed by 10)
-     - 1.047
-     - 0.035 clocks
-     - 0.061 to 0.069 clocks
+     - 16.08 fC
+     - 0.0256
+     - 0.0339 clocks
+     - 0.0225 and 0.02875
+     - 1.0531
+     - 0.0393 clocks
+     - 1 and 1.05625
+     - 0.051 to 0.057 clocks
    * - slow
-     - 17.28 fC
-     - 0.057
-     - 0.074 clocks
-     - 0.08 (0.06 missed by 4)
-     - 1.103
-     - 0.075 clocks
-     - 0.089 to 0.109 clocks
+     - 18.24 fC
+     - 0.0381
+     - 0.0502 clocks
+     - 0.01 and 0.04125
+     - 1.0531
+     - 0.0393 clocks
+     - 1.05 and 1.075
+     - 0.073 to 0.082 clocks
    * - fast
-     - 13.31 fC
-     - 0.019
-     - 0.026 clocks
-     - 0.04 (no frame below it; the probe at 0.016 took 5 clocks twice)
-     - 1.047
-     - 0.035 clocks
-     - 0.048 to 0.052 clocks
+     - 14.03 fC
+     - 0.0194
+     - 0.0257 clocks
+     - 0.01625 and 0.035
+     - 1.0469
+     - 0.0347 clocks
+     - 1.0375 and 1.05
+     - 0.042 to 0.045 clocks
 
-Within the k = 4 bin the count therefore holds within 1 count from 0.04 of the bin at tt and fast and
-from 0.08 at slow, up to the formula's upper edge at 1, where every corner still takes 4 clocks a reset.
-Below those positions it misses by up to 10 counts. At slow the frames place the edge of a whole frame
-between 0.06 and 0.08, a d' of 0.078 to 0.104 clocks, above the bisection's 0.074: over 200 clocks some
-releases come later than in the probes' few intervals. The upper edge moves the other way, into the
-k = 3 bin, whose lowest 2.3 % (tt and fast) and 5.2 % (slow) take 4 clocks where the formula gives 3. No
-frame was run there.
+At each corner the band in which n leaves the formula runs from the formula's lower edge (p = 0) up to
+the lower edge that the probes found, where Qthr/(I Tclk) runs from 4 - d_c to 4. Inside it n falls short
+by up to n/(k + 1), 10 counts in 200 clocks, where every interval takes 5 clocks, and by less near the
+top of the band, where the intervals alternate.
 
-The dead time that moves the edges is 0.015 to 0.03 clocks less than the release delay measured in the
-same probes. The difference is most likely the time the preamplifier still integrates NODE after the
-edge: the frame's full current charges the node during that aperture, while the threshold charge, found
-with a slow current at the crossing, hardly includes it. This was not measured separately. The lag of
-COL, the other part of the estimate's d', does not move the count's edges and was not measured here. The
-release delay itself, 61 to 69 ns at tt and 89 to 109 ns at slow, is longer than the plan's 60 ns (d of
-0.06 or less); doc/failures.rst lists it.
+.. list-table:: The band under the lower edge (run W, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Width in positions of the bin
+     - Width as a dead time
+     - Frames in the band
+     - Frames inside the bin
+   * - tt
+     - 0 to 0.0256
+     - 0.0339 clocks (Qthr/(I Tclk) from 3.966 to 4)
+     - 0.02: n = 40 against 50, error 10
+     - 0.03: n = 47 against 50, error 3, missed. No frame further into the bin.
+   * - slow
+     - 0 to 0.0381
+     - 0.0502 clocks (3.950 to 4)
+     - none run
+     - 0.05: n = 50 against 50, error 0
+   * - fast
+     - 0 to 0.0194
+     - 0.0257 clocks (3.974 to 4)
+     - none run
+     - 0.04: n = 50 against 50, error 0
+
+At slow and fast the frames just inside the bin, at 0.05 and 0.04, confirm the count with an error of 0,
+and the probes take 4 clocks twice from there up to the formula's upper edge at 1. No frame in the band
+was run at those corners, so there the shortfall inside the band is the bound of 10 counts, not a
+measured figure.
+
+At tt the count is not confirmed inside the bin in run W. The frame at 0.02 lies in the band and gave 40
+against 50, the full 10 counts. The frame at 0.03, placed just inside the bin above the probe at 0.02875
+that took 4 clocks twice, still gave 47 against 50 (4.255 clocks a reset), a miss of 3 counts. At 0.03 an
+interval keeps to 4 clocks while its dead time stays under 0.0396 clocks, so over 200 clocks some
+intervals at tt saw more than that, against the d_c of 0.0339 that the probes give. No frame further into
+the bin was run at tt, so run W does not show from which position a whole frame at tt holds within 1
+count.
+
+The upper edge moves the other way, into the k = 3 bin, which spans p from 1 to 3. Its lowest 2.7 % (tt
+and slow) and 2.3 % (fast) take 4 clocks where the formula gives 3. At slow the probes alternate up to
+1.0625 and take 3 clocks twice only from 1.075. No frame was run at the upper edge in run W.
+
+The band is narrower than the release delay d would make it. In the lower search d averages 0.0538
+clocks at tt, 0.0782 at slow and 0.0433 at fast, while d_c is 0.0339, 0.0502 and 0.0257 clocks. The
+counts see d_c, the release less the time after the edge at which the comparator still takes the node's
+level. That aperture is the difference, 0.020 clocks at tt, 0.028 at slow and 0.018 at fast. Run W does
+not measure the aperture on its own. The model bench now measures d_c itself at each corner with edge
+probes at this edge, and the model counts with it. The lag of COL, the other part of the estimate's d',
+does not move the count's edges and was not measured here.
+
+The release delay itself, 51 to 57 ns at tt, 73 to 82 ns at slow and 42 to 45 ns at fast in the probes of
+run W (1 us clock), is within the 60 ns budget of the release (d of 0.06 or less) at tt and fast. At slow
+it is over that budget, and signoff/pending carries it with the decision time.
