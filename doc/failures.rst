@@ -38,7 +38,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - With the node held by a DC-only path, the photodiode junction's shot noise integrated on the
        floating node and swamped the readout terms.
      - The readout terms hold the node with a source. The dark-current shot noise is a term of the
-       model, as the review of the plan asks.
+       model, as the design review asks.
    * - follower
      - A column read one clock after a release read 24 mV above the calibration. Charging the 1.8 pF
        filter from VBN at each READ sagged the shared bias for several microseconds, longer than the
@@ -53,7 +53,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
        follower's channel forms from the node's charge. Frames closing near a decision then reset one
        or two clocks early, inside the READ window.
      - The follower is the least lvt device (0.42 by 0.5 um), eight times less gate area. The step fell
-       to about 4 mV, still above the 1 mV that the plan allows; it stays in the pending list.
+       to about 4 mV, still above the 1 mV budget of the READ step; it stays in the pending list.
    * - threshold bench
      - Six of 40 mismatch seeds tripped above 1.057 V, during the bench's fast approach, once the node
        had shrunk to about 31 fF, so they gave no threshold.
@@ -319,7 +319,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
        current-controlled source of the bench, which keeps NODE in its range.
    * - comparator, drawn
      - On the extracted core the decision took 36.6 ns at tt and 58.9 ns at slow with under 1 mV of
-       overdrive (decision_time bench), against the plan's 30 ns at slow, and the release came 101 ns
+       overdrive (decision_time bench), against the 30 ns budget of the decision time at slow, and the release came 101 ns
        after the edge at slow. The rows of the layout were 35 to 41 um long, so each comparator net ran
        on metal2 tracks across most of a row and rose through three or four channels: 10 to 21 fF a
        net.
@@ -351,7 +351,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
        setting that a later analysis needs is kept the same way.
    * - comparator and reset_driver, drawn
      - The bin_edges sweep measured the release 61 to 69 ns after the deciding edge at tt, 89 to 109 ns
-       at slow and 48 to 52 ns at fast, against the plan's 60 ns (d of 0.06 or less). The longer
+       at slow and 48 to 52 ns at fast, against the 60 ns budget of the release (d of 0.06 or less). The longer
        releases follow decisions with little overdrive. With it, every interval takes 5 clocks up to
        0.0225 of the k = 4 bin at tt (0.035 at slow, 0.016 at fast), where the formula gives 4, and a
        200-clock frame at 0.02 counted 40 against 50.
@@ -399,7 +399,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
        is the likely cure and has not been tried.
    * - comparator, drawn
      - At the crossings the drawn comparator decides 47.7 ns after the edge at ss, 1.62 V, -20 C with
-       low passives and 39.3 ns at tt, 1.98 V, -20 C, against the plan's 30 ns budget (threshold
+       low passives and 39.3 ns at tt, 1.98 V, -20 C, against the 30 ns budget of the decision time (threshold
        bench, one walk step of 3.1 to 3.4 mV of overdrive). The drawn wiring on the preamplifier
        outputs and latch nodes, which slows it at the lock's corners too, is the likely cause.
      - Not mended, because the fix lies in the pixel core's wiring. The case is listed in
@@ -420,7 +420,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
        tail makes tighter; it was not traced further.
    * - pixel_node, leakage at 85 C
      - With gmin at 1e-15 the column_creep bench shows the IP itself charging NODE by 221 fA at the fast
-       corner, against the plan's 50 fA (clean-clone CI run of commit e13d47c). An operating point of
+       corner, against the 50 fA budget of the leakage onto NODE (clean-clone CI run of commit e13d47c). An operating point of
        the reset switch alone at ff and 85 C gives 0.30 pA from its p+ drain, in its VRST n-well, at
        0.2 V of reverse bias, and 0.2 fA with that junction shrunk to ad = 0.01, pd = 0.2: the drain
        junction, not the channel. Under the default gmin this was hidden in the 1.4 pA of gmin.
@@ -441,7 +441,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
      - The fine walk may run 30 clocks and stops at the decision; the transient may run 60 us. At tt
        the decision then takes 29.3 ns (design run).
    * - model fault
-     - The planned fault, a reset hold too short in phase_gen, does not shrink the swing: the switch
+     - The fault first chosen, a reset hold too short in phase_gen, does not shrink the swing: the switch
        settles NODE with a time constant of about 2.5 ns at slow, the reset pulse lasts about 17 ns even
        with no hold, and the slow release edge keeps the switch on about 10 ns longer (design runs with
        the hold's starved device at w = 2, l = 0.5 and w = 4, l = 0.15 left the reset level within
