@@ -103,8 +103,9 @@ the sum over its channels.
 A frame
 -------
 
-1. Hold EN low for at least one clock. Every clock then forces a reset, so the node starts the frame at
-   VRST with its release at the phase of a self-reset.
+1. Hold EN low for at least one clock. Every clock then forces a reset, so the node starts the frame
+   near VRST. A forced reset does not wait for a decision, so it releases the node earlier than a
+   self-reset does and a little lower (see Counts near a bin's edges).
 2. Raise EN. It is taken at the next rising edge of CLK; the counter clears its timer, n and t_last.
 3. The node integrates. At each rising edge the comparator compares the node with VTHR; when the node
    has reached VTHR, the comparator decides 18 to 46 ns after the edge, by corner, the reset switch
@@ -134,10 +135,11 @@ channels COL would follow the highest node of the column, so each channel needs 
 The estimate
 ------------
 
-With k = t_last/n clocks a reset, the photocurrent lies between Qthr/((k - d) T) and
-Qthr/((k - 1 - d) T), where T is the clock period, Qthr the threshold charge of the node and d the
-release delay of the reset switch after its edge (in clocks): each interval integrates from its release,
-and the node trips at the first edge after it has taken Qthr. The residue places the current inside that
+With k = t_last/n clocks a reset, the photocurrent lies between Qthr/((k - d_c) T) and
+Qthr/((k - 1 - d_c) T), where T is the clock period, Qthr the threshold charge of the node and d_c the
+counts' dead time in clocks: each interval integrates from the release of the reset switch, d after its
+edge, and the node trips at the first edge at which the comparator finds that it has taken Qthr. The
+comparator takes the node's level a short aperture after the edge, so d_c is d less that aperture. The residue places the current inside that
 bound. The node has integrated since the last release, from the reset level V_R that the release left
 on it down to the level V_node that the column shows at the sample, so
 
@@ -171,7 +173,9 @@ You calibrate, for your process corner and temperature:
    * - Qthr
      - charge from a self-reset's release to the comparator's trip
    * - d
-     - release of the reset switch after its edge, in clocks; for the counts and the bound
+     - release of the reset switch after its edge, in clocks
+   * - d_c
+     - the counts' dead time, d less the comparator's aperture, in clocks; for the bound
    * - d'
      - d plus the column's lag and the sample's lead before tint, in clocks; for the residue
    * - V_R

@@ -233,15 +233,16 @@ while probe <= edge_probes
   end
   let edge = floor(now*1e6 + 0.5)*1e-6
   let clocks = floor((edge - previous)*1e6 + 0.5)
+  * A probe that takes more than band_bin clocks lies inside the band. A channel whose intervals wander
+  * (a reset that does not settle NODE) can take other counts; the halving goes on, and the band frame shows it.
   if probe > 0
-    if clocks = band_bin + 1
+    if clocks > band_bin
       let lower = position
     else
-      if clocks = band_bin
-        let upper = position
-      else
-        echo "Error: model channel: edge probe $&probe took $&clocks clocks, neither $&band_bin nor one more"
-      end
+      let upper = position
+    end
+    if clocks < band_bin or clocks > band_bin + 1
+      echo "model channel: note: edge probe $&probe took $&clocks clocks, neither $&band_bin nor one more"
     end
   end
   echo "model channel: edge probe $&probe at $&position clocks under the edge took $&clocks clocks"
