@@ -268,10 +268,14 @@ documents.
        0.054), so at Qthr/(I T) = 3.90 it gave n = 40 in 200 clocks where the release alone gives 50. The
        model was compared with the transistors at one current only.
      - serious
-     - d alone for the counts and the bound, d' = d plus the lag for the residue's time origin.
+     - The release for the counts and the bound, d' = d plus the lag for the residue's time origin. The
+       transistors showed two more terms, which the model now carries: the comparator takes the node's
+       level about 20 ns after the edge, so the counts see d less that aperture (d_c, which the model
+       bench measures with probes at the k = 4 bin's lower edge), and the frame's first interval starts
+       at the forced reset, which releases earlier and lower than a self-reset.
      - The model bench compares the model with the transistors at three currents at every corner
-       (mid-bin, inside the band under a bin's lower edge, n = 0). tests/test_model.py shows d and d'
-       apart.
+       (mid-bin, inside the band under the k = 4 bin's lower edge, n = 0), model_count and model_residue
+       taking the worst. tests/test_model.py shows d, d_c and d' apart and the first interval.
    * - V3
      - kTC from .noise in power-down read 6 to 7 % under kT/C of the node at 1.45 V and 85 C at every
        corner, so the read noise read low by about 5 e-.
@@ -282,6 +286,7 @@ documents.
    * - V4
      - The node integrates from the release, so within d under a bin's lower edge the reset takes k + 1
        clocks (at tt, n = 40 against 50 for k = 4). The count rows were given as met without that band.
+       The sweep on the present core puts the band's width at d less the comparator's aperture.
      - moderate
      - The band is stated at each corner, and the bin-edge sweep runs on the present core.
      - make bin-edges on the present core. Its band at each corner is in doc/crossings.rst, the README
@@ -291,8 +296,9 @@ documents.
        at tt only.
      - moderate
      - The offset at each corner from a fixed-seed mismatch run, or a bound that such a run shows there.
-     - Project rows threshold_sigma_slow and threshold_sigma_fast, 20 fixed seeds each. The model's
-       offset is the bound that each row shows at its corner.
+     - Project rows threshold_sigma_slow and threshold_sigma_fast, 20 fixed seeds each, and
+       threshold_sigma_typical on the 40 seeds of the locked row, each at most 6.5 mV. The model's offset
+       is the bound that the row shows at its corner, and the parameter file says so.
    * - V6
      - At fast the junction's 5.72 pA at 85 C forces 12 to 13 resets a frame, and the model's offset over
        them gives a floor of about 90 dB, where the datasheet gave 116 dB.

@@ -41,17 +41,20 @@ def content():
     return json.loads(PARAMETERS.read_text())
 
 
+def follow_release(raw, changes):
+    """The forced reset and the counts follow the self-reset's release and level, unless a test says otherwise."""
+    for name, source in (("forced_release", "dead_fraction"), ("count_dead_fraction", "dead_fraction"),
+                         ("forced_level", "vrst")):
+        if name not in changes:
+            raw[name] = raw[source]
+
+
 def corner(name, **changes):
     """A corner of the test input, changed as given."""
     data = content()
     raw = data["corners"][name]
     raw.update(changes)
-    if "forced_release" not in changes:
-        raw["forced_release"] = raw["dead_fraction"]
-    if "count_dead_fraction" not in changes:
-        raw["count_dead_fraction"] = raw["dead_fraction"]
-    if "forced_level" not in changes:
-        raw["forced_level"] = raw["vrst"]
+    follow_release(raw, changes)
     return model.parameters(data, name)
 
 
@@ -66,13 +69,7 @@ def plain(**changes):
                 "first_compare_step": 0.0, "clocked_dark_current": 0.0, "junction_dark_current": 0.0,
                 "node_leakage_current": 0.0})
     raw.update(changes)
-    # the frame's forced reset releases as a self-reset does, at the reset level, unless a test says otherwise
-    if "forced_release" not in changes:
-        raw["forced_release"] = raw["dead_fraction"]
-    if "count_dead_fraction" not in changes:
-        raw["count_dead_fraction"] = raw["dead_fraction"]
-    if "forced_level" not in changes:
-        raw["forced_level"] = raw["vrst"]
+    follow_release(raw, changes)
     return model.parameters({"origin": "test", "run": "test", "sources": SOURCES, "corners": {"plain": raw}},
                             "plain")
 
