@@ -12,7 +12,8 @@ residue places it inside that bound.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the model, the
 schematic or the extracted layout. Run S1 is the whole sign-off (``signoff run`` on signoff/ricora.toml
-and signoff/pixel_core.toml) in the clean-clone CI run of commit 36b36c4.
+and signoff/pixel_core.toml) in the clean-clone CI run of commit ae26c4a. Run W is ``make bin-edges`` on
+the same drawn core (doc/crossings.rst).
 
 .. image:: pixel_core_layout.png
    :width: 220
@@ -96,9 +97,30 @@ Operating conditions
    * - Column load
      - 1 pF of column wire and a sample capacitor behind a transmission gate
 
-The current that one channel draws from VRST and VTHR is not yet given, because no run of the project
-measures it yet. The idle comparator returns current into VTHR, so an array loads each reference with
-the sum over its channels.
+One channel draws the currents below from the references in the dark, averaged over five clocks of
+compares (model bench, run S1; a positive current flows out of the reference into the channel). An array
+loads each reference with the sum over its channels. VRST also carries the photocurrent itself, which
+each reset draws back from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - tt
+     - slow
+     - fast
+   * - VRST
+     - -0.6 pA
+     - -4 pA
+     - 24 pA
+   * - VTHR
+     - 12.2 nA
+     - 18.8 nA
+     - -12.4 nA
+
+The VTHR current changes sign from corner to corner, and at fast the channel returns current into VTHR.
+It most likely comes from the comparator, which clamps its pair's common source and drains to VTHR
+whenever its tail is off; no run has separated it.
 
 A frame
 -------
@@ -190,6 +212,42 @@ You calibrate, for your process corner and temperature:
 The model bench prints each of them for the sign-off corners, and the estimate bench takes its own
 table, d' and READ step in the run that judges its frames.
 
+Counts near a bin's edges
+-------------------------
+
+The node integrates from the release and trips at the first edge at which the comparator finds Qthr, so
+where Qthr/(I T) lies within d_c under a whole number of clocks k, each reset takes k + 1 clocks. There n
+falls short of floor(tint/ceil(Qthr/(I T))) by up to n/(k + 1): 40 resets against 50 in 200 clocks at the
+k = 4 bin's lower edge. The bound with d_c holds throughout. The band at k = 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d_c, edge sweep (run W)
+     - d_c, model bench (run S1)
+     - Band, lowest part of the k = 4 bin (run W)
+   * - tt
+     - 0.034 clocks
+     - 0.035 clocks
+     - 2.6 %
+   * - slow
+     - 0.050 clocks
+     - 0.040 clocks
+     - 3.8 %
+   * - fast
+     - 0.026 clocks
+     - 0.021 clocks
+     - 1.9 %
+
+The two measures differ by the resolution of each search and by intervals that alternate near the edge.
+The frame's first interval starts at the forced reset, which releases earlier than a self-reset and 0.5 to
+1.6 mV lower, so in part of that band the first reset takes k clocks and the later ones k + 1. The
+per-frame model carries both, and it matches the transistors within 0 counts and 0.84 % of full scale in a
+frame inside the band, in a mid-bin frame and in a frame with no reset at every corner (model_count and
+model_residue rows, run S1). The estimate bench's bound takes the release d, so near a bin's lower edge its
+low end stands up to (d - d_c)/k too high (0.5 % at k = 4, tt).
+
 How a camera uses it
 --------------------
 
@@ -208,9 +266,10 @@ extracted core at each corner in run S1, over whole 30 ms frames. scripts/datash
 from the model bench's parameter files:
 ``python3 scripts/datasheet_curves.py doc build/signoff/ricora/spec/model/*/model_parameters.json``.
 The estimate is shown with every measured correction applied, so it lies on the photocurrent; the bound
-is that of the counts. The SNR counts the threshold's offset at its 8 mV limit, since the model bench does
-not run the 40 mismatch seeds; at 85 C (fast) the junction's dark current, 5.7 pA, dominates the low end.
-The read noise is a .noise estimate at 85 C, kTC of one reset and the readout's three parts.
+is that of the counts. The SNR counts the threshold's offset at 6.5 mV, the bound that the threshold
+spread row holds at each corner (5.76, 6.04 and 5.89 mV measured at tt, slow and fast); at 85 C (fast) the
+junction's dark current, 5.7 pA, dominates the low end. The read noise is a .noise estimate at 85 C, kTC
+of one reset (the larger of .noise and kT/C) and the readout's three parts.
 
 .. image:: datasheet_estimate.png
    :width: 420
@@ -265,23 +324,24 @@ parameters that the model bench measured on that same netlist at the corner.
      - Unit
      - Source
    * - Dynamic range, 4 clocks a reset down to the read-noise floor, 30 ms
-     - 137.5
+     - 137.1
+     - 137.6
      - 138.0
-     - 138.4
      - dB
      - model (dynamic_range row)
-   * - Dynamic range with the dark current's shot noise in the floor
-     - 116.0
-     - 136.6
-     - 138.0
+   * - Dynamic range down to the model's own noise at zero photocurrent (dark current, its resets and
+       their offset included)
+     - 91.8
+     - 136.2
+     - 137.7
      - dB
-     - model; the least at fast, 85 C
+     - model; the least at fast, 85 C, where the dark current forces 12 resets a frame
    * - Least SNR from 1 to 100 wells
-     - 11.8
-     - 33.7
-     - 33.7
+     - 13.6
+     - 35.4
+     - 35.4
      - dB
-     - model, threshold sigma taken at its 8 mV limit (stretch row, not met)
+     - model, threshold sigma at the 6.5 mV bound of the spread rows (stretch row, not met)
    * - Threshold charge Qthr
      - 14.07
      - 16.07
@@ -300,24 +360,48 @@ parameters that the model bench measured on that same netlist at the corner.
      - 1.4663
      - V
      - extracted, model bench
+   * - Release d of a self-reset after its edge
+     - 0.0445
+     - 0.0539
+     - 0.0759
+     - clocks
+     - extracted, model bench
+   * - Counts' dead time d_c, the release less the comparator's aperture
+     - 0.0209
+     - 0.0354
+     - 0.0403
+     - clocks
+     - extracted, model bench, from edge probes at the k = 4 bin's lower edge
+   * - Release of a forced reset after its edge
+     - 0.0322
+     - 0.0360
+     - 0.0505
+     - clocks
+     - extracted, model bench
    * - Release delay d with the column's lag (d' less the sample's lead)
      - 0.1425
      - 0.1425
-     - 0.1560
+     - 0.1561
      - clocks
      - extracted, model bench
-   * - Read noise at NODE, kTC and readout, 85 C
-     - 87.4
-     - 94.5
-     - 102.6
+   * - kTC of one reset, 85 C
+     - 82.1
+     - 87.3
+     - 92.7
      - e- rms
-     - extracted, .noise estimate (read_noise row)
-   * - Reset threshold sigma, 40 seeds
-     -
+     - extracted, the larger of .noise (77.4 to 87.2 e-) and sqrt(kT C)/q at the reset level
+   * - Read noise at NODE, kTC and readout, 85 C
+     - 92.4
+     - 99.5
+     - 107.6
+     - e- rms
+     - extracted, .noise estimate and kT/C (read_noise row)
+   * - Reset threshold sigma, 40 seeds at tt, 20 at slow and fast
      - 5.76
-     -
+     - 5.76
+     - 6.04
      - mV
-     - extracted, tt (threshold_sigma row)
+     - extracted (threshold_sigma row at tt; threshold_sigma_slow and _fast rows: 6.04 and 5.89 mV)
    * - Decision time, CLK to DEC at under 1 mV of overdrive
      - 18.1
      - 29.3

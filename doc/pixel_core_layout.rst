@@ -140,7 +140,7 @@ Results
 
 Every row that the whole sign-off run judges on the drawn core (decision time, decision count, node
 capacitance, READ step, power, threshold sigma, ripple in both configurations, compare spread and clocked
-dark current) stands in the README's results table, from the clean-clone CI run of commit 36b36c4. The
+dark current) stands in the README's results table, from the clean-clone CI run of commit ae26c4a. The
 table below gives only what the layout adds to it. Every figure comes from the extracted core (Magic,
 capacitance only) and names its run. A design run is one ``signoff sim`` at one corner on the layout of
 the commit named.
@@ -153,26 +153,26 @@ the commit named.
      - Value and run
      - Command
    * - Size
-     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it), layout of commit 36b36c4
+     - 44.1 x 89.1 um (3,939 um2 as sign-off measures it), layout of commit ae26c4a
      - ``make layout``, ``signoff run ... --only drc,lvs``
    * - DRC, KLayout deck (sky130A_mr.drc) and Magic's full rules
-     - 0 and 0, clean-clone CI run of commit 36b36c4
+     - 0 and 0, clean-clone CI run of commit ae26c4a
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - LVS
-     - match, clean-clone CI run of commit 36b36c4
+     - match, clean-clone CI run of commit ae26c4a
      - ``signoff run signoff/pixel_core.toml --only drc,lvs``
    * - Wiring capacitance, all nets
-     - 342 fF, netlist of the clean-clone CI run of commit 36b36c4
+     - 342 fF, netlist of the clean-clone CI run of commit ae26c4a
      - ``signoff extract``, sum of the C lines
    * - Wiring on NODE
-     - 7.9 fF, netlist of the clean-clone CI run of commit 36b36c4
+     - 7.9 fF, netlist of the clean-clone CI run of commit ae26c4a
      - ``signoff extract``
    * - Overdrive of the decision time's walk, tt / slow / fast
-     - 0.66 / 0.58 / 0.91 mV, clean-clone CI run of commit 36b36c4
+     - 0.66 / 0.58 / 0.91 mV, clean-clone CI run of commit ae26c4a
      - ``decision_time``
    * - Release after CLK, tt / slow / fast
      - 56.4 / 80.9 / 44.6 ns, a dead fraction of 0.056 / 0.081 / 0.045, clean-clone CI run of commit
-       36b36c4
+       ae26c4a
      - ``decision_time``
    * - Decision time with the thin-oxide switch, tt / slow / fast
      - 28.7 / 46.4 / 18.5 ns, release 55.8 / 81.8 / 45.0 ns, clean-clone CI run of commit e13d47c

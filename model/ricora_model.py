@@ -13,7 +13,7 @@ ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-# frame and counters (architecture: Timing in one clock)
+# frame and counters
 FRAME_SECONDS = 30e-3
 READ_LEAD_CLOCKS = 4
 COUNTER_FULL = 8191

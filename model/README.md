@@ -12,24 +12,27 @@ times enter the channel, both in clocks after a deciding edge:
 
 | Time | Parameter | What it is | What takes it |
 |---|---|---|---|
-| d | dead_fraction | release of the reset switch after its deciding edge | the counts and the bound |
+| d | dead_fraction | release of the reset switch after its deciding edge | the residue's origin with the lag |
+| d_c | count_dead_fraction | d less the comparator's aperture, the time after an edge at which it takes the node's level | the counts and the bound |
 | d' | residue_origin | d and the lag of COL behind NODE | the residue at COL, the estimate and its dead_fraction correction |
 | d_f | forced_release | release of the frame's forced reset after its edge | the first interval and, with no reset, the residue |
 
 The frame opens with a forced reset released d_f·T after edge 0. A forced reset does not wait for a
-decision, so it releases earlier than a self-reset (0.036 against 0.054 clocks at tt in the model bench's
-design run), and at its own level (forced_level, about 1.5 mV under a self-reset's at tt). The first
-interval therefore needs the charge from that level to the threshold and takes
-k1 = ceil((Qthr - Q(forced_level) - first-compare part)/(I·T) + d_f) clocks, which is one clock less than
-the later intervals in a narrow part of the band under each bin's lower edge. NODE starts there and falls as the photocurrent, the junction's dark current, the IP's leakage and the clocked dark
-current discharge it. At each rising edge m from 1 to tint - 1 the comparator trips if the charge since
-the last release has reached Qthr; a trip counts (n += 1, t_last = m) and releases the node d·T after
-the edge. The first compare after a release takes an extra charge, the first-compare part, after it
-decides, so that charge counts from the second edge on. A steady current therefore trips every
-k = ceil((Qthr - first-compare part)/(I·T) + d) clocks; the lag of COL plays no part in it. At
-Qthr/(I·T) = 3.90 in a frame of 200 clocks with d = 0.05, k = 4 and n = floor(199/4) = 49; a d' of 0.15
-in its place would give k = 5 and n = 39. The counter saturates at 8191 and t_last stops with it; the
-frame is then marked over range.
+decision, so it releases earlier than a self-reset (0.036 against 0.054 clocks at tt, model bench in the
+clean-clone CI run of commit ae26c4a), and at its own level (forced_level, 1.6 mV under a self-reset's at
+tt in the same run). NODE starts there and falls as the photocurrent, the junction's dark current, the IP's
+leakage and the clocked dark current discharge it. At each rising edge m from 1 to tint - 1 the comparator
+trips if the charge since the last release, taken an aperture after the edge, has reached Qthr; a trip
+counts (n += 1, t_last = m) and releases the node d·T after the edge. The first compare after a release
+takes an extra charge, the first-compare part, after it decides, so that charge counts from the second edge
+on. A steady current therefore trips every k = ceil((Qthr - first-compare part)/(I·T) + d_c) clocks, with
+d_c = d less the aperture (0.035 clocks at tt in the same run, which the channel run measures with probes at
+the k = 4 bin's lower edge); the lag of COL plays no part in it. The first interval needs the charge from
+the forced reset's level and takes k1 = ceil((Qthr - Q(forced_level) - first-compare part)/(I·T) + d_f -
+aperture) clocks, which is one clock less than the later intervals in part of the band under each bin's
+lower edge. At Qthr/(I·T) = 3.90 in a frame of 200 clocks with d = d_c = d_f = 0.05, k = 4 and
+n = floor(199/4) = 49; a d' of 0.15 in its place would give k = 5 and n = 39. The counter saturates at 8191
+and t_last stops with it; the frame is then marked over range.
 
 The residue is sampled just before edge tint. COL follows NODE with a lag, so the sample sees the charge
 of tint - t_last - d' clocks. Charge turns into voltage through C(V), which is linear between the
@@ -39,9 +42,9 @@ on NODE is in the sample whenever the last release came before READ. COL is gain
 The estimate is formed as the residue bench's post-processing forms it: NODE is read back from COL, the
 READ step is removed where READ came after the last reset, the charge below VRST is taken through C(V),
 and that charge over (tint - t_last - d') clocks is the estimate of the total current. The photocurrent
-estimate then removes the first-compare part and the measured dark currents. The bound takes d alone:
-Qthr/((k - d)·T) to Qthr/((k - 1 - d)·T) with k = t_last/n, and 0 to Qthr/((tint - 1 - d)·T) with no
-reset. With every measured term corrected, the model's photocurrent estimate returns the photocurrent.
+estimate then removes the first-compare part and the measured dark currents. The bound takes d_c:
+Qthr/((k - d_c)·T) to Qthr/((k - 1 - d_c)·T) with k = t_last/n, and 0 to Qthr/((tint - 1 - d_c)·T) with
+no reset. With every measured term corrected, the model's photocurrent estimate returns the photocurrent.
 
 ## Parameters
 
@@ -65,7 +68,8 @@ sigma comes from, and one set of parameters a corner:
 The model prints the threshold sigma's source beside its figures. It refuses a file without
 sources.threshold_sigma or with one that starts with neither `run:` nor `bound:`. It refuses a corner
 that lacks a term, holds a term it does not know, holds a value that is not a number or lies outside its
-range, whose residue_origin is less than its dead_fraction, or whose qthr differs from the C(V) table's
+range, whose residue_origin is less than its dead_fraction, whose count_dead_fraction is more than its
+dead_fraction, or whose qthr differs from the C(V) table's
 charge from VRST to VTHR by more than 10 %. It refuses a corner that is not in the file, a negative or
 non-numeric photocurrent, and a frame outside 5 to 32,767 clocks. Each refusal names the term.
 
@@ -80,12 +84,13 @@ itself, in three runs: the node run (clock still), the noise run (.noise at 85 C
 | vrst | V | reset level: NODE at a self-reset's release, the ramp after it taken back to the release (a few mV above the VRST pin, by the switch's turn-off) | channel |
 | vthr | V | threshold | the corner's reference level |
 | dead_fraction | clocks | d: release of the reset switch after its deciding edge, 0 to 0.49 | channel |
+| count_dead_fraction | clocks | d_c: d less the comparator's aperture, 0 to dead_fraction | channel (probes at the k = 4 bin's lower edge) |
 | residue_origin | clocks | d': d and the lag of COL behind NODE, dead_fraction to 0.99 | channel (d) and node (lag) |
 | forced_release | clocks | d_f: release of the forced reset before the narrowing after its edge, 0 to 0.49 | channel |
 | forced_level | V | NODE at that release, the ramp after it taken back | channel |
 | ktc_noise | e- rms | kTC of one reset: the larger of .noise in the state of a reset and sqrt(kT·C)/q at the reset level, since .noise with the channel powered down reads 6 to 7 % under kT/C | noise |
 | readout_noise | e- rms | follower, sink and sample, as an object of three | noise |
-| threshold_sigma | V | sigma of the reset threshold: a fixed-seed mismatch run at the corner, or a bound such a run shows there, as sources.threshold_sigma says | the mismatch run named there |
+| threshold_sigma | V | sigma of the reset threshold: a fixed-seed mismatch run at the corner, or a bound such a run shows there, as sources.threshold_sigma says | the bound of the threshold spread row at the corner (threshold bench, 40 seeds at tt, 20 at slow and fast) |
 | follower_gain | | slope of COL against NODE | node (follower line) |
 | follower_offset | V | COL at NODE = 0 on that line | node (follower line) |
 | read_step | V | change of NODE as READ rises; negative when NODE falls | node |
