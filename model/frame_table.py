@@ -15,7 +15,7 @@ POINTS_PER_DECADE = 50
 def sweep_currents(p, tint_clocks, per_decade=POINTS_PER_DECADE):
     """Photocurrents from the dark-limited floor to the lowest one at 4 clocks a reset.
 
-    The top takes the release d alone, as the counts do.
+    The top takes the counts' dead time d_c, as the counts do.
     """
     frame_seconds = tint_clocks * p.clock_period
     low = model.ELECTRON * model.dark_floor_electrons(p, tint_clocks) / frame_seconds

@@ -602,10 +602,12 @@ def count_edges(p, tint_clocks, low, high):
     period = p.clock_period
     longest = clocks_per_reset(low + dark, p) or tint_clocks
     shortest = clocks_per_reset(high + dark, p) or tint_clocks
-    needed_first = p.qthr - charge_below_reset(p, p.forced_level)
+    compare = first_compare_charge(p)
+    intervals = ((p.qthr - compare, p.count_dead_fraction),
+                 (p.qthr - charge_below_reset(p, p.forced_level) - compare, first_dead_fraction(p)))
     for clocks in range(max(2, shortest), min(longest, tint_clocks) + 1):
-        for needed, release in ((p.qthr, p.count_dead_fraction), (needed_first, first_dead_fraction(p))):
-            total = (needed - first_compare_charge(p)) / ((clocks - release) * period) * (1 + 1e-12)
+        for needed, release in intervals:
+            total = needed / ((clocks - release) * period) * (1 + 1e-12)
             if low <= total - dark <= high and (counts(total, p, tint_clocks)[0]
                                                 != counts(total * (1 - 1e-9), p, tint_clocks)[0]):
                 yield total - dark
